@@ -1,0 +1,73 @@
+# llasize build entry points
+
+VENV := .venv
+STAMP := $(VENV)/.installed
+
+# Use the project's environment once it exists. The shell test runs when a
+# recipe is expanded, so a recipe after setup already sees the new .venv.
+PY = $(shell test -x $(VENV)/bin/python && echo $(VENV)/bin/python || echo python3)
+
+# Sign off one config when KIT or BLOCK is given, else every config
+ifneq ($(filter command line,$(origin KIT) $(origin BLOCK)),)
+SIGNOFF_CONFIGS = signoff/$(BLOCK)_$(KIT).toml
+else
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+endif
+
+KIT ?= sky130
+BLOCK ?= dtc
+
+.DEFAULT_GOAL := all
+
+.PHONY: setup test lock views layout all signoff check mc-full clean
+
+setup:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --upgrade pip
+	$(VENV)/bin/python -m pip install -e '.[test]'
+	touch $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(MAKE) setup
+
+# Fail on an empty collection too, because pytest exits 5 when it finds no tests
+test: $(STAMP)
+	@status=0; $(VENV)/bin/python -m pytest -v tests/ || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; \
+	exit $$status
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+views:
+	$(PY) -m llasize comparator --kit $(KIT) --render designs/$(BLOCK)_$(KIT)/sizing.toml --out build/designs/$(BLOCK)_$(KIT)
+
+layout:
+	$(PY) -m llasize.layout --kit $(KIT) --block $(BLOCK)
+
+all: views layout
+
+signoff: $(STAMP)
+	@test -n "$(SIGNOFF_CONFIGS)" || { echo "make signoff: no sign-off config under signoff/" >&2; exit 1; }
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  test -f $$config || { echo "make signoff: $$config does not exist" >&2; exit 1; }; \
+	done
+	$(MAKE) all
+	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || failed=1; \
+	done; exit $$failed
+
+check:
+	@echo "make check: own checks not built yet"
+	@echo "  check-layout       pending row llasize:layout-check"
+	@echo "  check-ihp-rules    pending row llasize:ihp-rules"
+	@echo "  check-predictions  pending row llasize:predictions-check"
+
+mc-full:
+	@echo "make mc-full: the 300-sample Monte Carlo is not built yet (pending row llasize:mc-full)" >&2
+	@exit 1
+
+clean:
+	rm -rf build *.egg-info
+	find llasize tests -name __pycache__ -type d -prune -exec rm -rf {} +

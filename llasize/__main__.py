@@ -1,0 +1,7 @@
+"""llasize entry point."""
+
+import sys
+
+from llasize.cli import main
+
+sys.exit(main())

@@ -1,0 +1,118 @@
+"""llasize command line."""
+
+import argparse
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from llasize import LlasizeError
+from llasize.kits import load_kit
+
+EXIT_ERROR = 2
+EXIT_PENDING = 3
+
+
+class Pending(Exception):
+    """A part of llasize that is not built yet, with its pending row."""
+
+    def __init__(self, what, row):
+        super().__init__(f"{what} is not built yet (pending row {row})")
+
+
+def characterise(args):
+    raise Pending(f"characterisation of {args.kit}", f"llasize:characterise:{args.kit}")
+
+
+def comparator(args):
+    if args.render is None:
+        raise Pending("the comparator sizer", "llasize:sizer")
+    sizing_path = Path(args.render)
+    if not sizing_path.is_file():
+        raise LlasizeError(f"sizing file {sizing_path} not found")
+    try:
+        with sizing_path.open("rb") as handle:
+            sizing = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise LlasizeError(f"{sizing_path}: not valid TOML ({error})") from None
+    block = sizing.get("block", "dtc")
+    out_dir = Path(args.out) if args.out else Path("build/designs") / f"{block}_{args.kit}"
+
+    # Import the renderer only when it is asked for
+    try:
+        from llasize.comparator.render import render
+    except ModuleNotFoundError as error:
+        if error.name and error.name.startswith("llasize.comparator"):
+            raise Pending("the comparator renderer", "llasize:sizer") from None
+        raise
+
+    print(f"llasize: rendering {sizing_path} into {out_dir}", flush=True)
+    render(sizing_path, out_dir, Path.cwd())
+    return 0
+
+
+def ladder(args):
+    raise Pending(f"the ladder sizer for {args.kit}", f"ladder_{args.kit}:*")
+
+
+def signoff(args):
+    config = Path("signoff") / f"{args.block}_{args.kit}.toml"
+    if not config.is_file():
+        raise LlasizeError(f"no sign-off config {config}")
+
+    # Build what is missing, then pass the verdict through
+    built = subprocess.run(["make", "all", f"KIT={args.kit}", f"BLOCK={args.block}"])
+    if built.returncode != 0:
+        return built.returncode
+    return subprocess.run(["signoff", "run", str(config)]).returncode
+
+
+def sar(args):
+    raise Pending("the behavioural SAR loop", "llasize:sar-histogram")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="llasize", description="Sizes, draws and signs off analog blocks.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("characterise", help="characterise the kit's devices into data/KIT/")
+    command.set_defaults(run=characterise)
+
+    command = commands.add_parser("comparator", help="size the double-tail comparator or render its views")
+    command.add_argument("--spec", help="spec file (specs/dtc_KIT.toml)")
+    command.add_argument("--render", metavar="SIZING", help="render every view from this sizing file, without searching")
+    command.add_argument("--out", metavar="DIR", help="output folder (default build/designs/BLOCK_KIT)")
+    command.set_defaults(run=comparator)
+
+    command = commands.add_parser("ladder", help="size the R-2R ladder")
+    command.add_argument("--bits", type=int, default=8)
+    command.add_argument("--r", help="unit resistance (50k)")
+    command.set_defaults(run=ladder)
+
+    command = commands.add_parser("signoff", help="build what is missing and run signoff on one block")
+    command.add_argument("--block", required=True, help="block name (dtc, ladder)")
+    command.set_defaults(run=signoff)
+
+    command = commands.add_parser("sar", help="histogram test of the behavioural 8-bit SAR loop")
+    command.set_defaults(run=sar)
+
+    for command in commands.choices.values():
+        command.add_argument("--kit", required=True, help="kit name (sky130, sg13g2)")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        load_kit(args.kit)
+        return args.run(args)
+    except Pending as pending:
+        print(f"llasize {args.command}: {pending}", file=sys.stderr)
+        return EXIT_PENDING
+    except LlasizeError as error:
+        print(f"llasize {args.command}: {error}", file=sys.stderr)
+        return EXIT_ERROR
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+# Devices and unit cells from the sizing file
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from llasize import LlasizeError
+
+
+class LayoutError(LlasizeError):
+    """A sizing file or kit description that the layout generator cannot draw."""
+
+
+@dataclass(frozen=True)
+class UnitCell:
+    """One drawn cell shape: type, finger width, length and fingers per cell."""
+
+    type: str
+    finger_w: float
+    l: float
+    fingers: int
+    split: bool
+
+    @property
+    def name(self):
+        text = f"{self.type}_w{self.finger_w:g}_l{self.l:g}_f{self.fingers}"
+        if self.split:
+            text += "_split"
+        return text.replace(".", "p")
+
+    @property
+    def magic_name(self):
+        """Name of the Magic cell, one finger when the unit is split."""
+        fingers = 1 if self.split else self.fingers
+        return f"{self.type}_w{self.finger_w:g}_l{self.l:g}_f{fingers}".replace(".", "p")
+
+
+@dataclass
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+    nf: int
+    units: int
+    group: str
+    d: str
+    g: str
+    s: str
+    b: str
+    unit: UnitCell = None
+
+
+def read_sizing(path):
+    """Devices of a sizing file, each with the unit cell it is drawn from."""
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise LayoutError(f"sizing file {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LayoutError(f"sizing file {path} is not valid TOML: {error}") from None
+
+    entries = data.get("device", [])
+    if not entries:
+        raise LayoutError(f"sizing file {path} has no [[device]] entries")
+
+    devices = []
+    for entry in entries:
+        missing = [key for key in ("name", "type", "w", "l", "nf", "d", "g", "s", "b") if key not in entry]
+        if missing:
+            raise LayoutError(f"device {entry.get('name', '?')} in {path} lacks {', '.join(missing)}")
+        if entry["type"] not in ("nmos", "pmos"):
+            raise LayoutError(f"device {entry['name']} has type {entry['type']}, the layout draws nmos and pmos")
+        device = Device(
+            name=entry["name"],
+            type=entry["type"],
+            w=float(entry["w"]),
+            l=float(entry["l"]),
+            nf=int(entry["nf"]),
+            units=int(entry.get("units", 1)),
+            group=entry.get("group", ""),
+            d=entry["d"],
+            g=entry["g"],
+            s=entry["s"],
+            b=entry["b"],
+        )
+        if device.units < 1 or device.nf < device.units or device.nf % device.units:
+            raise LayoutError(f"device {device.name}: nf = {device.nf} does not split into {device.units} units")
+        devices.append(device)
+
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise LayoutError(f"sizing file {path} repeats a device name")
+    return data, devices
+
+
+def snap(value, grid):
+    return round(round(value / grid) * grid, 6)
+
+
+def assign_units(devices, kit):
+    """Give every device its unit cell and check it against the kit minimums."""
+    grid = kit.get("grid_um", 0.005)
+    split_below = float(kit["magic"].get("alternating_contacts_below_l", 0.0))
+    for device in devices:
+        limits = kit["devices"][device.type]
+        fingers = device.nf // device.units
+        finger_w = snap(device.w / device.nf, grid)
+        if finger_w < limits["w_min"] - 1e-9:
+            raise LayoutError(f"device {device.name}: finger width {finger_w} um is below the kit minimum {limits['w_min']} um")
+        if device.l < limits["l_min"] - 1e-9:
+            raise LayoutError(f"device {device.name}: length {device.l} um is below the kit minimum {limits['l_min']} um")
+        if not math.isclose(finger_w * device.nf, device.w, abs_tol=grid * device.nf):
+            raise LayoutError(f"device {device.name}: w = {device.w} um is not a whole number of grid steps per finger")
+        split = fingers > 1 and device.l < split_below
+        device.unit = UnitCell(device.type, finger_w, snap(device.l, grid), fingers, split)
+    return devices
+
+
+def rails(devices):
+    """Ground and supply nets, taken from the NMOS and PMOS body nets."""
+    bodies = {}
+    for device in devices:
+        bodies.setdefault(device.type, set()).add(device.b)
+    for kind, nets in bodies.items():
+        if len(nets) > 1:
+            raise LayoutError(f"{kind} devices have bodies on {', '.join(sorted(nets))}, the layout ties every {kind} body to one rail")
+    ground = next(iter(bodies.get("nmos", {"vss"})))
+    supply = next(iter(bodies.get("pmos", {"vdd"})))
+    return ground, supply

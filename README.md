@@ -1,0 +1,55 @@
+# llasize
+
+llasize sizes analog blocks from measured device data, draws them in layout and hands them to the kit sign-off. The first block is a double-tail latched comparator (`dtc`), and an 8-bit R-2R ladder follows. One topology and one flow serve two open PDKs, SKY130 and IHP SG13G2.
+
+Sizing reads the characterisation tables in `data/` and the locked specification in `specs/`, and writes the sizing file, schematic, netlist and testbenches into `designs/<block>_<kit>/`. The layout is generated from the sizing file into `build/`, and the installed `signoff` command judges the result against the locked limits in `signoff/`.
+
+## Getting started
+
+Two commands, run from the project root, do all the set-up on a fresh machine. The first signs off the SKY130 comparator:
+
+```
+make signoff KIT=sky130 BLOCK=dtc
+```
+
+It creates `.venv` when it is missing, builds the views and the layout, and runs `signoff run signoff/dtc_sky130.toml`. A block is signed off only when the last line of that run is `SIGNOFF PASS`. The report is written to `build/signoff/dtc_sky130/report.json`, and every item that is not met yet is listed in `signoff/pending`. Without `KIT` and `BLOCK`, every config under `signoff/` is run.
+
+The second runs the unit tests with `pytest`:
+
+```
+make test
+```
+
+## Requirements
+
+The following tools must be installed and on your `PATH`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of every block, the only judge of the result |
+| `ngspice` | characterisation, testbenches and the unit tests |
+| `magic`, `netgen`, `klayout` | device generators, DRC, extraction and LVS |
+| `xschem` | schematics and netlist export |
+
+`PDK_ROOT` must point at the folder that holds `sky130A` and `ihp-sg13g2`. Python 3.11 with `venv` is needed, and the make targets install the Python packages into `.venv`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `llasize characterise --kit KIT` | characterises the kit's devices into `data/<kit>/` |
+| `llasize comparator --kit KIT --spec FILE` | sizes the comparator and writes its views |
+| `llasize comparator --kit KIT --render SIZING` | renders every view from a given sizing file, without searching |
+| `llasize ladder --kit KIT --bits 8 --r 50k` | sizes the R-2R ladder |
+| `llasize signoff --kit KIT --block BLOCK` | builds what is missing and signs off one block, with the exit status of `signoff` |
+| `llasize sar --kit KIT` | runs the histogram test of the behavioural 8-bit SAR loop |
+
+A command whose part is not built yet exits with status 3 and names its row in `signoff/pending`. A kit that is not installed on your machine is refused with the list of kits that are.
+
+| Make target | What it does |
+|---|---|
+| `make setup` | creates `.venv` and installs llasize with its test extras |
+| `make all` | renders the views and builds the layout of `KIT` and `BLOCK` (default `sky130` and `dtc`) |
+| `make check` | runs the project's own checks on the built views |
+| `make lock` | copies the locked specs and limits from `../shared/lock` |
+| `make clean` | removes `build/` |
