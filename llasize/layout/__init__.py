@@ -4,7 +4,7 @@ from pathlib import Path
 
 from llasize.kits import load_kit
 from llasize.layout.cells import draw_cells
-from llasize.layout.devices import LayoutError, assign_units, read_sizing
+from llasize.layout.devices import LayoutError, all_units, assign_units, read_sizing
 from llasize.layout.place import build_block, write_block
 
 BLOCK_PORTS = {"dtc": ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")}
@@ -28,7 +28,7 @@ def build_layout(kit_name, block, sizing=None, output=None, log=print):
 
     # Draw the unit cells
     output.mkdir(parents=True, exist_ok=True)
-    files = draw_cells([device.unit for device in devices], kit, output / "cells")
+    files = draw_cells(all_units(devices), kit, output / "cells")
     log(f"layout: Magic drew {len(files)} unit cells into {output / 'cells'}")
 
     # Place at several band widths and keep the smallest

@@ -131,3 +131,19 @@ def rails(devices):
     ground = next(iter(bodies.get("nmos", {"vss"})))
     supply = next(iter(bodies.get("pmos", {"vdd"})))
     return ground, supply
+
+
+def dummy_unit(device):
+    """One-finger cell of the device's finger width and length, for the row end dummies."""
+    unit = device.unit
+    return UnitCell(unit.type, unit.finger_w, unit.l, 1, False)
+
+
+def all_units(devices):
+    """Every unit cell the block needs, the end dummies included."""
+    units = {device.unit.name: device.unit for device in devices}
+    for device in devices:
+        if device.group:
+            dummy = dummy_unit(device)
+            units[dummy.name] = dummy
+    return list(units.values())

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from llasize.layout.devices import LayoutError, rails
+from llasize.layout.devices import LayoutError, all_units, dummy_unit, rails
 
 
 @dataclass
@@ -19,6 +19,7 @@ class UnitShape:
     stripes: list
     roles: list
     gates: list
+    implant: tuple
 
 
 @dataclass
@@ -59,6 +60,9 @@ class Band:
     sd_tracks: dict = field(default_factory=dict)
     bottom: float = 0.0
     top: float = 0.0
+
+
+IMPLANT = {"nmos": "nsdm", "pmos": "psdm"}
 
 
 def box_of(shape):
@@ -132,7 +136,7 @@ def read_unit_shapes(drawing, units, files):
         if unit.name in shapes:
             continue
         magic = loaded[unit.magic_name]
-        one = shapes_of_cell(drawing, magic, 1 if unit.split else unit.fingers)
+        one = shapes_of_cell(drawing, magic, 1 if unit.split else unit.fingers, unit.type)
         if not unit.split:
             shapes[unit.name] = one
             continue
@@ -157,17 +161,19 @@ def read_unit_shapes(drawing, units, files):
             stripes=stripes,
             roles=roles,
             gates=gates,
+            implant=(one.implant[0] + span, one.implant[1], one.implant[2] - span, one.implant[3]),
         )
     return shapes
 
 
-def shapes_of_cell(drawing, cell, fingers):
-    layout = drawing.layout
+def shapes_of_cell(drawing, cell, fingers, kind):
     met1 = [box_of(shape) for shape in cell.shapes(drawing.layer("met1")).each()]
     diff = [box_of(shape) for shape in cell.shapes(drawing.layer("diff")).each()]
     if not diff:
         raise LayoutError(f"cell {cell.name} has no diffusion")
     diffusion = union(diff)
+    implants = [box_of(shape) for shape in cell.shapes(drawing.layer(IMPLANT[kind])).each()]
+    implant = union(implants) if implants else diffusion
     stripes = sorted((b for b in met1 if b[1] < 0 < b[3] and b[3] - b[1] > b[2] - b[0]), key=lambda b: b[0])
     gates = sorted((b for b in met1 if b[3] <= diffusion[1]), key=lambda b: b[0])
     if len(stripes) != fingers + 1 or len(gates) != fingers:
@@ -177,8 +183,7 @@ def shapes_of_cell(drawing, cell, fingers):
         )
     roles = ["s" if k % 2 == 0 else "d" for k in range(len(stripes))]
     bbox = box_of(cell.dbbox())
-    del layout
-    return UnitShape(cell.cell_index(), bbox, diffusion, stripes, roles, gates)
+    return UnitShape(cell.cell_index(), bbox, diffusion, stripes, roles, gates, implant)
 
 
 # Rows
@@ -212,7 +217,7 @@ def build_segments(devices, shapes, ground, supply):
             raise LayoutError(f"group {name} mixes nmos and pmos devices")
         kind = members[0].type
         rail = ground if kind == "nmos" else supply
-        dummy_shape = shapes[members[0].unit.name]
+        dummy_shape = shapes[dummy_unit(members[0]).name]
         dummy_nets = {"s": rail, "d": rail, "g": rail}
         items = [Item(dummy_shape, None, dummy_nets, name, name)]
         for device in matched_order(members):
@@ -395,7 +400,7 @@ def build_block(kit, devices, files, cell_name, ports, band_width=None):
     rules = drawing.rules
     spacing = rules["device_spacing"]
     ground, supply = rails(devices)
-    shapes = read_unit_shapes(drawing, [device.unit for device in devices], files)
+    shapes = read_unit_shapes(drawing, all_units(devices), files)
     segments = build_segments(devices, shapes, ground, supply)
     for kind in segments:
         for segment in segments[kind]:
