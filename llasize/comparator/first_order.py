@@ -1,0 +1,252 @@
+# First-order estimates of the double-tail comparator
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from llasize import LlasizeError
+from llasize.kits import load_kit
+from llasize.spec import load_spec
+from llasize.spice import corner_models, run_deck
+
+# Nodes that swing once per cycle, with the swing as a fraction of the rail or a formula below
+SWITCHED = ("dip", "din", "lp", "xp", "outp", "clkb")
+RAILS = ("vdd", "vss")
+PORT_LOADS = ("outp", "outn")
+
+
+@dataclass
+class Estimate:
+    corner: str
+    vdd: float
+    vcm: float
+    fclk: float
+    figures: dict = field(default_factory=dict)
+    terms: dict = field(default_factory=dict)
+
+
+def read_devices(sizing_path):
+    try:
+        with Path(sizing_path).open("rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise LlasizeError(f"sizing file {sizing_path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LlasizeError(f"sizing file {sizing_path} is not valid TOML: {error}") from None
+    devices = {entry["name"]: entry for entry in data.get("device", [])}
+    needed = {"Mtail1", "M1", "M2", "M5", "M7", "M9", "Mtail2"}
+    missing = needed - devices.keys()
+    if missing:
+        raise LlasizeError(f"sizing file {sizing_path} lacks {', '.join(sorted(missing))}")
+    return devices
+
+
+def instance(kit, name, device, d, g, s, b):
+    """One transistor line in the xschem export's own form, with its diffusion areas."""
+    model = kit["devices"][device["type"]]["model"]
+    w, l, nf = device["w"], device["l"], device["nf"]
+    finger = w / nf
+    drains = (nf + 1) // 2
+    sources = (nf + 2) // 2
+    return (
+        f"x{name} {d} {g} {s} {b} {model} L={l:g} W={w:g} nf={nf} "
+        f"ad={drains * finger * 0.29:.6g} as={sources * finger * 0.29:.6g} "
+        f"pd={2 * drains * (finger + 0.29):.6g} ps={2 * sources * (finger + 0.29):.6g}"
+    )
+
+
+def probe(kit, name, device, quantity):
+    model = kit["devices"][device["type"]]["model"]
+    return f"@m.x{name.lower()}.m{model}[{quantity}]"
+
+
+def operating_deck(kit, corner, devices):
+    """One .op deck with a fixture per device at the bias that the estimate needs."""
+    vdd = corner.vdd
+    vcm = corner.params["vcm"]
+    lines = ["Comparator device operating points", corner_models(kit, corner).rstrip()]
+    lines += [f"vvdd vdd 0 {vdd:g}", f"vmid mid 0 {vdd / 2:g}", f"vcm cm 0 {vcm:g}"]
+
+    # Preamp at the start of evaluation, both drains at vdd
+    lines.append(instance(kit, "tail", devices["Mtail1"], "tail", "vdd", "0", "0"))
+    lines.append(instance(kit, "pair", devices["M1"], "vdd", "cm", "tail", "0"))
+    lines.append(instance(kit, "pair2", devices["M2"], "vdd", "cm", "tail", "0"))
+
+    # Pair with its channel formed at the end of evaluation (drain and source at ground)
+    lines.append(instance(kit, "pairon", devices["M1"], "0", "cm", "0", "0"))
+
+    # Every device at mid-rail for its capacitances, NMOS to ground and PMOS to vdd
+    for name, device in devices.items():
+        if device["type"] == "nmos":
+            lines.append(instance(kit, f"c{name}", device, "mid", "mid", "0", "0"))
+        else:
+            lines.append(instance(kit, f"c{name}", device, "mid", "mid", "vdd", "vdd"))
+
+    # Every device fully on with its drain at mid-rail, for its drive current
+    for name, device in devices.items():
+        if device["type"] == "nmos":
+            lines.append(instance(kit, f"on{name}", device, "mid", "vdd", "0", "0"))
+        else:
+            lines.append(instance(kit, f"on{name}", device, "mid", "0", "vdd", "vdd"))
+
+    # Latch tail fully on with its latch at mid-rail
+    lines.append(instance(kit, "ltail", devices["Mtail2"], "mid", "0", "vdd", "vdd"))
+
+    prints = []
+    for quantity in ("id", "gm", "vth"):
+        prints.append(("pair_" + quantity, probe(kit, "pair", devices["M1"], quantity)))
+    prints.append(("tail_id", probe(kit, "tail", devices["Mtail1"], "id")))
+    prints.append(("pairon_cgg", probe(kit, "pairon", devices["M1"], "cgg")))
+    prints.append(("ltail_id", probe(kit, "ltail", devices["Mtail2"], "id")))
+    prints.append(("tail_voltage", "v(tail)"))
+    for name, device in devices.items():
+        for quantity in ("cgg", "capbd", "capbs", "cgdo", "cgso", "gm", "vth"):
+            prints.append((f"{name}_{quantity}", probe(kit, f"c{name}", device, quantity)))
+        prints.append((f"{name}_ion", probe(kit, f"on{name}", device, "id")))
+
+    lines += [".control", "op"]
+    for label, expression in prints:
+        lines.append(f"let {label} = {expression}")
+        lines.append(f'echo "{label} = $&{label}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [label for label, _ in prints]
+
+
+def node_capacitance(node, devices, values, cload):
+    """Gate, junction and overlap capacitance of every terminal on the node, plus the load."""
+    total = 0.0
+    for name, device in devices.items():
+        if device["g"] == node:
+            total += values[f"{name}_cgg"]
+        if device["d"] == node:
+            total += values[f"{name}_capbd"] + values[f"{name}_cgdo"]
+        if device["s"] == node:
+            total += values[f"{name}_capbs"] + values[f"{name}_cgso"]
+    if node in PORT_LOADS:
+        total += cload
+    return total
+
+
+def estimate(kit, corner, devices, run_dir):
+    """Supply current and decision time of one corner from its operating points."""
+    deck, labels = operating_deck(kit, corner, devices)
+    values = run_deck(deck, run_dir, kit, expect=labels, name=f"op_{corner.name}")
+    vdd = corner.vdd
+    vcm = corner.params["vcm"]
+    fclk = corner.params["fclk"]
+    cload = corner.params["cload"]
+    result = Estimate(corner.name, vdd, vcm, fclk)
+
+    # Charge per cycle of the switched nodes, one side of the latch and output
+    caps = {node: node_capacitance(node, devices, values, cload) for node in SWITCHED}
+    charges = {node: caps[node] * vdd for node in SWITCHED}
+
+    # Latch tail node falls to about |VTp| during reset
+    ltop = node_capacitance("ltop", devices, values, 0.0)
+    vtp = abs(values["M5_vth"])
+    charges["ltop"] = ltop * max(vdd - vtp, 0.0)
+
+    # Pair channels and the tail node are refilled through the pair from vdd during reset
+    vtn = abs(values["M1_vth"])
+    swing = max(min(vcm - vtn, vdd), 0.0)
+    tail = node_capacitance("tail", devices, values, 0.0)
+    charges["pair channels"] = 2 * values["pairon_cgg"] * swing
+    charges["tail"] = tail * swing
+
+    result.terms["charge_fc"] = {node: charge * 1e15 for node, charge in charges.items()}
+    result.terms["capacitance_ff"] = {node: cap * 1e15 for node, cap in caps.items()} | {"ltop": ltop * 1e15, "tail": tail * 1e15}
+
+    # Clock inverter turns the latch tail on
+    t_clock = caps["clkb"] * (vdd / 2) / abs(values["M20_ion"])
+
+    # Preamp integrates until Di has fallen to mid-rail, where the latch input devices let go
+    itail = abs(values["tail_id"])
+    gm_id = values["pair_gm"] / abs(values["pair_id"])
+    c_di = caps["dip"]
+    kick = values["M3_cgg"] * vdd / c_di
+    t_pre = c_di * (vdd / 2 + kick) / (itail / 2)
+    gain = gm_id * (vdd / 2)
+
+    # Latch regenerates from the Di difference passed on by M9 and M10
+    c_latch = node_capacitance("lp", devices, values, 0.0)
+    gm_latch = values["M5_gm"] + values["M7_gm"]
+    tau = c_latch / gm_latch
+    dv0 = gain * 1e-3 * values["M9_gm"] / gm_latch
+    t_latch = tau * math.log((vdd / 2) / dv0)
+
+    # Two inverters into their loads, each to half swing at full drive
+    t_inverters = caps["xp"] * (vdd / 2) / abs(values["M12_ion"]) + caps["outp"] * (vdd / 2) / abs(values["M13_ion"])
+
+    result.terms["decision_ps"] = {
+        "clock inverter": t_clock * 1e12,
+        "preamp integration": t_pre * 1e12,
+        "latch regeneration": t_latch * 1e12,
+        "inverters": t_inverters * 1e12,
+    }
+    result.terms["preamp"] = {
+        "tail current uA": itail * 1e6,
+        "tail voltage V": values["tail_voltage"],
+        "reset kick on Di V": kick,
+        "latch tail current uA": abs(values["ltail_id"]) * 1e6,
+        "pair gm/ID 1/V": gm_id,
+        "preamp gain": gain,
+        "latch tau ps": tau * 1e12,
+        "latch start mV": dv0 * 1e3,
+    }
+    result.figures["tdec_ns"] = (t_clock + t_pre + t_latch + t_inverters) * 1e9
+
+    # Latch tail current runs through M9 or M10 to ground until the preamp lets go
+    charges["latch crowbar"] = abs(values["ltail_id"]) * t_pre
+    result.terms["charge_fc"]["latch crowbar"] = charges["latch crowbar"] * 1e15
+    result.figures["idd_ua"] = sum(charges.values()) * fclk * 1e6
+    return result
+
+
+def estimates(sizing_path, spec_path, run_root, corners=None):
+    spec = load_spec(spec_path)
+    kit = load_kit(spec.kit)
+    devices = read_devices(sizing_path)
+    chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
+    if corners and len(chosen) != len(set(corners)):
+        raise LlasizeError(f"corners {', '.join(corners)} are not all in {spec.limits_path}")
+    results = []
+    for corner in chosen:
+        print(f"first order: corner {corner.name}", flush=True)
+        results.append(estimate(kit, corner, devices, Path(run_root) / corner.name))
+    return results
+
+
+def report(results):
+    lines = ["| Corner | vdd (V) | vcm (V) | Supply current (uA) | Decision time (ns) |", "|---|---|---|---|---|"]
+    for result in results:
+        lines.append(f"| {result.corner} | {result.vdd:g} | {result.vcm:g} | {result.figures['idd_ua']:.1f} | {result.figures['tdec_ns']:.3f} |")
+    for result in results:
+        lines.append("")
+        lines.append(f"Terms at {result.corner}:")
+        for group, terms in result.terms.items():
+            text = ", ".join(f"{name} {value:.3g}" for name, value in terms.items())
+            lines.append(f"- {group}: {text}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.comparator.first_order")
+    parser.add_argument("--sizing", default="designs/dtc_sky130/sizing.toml")
+    parser.add_argument("--spec", default="specs/dtc_sky130.toml")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--run-dir", default="build/first_order")
+    arguments = parser.parse_args(argv)
+    try:
+        results = estimates(arguments.sizing, arguments.spec, arguments.run_dir, arguments.corner)
+    except LlasizeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(report(results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
