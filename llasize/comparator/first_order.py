@@ -205,7 +205,27 @@ def estimate(kit, corner, devices, run_dir):
     return result
 
 
-def estimates(sizing_path, spec_path, run_root, corners=None):
+def pair_offset(kit, corner, devices, current, run_dir, samples=40, seed=1):
+    """Sigma of the input pair's VGS difference over mismatch samples, each pair diode-connected at its current."""
+    lines = ["Input pair mismatch samples", f".options seed={seed}", corner_models(kit, corner, mismatch=True).rstrip()]
+    for k in range(samples):
+        lines.append(f"i{k}a 0 a{k} {current:g}")
+        lines.append(f"i{k}b 0 b{k} {current:g}")
+        lines.append(instance(kit, f"a{k}", devices["M1"], f"a{k}", f"a{k}", "0", "0"))
+        lines.append(instance(kit, f"b{k}", devices["M2"], f"b{k}", f"b{k}", "0", "0"))
+    labels = [f"dvgs{k}" for k in range(samples)]
+    lines += [".control", "op"]
+    for k in range(samples):
+        lines.append(f"let dvgs{k} = 1000*(v(a{k}) - v(b{k}))")
+        lines.append(f'echo "dvgs{k} = $&dvgs{k}"')
+    lines += [".endc", ".end"]
+    values = run_deck("\n".join(lines) + "\n", run_dir, kit, expect=labels, name="pair_mismatch")
+    differences = [values[label] for label in labels]
+    mean = sum(differences) / samples
+    return math.sqrt(sum((value - mean) ** 2 for value in differences) / (samples - 1))
+
+
+def estimates(sizing_path, spec_path, run_root, corners=None, offset=False):
     spec = load_spec(spec_path)
     kit = load_kit(spec.kit)
     devices = read_devices(sizing_path)
@@ -215,7 +235,12 @@ def estimates(sizing_path, spec_path, run_root, corners=None):
     results = []
     for corner in chosen:
         print(f"first order: corner {corner.name}", flush=True)
-        results.append(estimate(kit, corner, devices, Path(run_root) / corner.name))
+        result = estimate(kit, corner, devices, Path(run_root) / corner.name)
+        if offset and corner.process == "tt":
+            current = result.terms["preamp"]["tail current uA"] * 1e-6 / 2
+            sigma = pair_offset(kit, corner, devices, current, Path(run_root) / "pair_mismatch")
+            result.figures["pair_offset_sigma_mv"] = sigma
+        results.append(result)
     return results
 
 
@@ -223,6 +248,10 @@ def report(results):
     lines = ["| Corner | vdd (V) | vcm (V) | Supply current (uA) | Decision time (ns) |", "|---|---|---|---|---|"]
     for result in results:
         lines.append(f"| {result.corner} | {result.vdd:g} | {result.vcm:g} | {result.figures['idd_ua']:.1f} | {result.figures['tdec_ns']:.3f} |")
+    for result in results:
+        if "pair_offset_sigma_mv" in result.figures:
+            lines.append("")
+            lines.append(f"Input pair offset sigma at {result.corner}: {result.figures['pair_offset_sigma_mv']:.2f} mV (40 mismatch samples)")
     for result in results:
         lines.append("")
         lines.append(f"Terms at {result.corner}:")
@@ -238,9 +267,10 @@ def main(argv=None):
     parser.add_argument("--spec", default="specs/dtc_sky130.toml")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--run-dir", default="build/first_order")
+    parser.add_argument("--offset", action="store_true", help="also run 40 mismatch samples of the input pair at the typical corner")
     arguments = parser.parse_args(argv)
     try:
-        results = estimates(arguments.sizing, arguments.spec, arguments.run_dir, arguments.corner)
+        results = estimates(arguments.sizing, arguments.spec, arguments.run_dir, arguments.corner, arguments.offset)
     except LlasizeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

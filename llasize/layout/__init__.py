@@ -32,14 +32,15 @@ def build_layout(kit_name, block, sizing=None, output=None, log=print):
     log(f"layout: Magic drew {len(files)} unit cells into {output / 'cells'}")
 
     # Place at several band widths and keep the smallest
-    best = None
+    best = build_block(kit, devices, files, cell_name, ports)
+    widest = max((row["box"][2] - row["box"][0] for row in best[1]["rows"]), default=0.0)
     for factor in WIDTH_FACTORS:
-        drawing, device_map = build_block(kit, devices, files, cell_name, ports, band_width=None)
         if factor != 1.0:
-            widest = max(row["box"][2] - row["box"][0] for row in device_map["rows"]) if device_map["rows"] else 0.0
             drawing, device_map = build_block(kit, devices, files, cell_name, ports, band_width=widest * factor)
+        else:
+            drawing, device_map = best
         log(f"layout: band width factor {factor:.2f} gives {device_map['area_um2']:.1f} um2")
-        if best is None or device_map["area_um2"] < best[1]["area_um2"]:
+        if device_map["area_um2"] < best[1]["area_um2"]:
             best = (drawing, device_map)
     drawing, device_map = best
 

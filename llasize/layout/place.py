@@ -105,14 +105,32 @@ class Drawing:
         self.top.shapes(self.layer(name)).insert(box)
         return (box.left, box.bottom, box.right, box.top)
 
-    def via(self, x, y):
-        """Via1 with met1 enclosure long in y and met2 enclosure long in x."""
+    def via(self, x, y, met1_across=False):
+        """Via1 with met2 enclosure long in x and met1 enclosure long in y, or in x when met1_across."""
         half = self.rules["via_size"] / 2
         side = half + self.rules["via_enclosure"]
         end = half + self.rules["via_end_enclosure"]
         self.rect("via1", x - half, y - half, x + half, y + half)
-        self.rect("met1", x - side, y - end, x + side, y + end)
+        if met1_across:
+            self.rect("met1", x - end, y - side, x + end, y + side)
+        else:
+            self.rect("met1", x - side, y - end, x + side, y + end)
         self.rect("met2", x - end, y - side, x + end, y + side)
+
+    def via2(self, x, y):
+        """Via2 with met2 enclosure long in x and a square met3 pad."""
+        half = self.rules["via2_size"] / 2
+        side = half + self.rules["via2_enclosure"]
+        end = half + self.rules["via2_end_enclosure"]
+        self.rect("via2", x - half, y - half, x + half, y + half)
+        self.rect("met2", x - end, y - side, x + end, y + side)
+
+    def spine(self, x, y1, y2):
+        """Met3 spine as wide as a via2 pad, lengthened to the minimum met3 area."""
+        half = self.rules["via2_size"] / 2 + self.rules["met3_enclosure"]
+        length = max(y2 - y1 + 2 * half, self.rules["met3_min_area"] / (2 * half))
+        middle = (y1 + y2) / 2
+        self.rect("met3", x - half, middle - length / 2, x + half, middle + length / 2)
 
     def text(self, name, label, x, y):
         self.top.shapes(self.layer(name)).insert(db.DText(label, db.DTrans(self.snap(x), self.snap(y))))
@@ -264,8 +282,8 @@ def fill_bands(segments, kind, width):
 
 # Band routing
 
-def plan_band(band, rules, spacing):
-    """Place the items of a band around y = 0 and give every net a track."""
+def arrange_band(band, spacing):
+    """Put the segments of a band side by side from x = 0 and return the band width."""
     x = 0.0
     band.items = []
     for segment in band.segments:
@@ -275,33 +293,109 @@ def plan_band(band, rules, spacing):
             item.y = 0.0
             band.items.append(item)
         x += segment.width + spacing
+    return x - spacing
 
+
+def via_points(band):
+    """X of every via that a band needs, keyed by role ("g" or "sd") and net."""
+    points = {}
+    for item in band.items:
+        for stripe, role in zip(item.shape.stripes, item.shape.roles):
+            points.setdefault(("sd", item.nets[role]), []).append(item.x + centre(stripe)[0])
+        points.setdefault(("g", item.nets["g"]), []).append(item.x + centre(union(item.shape.gates))[0])
+    return points
+
+
+def choose_spines(drawing, bands, rail_nets, bounds):
+    """Give every net with more than one track the x of its met3 spine.
+
+    A spine goes where it lengthens the tracks of its net least, and the spines are then pushed apart to the met3 pitch.
+    """
+    rules = drawing.rules
+    pitch = rules["via2_size"] + 2 * rules["met3_enclosure"] + rules["met3_spacing"]
+    spans = {}
+    for band in bands:
+        for (role, net), xs in via_points(band).items():
+            if net not in rail_nets:
+                spans.setdefault(net, []).append((min(xs), max(xs)))
+
+    # Find the best x of each spine on its own
+    targets = {}
+    for net, intervals in spans.items():
+        if len(intervals) < 2:
+            continue
+        middle = sum(low + high for low, high in intervals) / (2 * len(intervals))
+        options = [middle] + [value for interval in intervals for value in interval]
+        scored = [(round(track_reach(x, intervals), 4), abs(x - middle), x) for x in options]
+        targets[net] = drawing.snap(min(scored)[2])
+
+    # Push the spines apart, left to right and then back from the right bound
+    lower, upper = drawing.snap(bounds[0]), drawing.snap(bounds[1])
+    order = sorted(targets, key=lambda n: (targets[n], n))
+    placed = {}
+    x = -math.inf
+    for net in order:
+        x = max(targets[net], x + pitch, lower)
+        placed[net] = x
+    limit = upper
+    for net in reversed(order):
+        placed[net] = min(placed[net], limit)
+        limit = placed[net] - pitch
+    if order and placed[order[0]] < lower:
+        raise LayoutError(f"{len(order)} spines do not fit across the block")
+    return {net: drawing.snap(x) for net, x in placed.items()}
+
+
+def track_reach(x, intervals):
+    """Total length by which the tracks of the intervals grow to reach x."""
+    return sum(max(0.0, low - x) + max(0.0, x - high) for low, high in intervals)
+
+
+def plan_tracks(band, rules, rail_nets, spine_x):
+    """Give every net of a band a gate or source and drain track, and set the band's height."""
     pitch = rules["track_pitch"]
     pad = rules["via_size"] / 2 + rules["via_end_enclosure"]
     clear = pad * 2 + rules["wire_width"]
 
-    # Order nets by how many stubs they carry
-    sd_count, gate_count = {}, {}
-    for item in band.items:
-        for role in item.shape.roles:
-            net = item.nets[role]
-            sd_count[net] = sd_count.get(net, 0) + 1
-        net = item.nets["g"]
-        gate_count[net] = gate_count.get(net, 0) + 1
-    gate_nets = sorted(gate_count, key=lambda n: (-gate_count[n], n))
-    sd_nets = sorted(sd_count, key=lambda n: (-sd_count[n], n))
+    # Span each net's vias and its spine
+    spans = {"g": {}, "sd": {}}
+    for (role, net), xs in via_points(band).items():
+        if net in spine_x:
+            xs = xs + [spine_x[net]]
+        spans[role][net] = (min(xs), max(xs))
 
     gate_top = min(centre(gate)[1] for item in band.items for gate in item.shape.gates)
     stripe_bottom = max(stripe[1] for item in band.items for stripe in item.shape.stripes)
     sd_base = max(stripe_bottom + pad, gate_top + clear)
-    band.gate_tracks = {net: gate_top - k * pitch for k, net in enumerate(gate_nets)}
-    band.sd_tracks = {net: sd_base + k * pitch for k, net in enumerate(sd_nets)}
+    band.gate_tracks = {net: gate_top - k * pitch for net, k in pack_tracks(spans["g"], rail_nets, rules).items()}
+    band.sd_tracks = {net: sd_base + k * pitch for net, k in pack_tracks(spans["sd"], rail_nets, rules).items()}
 
     cells = union(item.box(item.shape.bbox) for item in band.items)
     margin = pad + rules["wire_width"] / 2
     band.bottom = min(cells[1] - rules["ring_clearance"] / 2, min(band.gate_tracks.values()) - margin)
     band.top = max(cells[3] + rules["ring_clearance"] / 2, max(band.sd_tracks.values()) + margin)
-    return x - spacing
+
+
+def pack_tracks(spans, rail_nets, rules):
+    """Share tracks between nets whose spans clear each other, taking the nets by their left edge.
+
+    Every span is widened by a via2 pad at each end. Rail spans run to the right edge, where their ring strap is.
+    """
+    reach = rules["via2_size"] / 2 + rules["via2_end_enclosure"]
+    ends = []
+    index = {}
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        low = spans[net][0] - reach
+        high = math.inf if net in rail_nets else spans[net][1] + reach
+        for k, right in enumerate(ends):
+            if low - right >= rules["metal_spacing"]:
+                ends[k] = high
+                index[net] = k
+                break
+        else:
+            index[net] = len(ends)
+            ends.append(high)
+    return index
 
 
 def shift_band(band, dy):
@@ -316,7 +410,7 @@ def shift_band(band, dy):
 def draw_band(drawing, band, wires):
     """Draw stubs and vias of a band and collect the points each track must reach."""
     rules = drawing.rules
-    half = rules["stub_width"] / 2
+    half = rules["via_size"] / 2 + rules["via_enclosure"]
     pad = rules["via_size"] / 2 + rules["via_end_enclosure"]
     for item in band.items:
         drawing.top.insert(db.DCellInstArray(item.shape.cell, db.DTrans(drawing.snap(item.x), drawing.snap(item.y))))
@@ -338,10 +432,28 @@ def draw_band(drawing, band, wires):
         net = item.nets["g"]
         y = band.gate_tracks[net]
         x = (bar[0] + bar[2]) / 2
-        if y - pad < bar[1]:
-            drawing.rect("met1", x - half, y - pad, x + half, bar[1] + 0.01)
-        drawing.via(x, y)
+        if y >= bar[1]:
+            # Turn the long met1 enclosure across a via that lands on the bar, so it keeps clear of the strips above.
+            drawing.via(x, y, met1_across=True)
+        else:
+            drawing.rect("met1", x - half, y, x + half, bar[1] + 0.01)
+            drawing.via(x, y)
         wires.setdefault((net, y), []).append(x)
+
+
+# Implant
+
+def draw_implant(drawing, bands, kind):
+    """Cover every band with one implant box and join boxes that sit closer than the implant spacing."""
+    boxes = sorted((union(item.box(item.shape.implant) for item in band.items) for band in bands), key=lambda box: box[1])
+    merged = []
+    for box in boxes:
+        if merged and box[1] - merged[-1][3] < drawing.rules["implant_spacing"]:
+            merged[-1] = union([merged[-1], box])
+        else:
+            merged.append(box)
+    for box in merged:
+        drawing.rect(IMPLANT[kind], *box)
 
 
 # Guard rings
@@ -382,7 +494,18 @@ def draw_ring(drawing, inner, kind, net):
     drawing.rect("met1", *strap)
     for position in spaced(outer[1] + edge, outer[3] - edge, size, rules["mcon_pitch"]):
         drawing.rect("mcon", x2 + width / 2 - size / 2, position, x2 + width / 2 + size / 2, position + size)
-    return {"type": kind, "net": net, "inner": list(inner), "outer": list(outer), "sides": [list(side) for side in shapes], "strap": list(strap)}
+    return {
+        "type": kind,
+        "net": net,
+        "inner": rounded(inner),
+        "outer": rounded(outer),
+        "sides": [rounded(side) for side in shapes],
+        "strap": rounded(strap),
+    }
+
+
+def rounded(box):
+    return [round(value, 4) for value in box]
 
 
 def spaced(lower, upper, size, step):
@@ -412,19 +535,28 @@ def build_block(kit, devices, files, cell_name, ports, band_width=None):
     widths = {}
     for kind in bands:
         for band in bands[kind]:
-            widths[id(band)] = plan_band(band, rules, spacing)
+            widths[id(band)] = arrange_band(band, spacing)
     inner_width = max(widths.values())
 
     # Centre every band in the common width
     for kind in bands:
         for band in bands[kind]:
-            offset = (inner_width - widths[id(band)]) / 2
+            offset = drawing.snap((inner_width - widths[id(band)]) / 2)
             for item in band.items:
                 item.x += offset
 
-    # Stack the NMOS region, then the PMOS region in its well
+    # Choose the spines, then the tracks that they join
     tap = rules["tap_width"]
     clearance = rules["ring_clearance"]
+    left = -clearance
+    right = inner_width + clearance
+    inset = rules["via2_size"] / 2 + rules["via2_end_enclosure"]
+    every_band = [band for kind in bands for band in bands[kind]]
+    spine_x = choose_spines(drawing, every_band, (ground, supply), (left - tap + inset, right + tap - inset))
+    for band in every_band:
+        plan_tracks(band, rules, (ground, supply), spine_x)
+
+    # Stack the NMOS region, then the PMOS region in its well
     well = rules["nwell_tap_enclosure"]
     regions = []
     y = 0.0
@@ -444,12 +576,11 @@ def build_block(kit, devices, files, cell_name, ports, band_width=None):
         regions.append((kind, bottom, top))
         y = top + tap + (well if kind == "pmos" else 0.0)
 
-    left = -clearance
-    right = inner_width + clearance
     wires = {}
     for kind in bands:
         for band in bands[kind]:
             draw_band(drawing, band, wires)
+        draw_implant(drawing, bands[kind], kind)
 
     # Rings and the well
     rings = []
@@ -462,35 +593,44 @@ def build_block(kit, devices, files, cell_name, ports, band_width=None):
             nwell = drawing.rect("nwell", left - tap - well, bottom - tap - well, right + tap + well, top + tap + well)
     ring_of = {ring["net"]: ring for ring in rings}
 
-    # Nets that need a spine
-    channels = {}
-    for net, y in wires:
-        channels.setdefault(net, []).append(y)
-    spine_nets = [net for net in sorted(channels, key=lambda n: min(channels[n])) if net not in ring_of and len(channels[net]) > 1]
-    outermost = right + tap + (well if nwell else 0.0)
-    spine_x = {net: outermost + rules["spine_clearance"] + k * rules["spine_pitch"] for k, net in enumerate(spine_nets)}
-
-    # Draw tracks, rail ties and spines
+    # Tie the rail tracks to their ring straps
     end = rules["via_size"] / 2 + rules["via_end_enclosure"]
+    side = rules["via_size"] / 2 + rules["via_enclosure"]
     wire = rules["wire_width"] / 2
-    tracks = {}
-    for (net, y), points in wires.items():
-        ends = list(points)
+    ends = {key: list(points) for key, points in wires.items()}
+    for (net, y), points in ends.items():
         if net in ring_of:
             tie = ring_of[net]["strap"]
             tie_x = (tie[0] + tie[2]) / 2
             if not tie[1] + end < y < tie[3] - end:
                 raise LayoutError(f"rail track {net} at y = {y:.3f} lies outside its ring")
             drawing.via(tie_x, y)
-            ends.append(tie_x)
-        elif net in spine_x:
-            drawing.via(spine_x[net], y)
-            ends.append(spine_x[net])
-        track = drawing.rect("met2", min(ends) - end, y - wire, max(ends) + end, y + wire)
-        tracks.setdefault(net, []).append(track)
+            points.append(tie_x)
+
+    # Join the tracks of every other net with its spine
+    channels = {}
+    for net, y in ends:
+        channels.setdefault(net, []).append(y)
     for net, x in spine_x.items():
-        ys = channels[net]
-        drawing.rect("met1", x - wire, min(ys) - end, x + wire, max(ys) + end)
+        for y in channels[net]:
+            drawing.via2(x, y)
+            ends[(net, y)].append(x)
+        drawing.spine(x, min(channels[net]), max(channels[net]))
+
+    # Draw the tracks
+    tracks = {}
+    for (net, y), points in ends.items():
+        track = drawing.rect("met2", min(points) - end, y - wire, max(points) + end, y + wire)
+        tracks.setdefault(net, []).append(track)
+
+        # Bridge via pads closer than the metal spacing, because the gap between them counts as a notch.
+        reach = {drawing.snap(x): end for x in points}
+        if net in spine_x:
+            reach[drawing.snap(spine_x[net])] = rules["via2_size"] / 2 + rules["via2_end_enclosure"]
+        points = sorted(reach)
+        for a, b in zip(points, points[1:]):
+            if b - a - reach[a] - reach[b] < rules["metal_spacing"]:
+                drawing.rect("met2", a, y - side, b, y + side)
 
     # Label every port on met2
     labels = {}
@@ -526,8 +666,8 @@ def build_block(kit, devices, files, cell_name, ports, band_width=None):
                     "group": item.group,
                     "row": item.row,
                     "band": f"{kind}{number}",
-                    "box": [round(v, 4) for v in item.box(item.shape.bbox)],
-                    "diff": [round(v, 4) for v in item.box(item.shape.diff)],
+                    "box": rounded(item.box(item.shape.bbox)),
+                    "diff": rounded(item.box(item.shape.diff)),
                     "nets": item.nets,
                 })
             for segment in band.segments:
@@ -538,8 +678,8 @@ def build_block(kit, devices, files, cell_name, ports, band_width=None):
                 device_map["rows"].append({
                     "name": segment.name,
                     "type": kind,
-                    "box": [round(v, 4) for v in row],
-                    "centre": [round(v, 4) for v in centre(row)],
+                    "box": rounded(row),
+                    "centre": rounded(centre(row)),
                     "order": [item.name for item in segment.items],
                 })
     return drawing, device_map
