@@ -14,7 +14,10 @@ from llasize.spice import corner_models, run_deck
 
 # Nodes that swing once per cycle, with the swing as a fraction of the rail or a formula below
 SWITCHED = ("dip", "din", "lp", "xp", "outp", "clkb")
-RAILS = ("vdd", "vss")
+BOLTZMANN = 1.380649e-23
+
+# Channel noise factor of the input pair, taken at 1 to stay on the safe side
+GAMMA = 1.0
 PORT_LOADS = ("outp", "outn")
 
 
@@ -168,7 +171,7 @@ def estimate(kit, corner, devices, run_dir):
     c_di = caps["dip"]
     kick = values["M3_cgg"] * vdd / c_di
     t_pre = c_di * (vdd / 2 + kick) / (itail / 2)
-    gain = gm_id * (vdd / 2)
+    gain = gm_id * (vdd / 2 + kick)
 
     # Latch regenerates from the Di difference passed on by M9 and M10
     c_latch = node_capacitance("lp", devices, values, 0.0)
@@ -197,6 +200,18 @@ def estimate(kit, corner, devices, run_dir):
         "latch start mV": dv0 * 1e3,
     }
     result.figures["tdec_ns"] = (t_clock + t_pre + t_latch + t_inverters) * 1e9
+
+    # Input-referred noise of the preamp integration, the Di reset and the latch
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    preamp = 4 * kt * GAMMA / (gm_id * c_di * (vdd / 2 + kick))
+    reset = 2 * kt / c_di / gain**2
+    latch = 2 * kt / c_latch / gain**2
+    result.terms["noise_uv"] = {
+        "preamp": math.sqrt(preamp) * 1e6,
+        "reset": math.sqrt(reset) * 1e6,
+        "latch": math.sqrt(latch) * 1e6,
+    }
+    result.figures["vn_mv"] = math.sqrt(preamp + reset + latch) * 1e3
 
     # Latch tail current runs through M9 or M10 to ground until the preamp lets go
     charges["latch crowbar"] = abs(values["ltail_id"]) * t_pre
@@ -245,9 +260,10 @@ def estimates(sizing_path, spec_path, run_root, corners=None, offset=False):
 
 
 def report(results):
-    lines = ["| Corner | vdd (V) | vcm (V) | Supply current (uA) | Decision time (ns) |", "|---|---|---|---|---|"]
+    lines = ["| Corner | vdd (V) | vcm (V) | Supply current (uA) | Decision time (ns) | Noise (mV) |", "|---|---|---|---|---|---|"]
     for result in results:
-        lines.append(f"| {result.corner} | {result.vdd:g} | {result.vcm:g} | {result.figures['idd_ua']:.1f} | {result.figures['tdec_ns']:.3f} |")
+        figures = result.figures
+        lines.append(f"| {result.corner} | {result.vdd:g} | {result.vcm:g} | {figures['idd_ua']:.1f} | {figures['tdec_ns']:.3f} | {figures['vn_mv']:.2f} |")
     for result in results:
         if "pair_offset_sigma_mv" in result.figures:
             lines.append("")
