@@ -1,0 +1,28 @@
+# Design review findings
+
+This table follows the findings of the design review of the architecture (R1 to R12) and the cases of the second review of the plan. Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
+
+## Findings R1 to R12
+
+| Id | Finding | Covered by | State |
+|---|---|---|---|
+| R1 | xschem's export writes a commented top cell and absolute paths | `tests/test_render.py` renders the views from two project copies and two working folders and compares every file; the netlist is exported with `top_is_subckt`; `[[rebuilt]]` in `signoff/dtc_sky130.toml` holds the committed views to the ones that CI renders into `build/designs/` | covered for the SKY130 comparator |
+| R2 | SG13G2 rppd needs every OSDI file of the kit | `tests/test_spice.py` checks that the SG13G2 `.spiceinit` loads every OSDI file and runs one rppd and MOS deck; the characterisation test of rppd is not built yet (`llasize:characterise:sg13g2`) | partly covered |
+| R3 | Magic's generators differ from the plan | every generator call passes `guard 0` from the kit file, and DRC and LVS of the SKY130 comparator pass in `signoff run`; the resistor generators are not used yet (`ladder_sky130:*`, `ladder_sg13g2:*`) | partly covered |
+| R4 | A ladder sized from INL alone fails DNL | not built yet (`ladder_sky130:*`, `ladder_sg13g2:*`) | open |
+| R5 | The decision bench waited for a crossing that never happens | the `decision` bench times the expected output in each polarity, and a losing output above VDD/2 at any time while the clock is high fails the run; `tests/test_benches.py` runs it with the inputs swapped, with a stand-in whose losing output glitches to 0.52 and 1.0 of VDD (fails) and to 0.48 of VDD (passes), and with unequal polarity delays in both orders; `signoff run` runs it at the three corners on the extracted netlist | covered |
+| R6 | The sizer never saw the extreme corners | the first-order estimates in `llasize/comparator/first_order.py` are taken at every locked corner with its process, supply, temperature and vcm, and the decision bench also runs vcm at VDD/2 and VDD of each corner; the table-driven predictions are not built yet (`llasize:sizer`, `llasize:predictions-check`) | partly covered |
+| R7 | Two planted faults had no rebuild path | `llasize comparator --render` writes every view from a given sizing file, and `make layout` draws from the same file; the two faults are not built yet (`llasize:fault:dtc_sky130:quartered-pair`, `llasize:fault:dtc_sky130:halved-area-term`) | partly covered |
+| R8 | The offset ramp can end without a flip | not built yet (`llasize:offset-bench`, `dtc_sky130:spec:offset_sigma`) | open |
+| R9 | Pending rows for unmet stretch rows break `signoff run` | the kickback stretch row is listed as `llasize:stretch:dtc_sky130:kickback`, not under a sign-off key; CI's whole `signoff run` would fail on a row with nothing failing under it | covered for the SKY130 comparator |
+| R10 | The ladder's low-side driver cannot reach 1% of R | not built yet (`ladder_sky130:*`, `ladder_sg13g2:*`) | open |
+| R11 | CI could not afford the offset Monte Carlo | `.ci/run` prints the wall time of every step; the offset bench is not built yet, so its cost is not measured (`llasize:offset-bench`) | partly covered |
+| R12 | The sizing search had no margin to read | the design targets are written into `designs/dtc_sky130/sizing.toml`, and `tests/test_benches.py` reads them back and checks that each lies inside its limit | covered for the hand sizing; the search is not built yet (`llasize:sizer`) |
+
+## Cases of the second review
+
+| Case | What held | Covered by | State |
+|---|---|---|---|
+| 1. Decision time read from a glitch | It held for the plan's bench, which checked the losing output only at the end of the clock-high phase. | The bench now takes the losing output's peak over the whole clock-high phase of every cycle, at every corner and in both polarities, and fails the run above VDD/2; the glitch stand-in in `tests/cases/glitch_dtc.spice` shows it | fixed |
+| 2. Noise figure leaves out latch and reset noise | The noise bench is not built. The rule is written into the reason of `dtc_sky130:spec:noise`. The first-order calculation already carries all three terms (preamp integration, reset kT/C and latch kT/C, the last two divided by the preamp gain at each corner), so the bench has a separate hand calculation to be checked against. | `llasize/comparator/first_order.py` | not built yet, listed |
+| 3. Input range ends never simulated | It held. With the first sizing, the slow cold corner at vcm = VDD (1.62 V) gave wrong decisions. The preamp tail was made current-limiting (Mtail1 W 1 um, L 0.5 um). | The decision bench runs the corner's vcm and then VDD/2 and VDD of the corner's supply, in both polarities, and the own row `decision_time_range` holds the range ends to 1.5 ns at every corner; the offset bench at both ends and the crossings are in the reasons of `dtc_sky130:spec:offset_sigma` and `llasize:crossings` | fixed for decision time, the rest listed |
