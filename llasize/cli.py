@@ -3,11 +3,11 @@
 import argparse
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.kits import load_kit
+from llasize.sizing import read_sizing
 
 EXIT_ERROR = 2
 EXIT_PENDING = 3
@@ -28,13 +28,9 @@ def comparator(args):
     if args.render is None:
         raise Pending("the comparator sizer", "llasize:sizer")
     sizing_path = Path(args.render)
-    if not sizing_path.is_file():
-        raise LlasizeError(f"sizing file {sizing_path} not found")
-    try:
-        with sizing_path.open("rb") as handle:
-            sizing = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise LlasizeError(f"{sizing_path}: not valid TOML ({error})") from None
+    sizing = read_sizing(sizing_path)
+    if sizing["kit"] != args.kit:
+        raise LlasizeError(f"sizing file {sizing_path} is for kit {sizing['kit']}, not {args.kit}")
     block = sizing.get("block", "dtc")
     out_dir = Path(args.out) if args.out else Path("build/designs") / f"{block}_{args.kit}"
 

@@ -80,6 +80,14 @@ def test_render_of_missing_sizing_fails(in_root, capsys):
     assert "designs/none/sizing.toml" in error
 
 
+def test_render_for_another_kit_fails(in_root, capsys):
+    status = main(["comparator", "--kit", "sg13g2", "--render", "designs/dtc_sky130/sizing.toml"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2
+    assert "is for kit sky130, not sg13g2" in error
+
+
 def test_module_entry_point(in_root):
     result = subprocess.run(
         [sys.executable, "-m", "llasize", "sar", "--kit", "nokit"],

@@ -12,7 +12,7 @@ def test_missing_sizing_file_fails(root, tmp_path):
     with pytest.raises(LlasizeError) as caught:
         read_devices(tmp_path / "nosuch.toml")
     print(caught.value)
-    assert "does not exist" in str(caught.value)
+    assert "not found" in str(caught.value)
 
 
 def test_garbled_sizing_file_fails(tmp_path):

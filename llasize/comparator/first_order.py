@@ -3,12 +3,12 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.kits import load_kit
+from llasize.sizing import read_sizing
 from llasize.spec import load_spec
 from llasize.spice import corner_models, run_deck
 
@@ -32,13 +32,7 @@ class Estimate:
 
 
 def read_devices(sizing_path):
-    try:
-        with Path(sizing_path).open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise LlasizeError(f"sizing file {sizing_path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LlasizeError(f"sizing file {sizing_path} is not valid TOML: {error}") from None
+    data = read_sizing(sizing_path)
     devices = {entry["name"]: entry for entry in data.get("device", [])}
     needed = {"Mtail1", "M1", "M2", "M5", "M7", "M9", "Mtail2"}
     missing = needed - devices.keys()
