@@ -91,24 +91,28 @@ def test_decision_bench_reports_the_worse_polarity(root, tmp_path, dp, dn):
     assert figures["tdec_range_ns"] == pytest.approx(0.6, abs=0.02)
 
 
-def test_supply_current_against_hand_calculation(root, tmp_path):
-    deck, kit = runnable(root, "supply")
-    simulated = run_deck(deck, tmp_path / "bench", kit, expect=["idd_ua"], name="supply")["idd_ua"]
+def simulated_and_hand(root, tmp_path, bench, figure):
+    """One bench figure at tt and its first-order estimate, with the estimate's terms."""
+    deck, kit = runnable(root, bench)
+    simulated = run_deck(deck, tmp_path / "bench", kit, expect=[figure], name=bench)[figure]
     hand = estimates(root / DESIGN / "sizing.toml", root / "specs/dtc_sky130.toml", tmp_path / "hand", ["tt"])[0]
-    ratio = simulated / hand.figures["idd_ua"]
-    print(f"tt: simulated {simulated:.1f} uA, hand {hand.figures['idd_ua']:.1f} uA, ratio {ratio:.2f}")
-    print("charge per cycle (fC):", {name: round(value, 1) for name, value in hand.terms["charge_fc"].items()})
+    return simulated, hand.figures[figure], hand.terms
+
+
+def test_supply_current_against_hand_calculation(root, tmp_path):
+    simulated, hand, terms = simulated_and_hand(root, tmp_path, "supply", "idd_ua")
+    ratio = simulated / hand
+    print(f"tt: simulated {simulated:.1f} uA, hand {hand:.1f} uA, ratio {ratio:.2f}")
+    print("charge per cycle (fC):", {name: round(value, 1) for name, value in terms["charge_fc"].items()})
     assert 0.75 < ratio < 1.33
 
 
-@pytest.mark.xfail(reason="listed miss: the hand decision time is about half the simulated one", strict=False)
+@pytest.mark.xfail(reason="listed miss in tests/misses.md: the hand decision time is too low", strict=False)
 def test_decision_time_against_hand_calculation(root, tmp_path):
-    deck, kit = runnable(root, "decision")
-    simulated = run_deck(deck, tmp_path / "bench", kit, expect=["tdec_ns"], name="decision")["tdec_ns"]
-    hand = estimates(root / DESIGN / "sizing.toml", root / "specs/dtc_sky130.toml", tmp_path / "hand", ["tt"])[0]
-    ratio = simulated / hand.figures["tdec_ns"]
-    print(f"tt: simulated {simulated:.3f} ns, hand {hand.figures['tdec_ns']:.3f} ns, ratio {ratio:.2f}")
-    print("terms (ps):", {name: round(value) for name, value in hand.terms["decision_ps"].items()})
+    simulated, hand, terms = simulated_and_hand(root, tmp_path, "decision", "tdec_ns")
+    ratio = simulated / hand
+    print(f"tt: simulated {simulated:.3f} ns, hand {hand:.3f} ns, ratio {ratio:.2f}")
+    print("terms (ps):", {name: round(value) for name, value in terms["decision_ps"].items()})
     assert 0.75 < ratio < 1.33
 
 
