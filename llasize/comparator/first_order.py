@@ -214,14 +214,14 @@ def estimate(kit, corner, devices, run_dir):
     return result
 
 
-def pair_offset(kit, corner, devices, current, run_dir, samples=40, seed=1):
-    """Sigma of the input pair's VGS difference over mismatch samples, each pair diode-connected at its current."""
-    lines = ["Input pair mismatch samples", f".options seed={seed}", corner_models(kit, corner, mismatch=True).rstrip()]
+def pair_offset(kit, corner, first, second, current, run_dir, samples=40, seed=1):
+    """Sigma of a device pair's VGS difference over mismatch samples, each pair diode-connected at the current."""
+    lines = ["Device pair mismatch samples", f".options seed={seed}", corner_models(kit, corner, mismatch=True).rstrip()]
     for k in range(samples):
         lines.append(f"i{k}a 0 a{k} {current:g}")
         lines.append(f"i{k}b 0 b{k} {current:g}")
-        lines.append(instance(kit, f"a{k}", devices["M1"], f"a{k}", f"a{k}", "0", "0"))
-        lines.append(instance(kit, f"b{k}", devices["M2"], f"b{k}", f"b{k}", "0", "0"))
+        lines.append(instance(kit, f"a{k}", first, f"a{k}", f"a{k}", "0", "0"))
+        lines.append(instance(kit, f"b{k}", second, f"b{k}", f"b{k}", "0", "0"))
     labels = [f"dvgs{k}" for k in range(samples)]
     lines += [".control", "op"]
     for k in range(samples):
@@ -246,9 +246,13 @@ def estimates(sizing_path, spec_path, run_root, corners=None, offset=False):
         print(f"first order: corner {corner.name}", flush=True)
         result = estimate(kit, corner, devices, Path(run_root) / corner.name)
         if offset and corner.process == "tt":
-            current = result.terms["preamp"]["tail current uA"] * 1e-6 / 2
-            sigma = pair_offset(kit, corner, devices, current, Path(run_root) / "pair_mismatch")
-            result.figures["pair_offset_sigma_mv"] = sigma
+            preamp = result.terms["preamp"]
+            pair = pair_offset(kit, corner, devices["M1"], devices["M2"], preamp["tail current uA"] * 0.5e-6, Path(run_root) / "pair_mismatch")
+
+            # Refer the latch input devices to the input through the preamp gain
+            latch = pair_offset(kit, corner, devices["M9"], devices["M10"], preamp["latch tail current uA"] * 0.5e-6, Path(run_root) / "latch_mismatch")
+            result.terms["offset_mv"] = {"input pair": pair, "latch input devices": latch / preamp["preamp gain"]}
+            result.figures["offset_sigma_mv"] = math.sqrt(pair**2 + (latch / preamp["preamp gain"]) ** 2)
         results.append(result)
     return results
 
@@ -259,9 +263,9 @@ def report(results):
         figures = result.figures
         lines.append(f"| {result.corner} | {result.vdd:g} | {result.vcm:g} | {figures['idd_ua']:.1f} | {figures['tdec_ns']:.3f} | {figures['vn_mv']:.2f} |")
     for result in results:
-        if "pair_offset_sigma_mv" in result.figures:
+        if "offset_sigma_mv" in result.figures:
             lines.append("")
-            lines.append(f"Input pair offset sigma at {result.corner}: {result.figures['pair_offset_sigma_mv']:.2f} mV (40 mismatch samples)")
+            lines.append(f"Offset sigma at {result.corner}: {result.figures['offset_sigma_mv']:.2f} mV (40 mismatch samples of each device pair)")
     for result in results:
         lines.append("")
         lines.append(f"Terms at {result.corner}:")
@@ -277,7 +281,7 @@ def main(argv=None):
     parser.add_argument("--spec", default="specs/dtc_sky130.toml")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--run-dir", default="build/first_order")
-    parser.add_argument("--offset", action="store_true", help="also run 40 mismatch samples of the input pair at the typical corner")
+    parser.add_argument("--offset", action="store_true", help="also run 40 mismatch samples of the input pair and the latch input devices at the typical corner")
     arguments = parser.parse_args(argv)
     try:
         results = estimates(arguments.sizing, arguments.spec, arguments.run_dir, arguments.corner, arguments.offset)
