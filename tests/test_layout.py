@@ -1,5 +1,6 @@
 """Layout generator tests."""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -10,6 +11,12 @@ from llasize.layout.devices import LayoutError
 
 PROJECT = Path(__file__).resolve().parent.parent
 SIZING = PROJECT / "designs" / "dtc_sky130" / "sizing.toml"
+GRID = 0.005
+
+# Mirror partners, p half first
+DEVICE_PAIRS = {"M1": "M2", "M3": "M4", "M5": "M6", "M7": "M8", "M9": "M10", "M11": "M15", "M12": "M16", "M13": "M17", "M14": "M18"}
+NET_PAIRS = {"inp": "inn", "dip": "din", "lp": "ln", "xp": "xn", "outp": "outn"}
+CENTRED = ("Mtail1", "Mtail2", "M19", "M20")
 
 
 def sizing_devices():
@@ -53,8 +60,9 @@ def test_garbled_sizing_file(tmp_path):
 def test_finger_below_kit_minimum(tmp_path):
     narrow = tmp_path / "narrow.toml"
     text = SIZING.read_text()
-    assert 'name = "M12"' in text and "w = 0.42" in text
-    narrow.write_text(text.replace("w = 0.42", "w = 0.3", 1))
+    narrowed = re.sub(r'(name = "M12"\n(?:.*\n)*?)w = [\d.]+', r"\g<1>w = 0.3", text, count=1)
+    assert narrowed != text
+    narrow.write_text(narrowed)
     with pytest.raises(LayoutError, match="below the kit minimum") as caught:
         build_layout("sky130", "dtc", narrow, tmp_path / "out")
     print(caught.value)
@@ -73,22 +81,67 @@ def test_map_holds_every_device(device_map):
     print(f"area {device_map['area_um2']} um2")
 
 
-def test_matched_rows_share_a_centroid(device_map):
-    pairs = 0
+def test_matched_groups_share_a_centroid(device_map):
     for row in device_map["rows"]:
-        entries = [entry for entry in device_map["devices"] if entry["row"] == row["name"] and not entry["dummy"]]
-        names = sorted({entry["device"] for entry in entries})
         print(f"row {row['name']}: {' '.join(row['order'])}")
         assert row["order"][0] == row["order"][-1] == "dummy"
+    groups = {}
+    for device in sizing_devices():
+        if device.get("group"):
+            groups.setdefault(device["group"], []).append(device["name"])
+    pairs = 0
+    for group, names in sorted(groups.items()):
         if len(names) != 2:
             continue
-        first, second = (centroid([entry for entry in entries if entry["device"] == name]) for name in names)
-        print(f"  {names[0]} at ({first[0]:.4f}, {first[1]:.4f}), {names[1]} at ({second[0]:.4f}, {second[1]:.4f})")
+        first, second = (centroid([entry for entry in device_map["devices"] if entry["device"] == name]) for name in names)
+        print(f"group {group}: {names[0]} at ({first[0]:.4f}, {first[1]:.4f}), {names[1]} at ({second[0]:.4f}, {second[1]:.4f})")
         assert abs(first[0] - second[0]) <= 0.01 and abs(first[1] - second[1]) <= 0.01
         pairs += 1
-    pair = next(row for row in device_map["rows"] if row["name"] == "pair")
-    assert pair["order"] == ["dummy", "M1", "M2", "M2", "M1", "dummy"]
     assert pairs >= 1
+
+    # Cross-couple the input pair over two rows
+    orders = sorted(row["order"] for row in device_map["rows"] if row["group"] == "pair")
+    assert orders == [["dummy", "M1", "M2", "dummy"], ["dummy", "M2", "M1", "dummy"]]
+
+
+def test_halves_mirror_each_other(device_map):
+    axis = device_map["axis_x"]
+
+    def mirrored(box):
+        return [2 * axis - box[2], box[1], 2 * axis - box[0], box[3]]
+
+    def same(boxes, others):
+        boxes, others = sorted(boxes), sorted(others)
+        return len(boxes) == len(others) and all(abs(a - b) <= GRID + 1e-9 for box, other in zip(boxes, others) for a, b in zip(box, other))
+
+    boxes = {}
+    for entry in device_map["devices"]:
+        boxes.setdefault(entry["device"], []).append(entry["box"])
+    for left, right in DEVICE_PAIRS.items():
+        print(f"{left} mirrored onto {right}: {len(boxes[left])} units")
+        assert same([mirrored(box) for box in boxes[left]], boxes[right])
+    for name in CENTRED:
+        print(f"{name} mirrored onto itself: {len(boxes[name])} units")
+        assert same([mirrored(box) for box in boxes[name]], boxes[name])
+    assert same([mirrored(box) for box in boxes["dummy"]], boxes["dummy"])
+
+    # Route each differential net as the mirror image of its partner
+    for left, right in NET_PAIRS.items():
+        for layer in ("tracks", "spines"):
+            mine = device_map[layer].get(left, [])
+            print(f"{left} {layer} mirrored onto {right}: {len(mine)} boxes")
+            assert same([mirrored(box) for box in mine], device_map[layer].get(right, []))
+        for net in (left, right):
+            for box in device_map["tracks"][net]:
+                assert box[0] >= axis - GRID or box[2] <= axis + GRID, f"a met2 track of {net} crosses the centre line"
+
+    # Bridge the halves with equal lengths
+    for left, right in NET_PAIRS.items():
+        if left in device_map["bridges"]:
+            one, other = device_map["bridges"][left], device_map["bridges"][right]
+            print(f"bridges {left} {one} and {right} {other}")
+            assert abs((one[2] - one[0]) - (other[2] - other[0])) <= GRID
+            assert abs(one[0] + one[2] + other[0] + other[2] - 4 * axis) <= 2 * GRID
 
 
 def test_dummies_sit_on_their_rail(device_map):

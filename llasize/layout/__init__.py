@@ -9,9 +9,6 @@ from llasize.layout.place import build_block, write_block
 
 BLOCK_PORTS = {"dtc": ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")}
 
-# Band widths tried, as multiples of the widest matched row
-WIDTH_FACTORS = (1.0, 1.15, 1.3, 1.5, 1.75, 2.0)
-
 
 def build_layout(kit_name, block, sizing=None, output=None, log=print):
     """Draw the block from its sizing file and return the GDS path and the device map."""
@@ -31,19 +28,8 @@ def build_layout(kit_name, block, sizing=None, output=None, log=print):
     files = draw_cells(all_units(devices), kit, output / "cells")
     log(f"layout: Magic drew {len(files)} unit cells into {output / 'cells'}")
 
-    # Place at several band widths and keep the smallest
-    best = build_block(kit, devices, files, cell_name, ports)
-    widest = max((row["box"][2] - row["box"][0] for row in best[1]["rows"]), default=0.0)
-    for factor in WIDTH_FACTORS:
-        if factor != 1.0:
-            drawing, device_map = build_block(kit, devices, files, cell_name, ports, band_width=widest * factor)
-        else:
-            drawing, device_map = best
-        log(f"layout: band width factor {factor:.2f} gives {device_map['area_um2']:.1f} um2")
-        if device_map["area_um2"] < best[1]["area_um2"]:
-            best = (drawing, device_map)
-    drawing, device_map = best
-
+    # Place and route the block
+    drawing, device_map = build_block(kit, devices, files, cell_name, ports, log)
     gds_path = output / f"{cell_name}.gds"
     map_path = output / "device_map.json"
     write_block(drawing, device_map, gds_path, map_path)
