@@ -40,6 +40,8 @@ def read_sizing(path):
         for key in ("w", "l"):
             if not isinstance(device[key], (int, float)) or device[key] <= 0:
                 raise LlasizeError(f"sizing file {path}: device {label} has {key} = {device[key]!r}, not a size in um")
+        if not isinstance(device.get("vt", ""), str):
+            raise LlasizeError(f"sizing file {path}: device {label} has vt = {device['vt']!r}, not a threshold flavour name")
         if not isinstance(device["nf"], int) or device["nf"] < 1:
             raise LlasizeError(f"sizing file {path}: device {label} has nf = {device['nf']!r}, not a finger count")
     return sizing

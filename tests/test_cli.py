@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from llasize.cli import main
-from llasize.kits import KitError, available_kits, load_kit
+from llasize.kits import KitError, available_kits, device_entry, load_kit
 
 COMMANDS = [
     ["characterise"],
@@ -96,3 +96,12 @@ def test_module_entry_point(in_root):
     print(result.stderr)
     assert result.returncode == 2
     assert result.stderr.startswith("llasize sar: kit 'nokit' is not on this machine")
+
+
+def test_unknown_threshold_flavour_fails():
+    kit = load_kit("sky130")
+    assert device_entry(kit, "nmos", "lvt")["model"].endswith("nfet_01v8_lvt")
+    with pytest.raises(KitError) as caught:
+        device_entry(kit, "nmos", "nosuch")
+    print(caught.value)
+    assert "nmos_nosuch" in str(caught.value)

@@ -152,3 +152,15 @@ def test_dummies_sit_on_their_rail(device_map):
         assert set(entry["nets"].values()) == {rails[entry["type"]]}
         assert set(entry["nets"]) == {"g", "s", "d"}
     assert len(dummies) == 2 * len(device_map["rows"])
+
+
+def test_low_threshold_length_below_kit_minimum(tmp_path):
+    short = tmp_path / "short.toml"
+    text = SIZING.read_text()
+    shortened = re.sub(r'(name = "M1"\n(?:.*\n)*?)l = [\d.]+', r"\g<1>l = 0.3", text, count=1)
+    assert 'vt = "lvt"' in shortened and shortened != text
+    short.write_text(shortened)
+    with pytest.raises(LayoutError, match="below the kit minimum") as caught:
+        build_layout("sky130", "dtc", short, tmp_path / "out")
+    print(caught.value)
+    assert "M1" in str(caught.value) and "0.35" in str(caught.value)

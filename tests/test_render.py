@@ -9,7 +9,7 @@ import pytest
 
 from llasize import LlasizeError
 from llasize.comparator.render import BENCH_FOLDER, render
-from llasize.kits import load_kit
+from llasize.kits import device_entry, load_kit
 from llasize.spice import models_include, run_deck
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -107,7 +107,7 @@ def test_netlist_has_every_device(rendered):
         assert float(values["L"]) == pytest.approx(device["l"])
         assert int(values["nf"]) == device["nf"]
         assert values["mult"] == "1"
-        assert words[5] == load_kit("sky130")["devices"][device["type"]]["model"]
+        assert words[5] == device_entry(load_kit("sky130"), device["type"], device.get("vt", ""))["model"]
 
 
 def test_bench_decks(rendered):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from llasize import LlasizeError
-from llasize.kits import load_kit
+from llasize.kits import device_entry, load_kit
 from llasize.sizing import read_sizing
 from llasize.spec import load_spec
 from llasize.spice import corner_models, run_deck
@@ -43,7 +43,7 @@ def read_devices(sizing_path):
 
 def instance(kit, name, device, d, g, s, b):
     """One transistor line in the xschem export's own form, with its diffusion areas."""
-    model = kit["devices"][device["type"]]["model"]
+    model = device_entry(kit, device["type"], device.get("vt", ""))["model"]
     w, l, nf = device["w"], device["l"], device["nf"]
     finger = w / nf
     drains = (nf + 1) // 2
@@ -56,7 +56,7 @@ def instance(kit, name, device, d, g, s, b):
 
 
 def probe(kit, name, device, quantity):
-    model = kit["devices"][device["type"]]["model"]
+    model = device_entry(kit, device["type"], device.get("vt", ""))["model"]
     return f"@m.x{name.lower()}.m{model}[{quantity}]"
 
 

@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from llasize import LlasizeError
-from llasize.kits import load_kit
+from llasize.kits import device_entry, load_kit
 from llasize.sizing import TERMINALS, read_sizing
 
 BENCH_FOLDER = Path(__file__).resolve().parent / "benches"
@@ -224,8 +224,8 @@ def cell_schematic(sizing, kit, rcfile, title, note):
     # Place the devices in sizing-file order on a grid
     pins = {}
     for index, device in enumerate(sizing["device"]):
-        kind = kit.get("devices", {}).get(device["type"])
-        if not kind or "xschem_symbol" not in kind:
+        kind = device_entry(kit, device["type"], device.get("vt", ""))
+        if "xschem_symbol" not in kind:
             raise LlasizeError(f"kit {kit['name']} has no xschem symbol for {device['name']} of type '{device['type']}'")
         symbol = kind["xschem_symbol"]
         if symbol not in pins:

@@ -81,3 +81,12 @@ def load_kit(name):
     kit = expand(data, str(pdk_root()))
     kit.setdefault("name", name)
     return kit
+
+
+def device_entry(kit, kind, vt=""):
+    """Kit entry of a transistor type, nmos or pmos, in its threshold flavour (lvt) or the standard one."""
+    key = f"{kind}_{vt}" if vt else kind
+    entry = kit.get("devices", {}).get(key)
+    if entry is None:
+        raise KitError(f"kit {kit.get('name', '?')} has no device {key}")
+    return entry

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from llasize.kits import device_entry
 from llasize.layout.devices import LayoutError
 
 SCRIPT = Path(__file__).resolve().parent / "magic" / "draw_devices.tcl"
@@ -23,7 +24,7 @@ def write_jobs(units, kit, folder):
         if unit.magic_name in drawn:
             continue
         drawn.add(unit.magic_name)
-        device = kit["devices"][unit.type]
+        device = device_entry(kit, unit.type, unit.vt)
         fingers = 1 if unit.split else unit.fingers
         parameters = f"w {unit.finger_w:g} l {unit.l:g} nf {fingers} m 1 {magic['draw_options']} {magic.get('unit_options', '')}"
         lines.append(f"    {{{unit.magic_name} {device['magic_draw']} {device['magic_defaults']} {{{parameters.strip()}}}}}")

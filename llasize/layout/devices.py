@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from llasize import LlasizeError
+from llasize.kits import device_entry
 
 
 class LayoutError(LlasizeError):
@@ -21,10 +22,15 @@ class UnitCell:
     l: float
     fingers: int
     split: bool
+    vt: str = ""
+
+    @property
+    def flavour(self):
+        return f"{self.type}_{self.vt}" if self.vt else self.type
 
     @property
     def name(self):
-        text = f"{self.type}_w{self.finger_w:g}_l{self.l:g}_f{self.fingers}"
+        text = f"{self.flavour}_w{self.finger_w:g}_l{self.l:g}_f{self.fingers}"
         if self.split:
             text += "_split"
         return text.replace(".", "p")
@@ -33,7 +39,7 @@ class UnitCell:
     def magic_name(self):
         """Name of the Magic cell, one finger when the unit is split."""
         fingers = 1 if self.split else self.fingers
-        return f"{self.type}_w{self.finger_w:g}_l{self.l:g}_f{fingers}".replace(".", "p")
+        return f"{self.flavour}_w{self.finger_w:g}_l{self.l:g}_f{fingers}".replace(".", "p")
 
 
 @dataclass
@@ -49,6 +55,7 @@ class Device:
     g: str
     s: str
     b: str
+    vt: str = ""
     unit: UnitCell = None
 
 
@@ -86,6 +93,7 @@ def read_sizing(path):
             g=entry["g"],
             s=entry["s"],
             b=entry["b"],
+            vt=entry.get("vt", ""),
         )
         if device.units < 1 or device.nf < device.units or device.nf % device.units:
             raise LayoutError(f"device {device.name}: nf = {device.nf} does not split into {device.units} units")
@@ -106,7 +114,7 @@ def assign_units(devices, kit):
     grid = kit.get("grid_um", 0.005)
     split_below = float(kit["magic"].get("alternating_contacts_below_l", 0.0))
     for device in devices:
-        limits = kit["devices"][device.type]
+        limits = device_entry(kit, device.type, device.vt)
         fingers = device.nf // device.units
         finger_w = snap(device.w / device.nf, grid)
         if finger_w < limits["w_min"] - 1e-9:
@@ -116,7 +124,7 @@ def assign_units(devices, kit):
         if not math.isclose(finger_w * device.nf, device.w, abs_tol=grid * device.nf):
             raise LayoutError(f"device {device.name}: w = {device.w} um is not a whole number of grid steps per finger")
         split = fingers > 1 and device.l < split_below
-        device.unit = UnitCell(device.type, finger_w, snap(device.l, grid), fingers, split)
+        device.unit = UnitCell(device.type, finger_w, snap(device.l, grid), fingers, split, device.vt)
     return devices
 
 
@@ -136,7 +144,7 @@ def rails(devices):
 def dummy_unit(device):
     """One-finger cell of the device's finger width and length, for the row end dummies."""
     unit = device.unit
-    return UnitCell(unit.type, unit.finger_w, unit.l, 1, False)
+    return UnitCell(unit.type, unit.finger_w, unit.l, 1, False, unit.vt)
 
 
 def all_units(devices):

@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from llasize.kits import device_entry
+
 from llasize.layout.devices import LayoutError, all_units, rails
 from llasize.layout.floorplan import RowBuilder, candidate_floorplans, centre, middle_charge, union
 from llasize.layout.symmetry import BOTH, LEFT, RIGHT, Mirror
@@ -23,6 +25,8 @@ class UnitShape:
     roles: list
     gates: list
     implant: tuple
+    marker: tuple = None
+    marker_layer: str = ""
 
 
 @dataclass
@@ -177,7 +181,8 @@ def read_unit_shapes(drawing, units, files):
         if unit.name in shapes:
             continue
         magic = loaded[unit.magic_name]
-        one = shapes_of_cell(drawing, magic, 1 if unit.split else unit.fingers, unit.type)
+        marker = device_entry(drawing.kit, unit.type, unit.vt).get("marker")
+        one = shapes_of_cell(drawing, magic, 1 if unit.split else unit.fingers, unit.type, marker)
         if not unit.split:
             shapes[unit.name] = one
             continue
@@ -203,11 +208,13 @@ def read_unit_shapes(drawing, units, files):
             roles=roles,
             gates=gates,
             implant=(one.implant[0] + span, one.implant[1], one.implant[2] - span, one.implant[3]),
+            marker=(one.marker[0] + span, one.marker[1], one.marker[2] - span, one.marker[3]) if one.marker else None,
+            marker_layer=one.marker_layer,
         )
     return shapes
 
 
-def shapes_of_cell(drawing, cell, fingers, kind):
+def shapes_of_cell(drawing, cell, fingers, kind, marker=None):
     met1 = [box_of(shape) for shape in cell.shapes(drawing.layer("met1")).each()]
     diff = [box_of(shape) for shape in cell.shapes(drawing.layer("diff")).each()]
     if not diff:
@@ -225,7 +232,10 @@ def shapes_of_cell(drawing, cell, fingers, kind):
     # The generator puts a drain at the left. This matters because the kit covers drains and sources differently.
     roles = ["d" if k % 2 == 0 else "s" for k in range(len(stripes))]
     bbox = box_of(cell.dbbox())
-    return UnitShape(cell.cell_index(), bbox, diffusion, stripes, roles, gates, implant)
+    marks = [box_of(shape) for shape in cell.shapes(drawing.layer(marker)).each()] if marker else []
+    if marker and not marks:
+        raise LayoutError(f"cell {cell.name} has no {marker} marker")
+    return UnitShape(cell.cell_index(), bbox, diffusion, stripes, roles, gates, implant, union(marks) if marks else None, marker or "")
 
 
 # Pieces of nets
@@ -556,6 +566,28 @@ def draw_implant(drawing, bands, kind):
         drawing.rect(IMPLANT[kind], *box)
 
 
+def draw_markers(drawing, bands):
+    """Cover each run of neighbouring units of one threshold flavour with one marker box, because the gaps
+    between their own markers would be narrower than the marker spacing."""
+    for band in bands:
+        runs = []
+        for item in sorted(band.items, key=lambda item: item.x):
+            if item.shape.marker is None:
+                runs.append(None)
+                continue
+            box = item.box(item.shape.marker)
+            if runs and runs[-1] is not None:
+                runs[-1] = union([runs[-1], box])
+            else:
+                runs.append(box)
+        layers = {item.shape.marker_layer for item in band.items if item.shape.marker}
+        if len(layers) > 1:
+            raise LayoutError(f"a row mixes the threshold markers {', '.join(sorted(layers))}")
+        for box in runs:
+            if box is not None:
+                drawing.rect(next(iter(layers)), *box)
+
+
 # Guard rings
 
 def draw_ring(drawing, inner, kind, net):
@@ -804,6 +836,7 @@ def draw_plan(drawing, plan, mirror, ports, cell_name, ground, supply):
         for band in bands[kind]:
             draw_band(drawing, band, mirror)
         draw_implant(drawing, bands[kind], kind)
+        draw_markers(drawing, bands[kind])
 
     # Rings and the well
     rings = []
