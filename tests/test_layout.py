@@ -157,10 +157,35 @@ def test_dummies_sit_on_their_rail(device_map):
 def test_low_threshold_length_below_kit_minimum(tmp_path):
     short = tmp_path / "short.toml"
     text = SIZING.read_text()
-    shortened = re.sub(r'(name = "M1"\n(?:.*\n)*?)l = [\d.]+', r"\g<1>l = 0.3", text, count=1)
-    assert 'vt = "lvt"' in shortened and shortened != text
+    shortened = re.sub(r'(name = "M1"\n(?:.*\n)*?type = "nmos"\n)((?:.*\n)*?)l = [\d.]+', r'\g<1>vt = "lvt"\n\g<2>l = 0.3', text, count=1)
+    assert 'vt = "lvt"' in shortened and "l = 0.3\n" in shortened
     short.write_text(shortened)
     with pytest.raises(LayoutError, match="below the kit minimum") as caught:
         build_layout("sky130", "dtc", short, tmp_path / "out")
     print(caught.value)
     assert "M1" in str(caught.value) and "0.35" in str(caught.value)
+
+
+def test_low_threshold_pair_gets_one_marker_per_row(tmp_path):
+    import klayout.db as db
+
+    from llasize.kits import load_kit
+
+    text = SIZING.read_text()
+    for name in ("M1", "M2"):
+        text = re.sub(rf'(name = "{name}"\n(?:.*\n)*?type = "nmos"\n)', r'\g<1>vt = "lvt"\n', text, count=1)
+    sizing = tmp_path / "lvt.toml"
+    sizing.write_text(text)
+    gds, device_map = build_layout("sky130", "dtc", sizing, tmp_path / "out")
+
+    # Check that the marker covers every pair unit and its dummies and nothing else
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    layer = layout.find_layer(*load_kit("sky130")["layers"]["lvtn"])
+    marker = db.Region(top.begin_shapes_rec(layer)).merged()
+    print(f"lvtn: {marker.count()} merged boxes")
+    for device in device_map["devices"]:
+        x1, y1, x2, y2 = device["diff"]
+        inside = marker.interacting(db.Region(db.Box(int(x1 * 1000), int(y1 * 1000), int(x2 * 1000), int(y2 * 1000)))).count() > 0
+        assert inside == (device["group"] == "pair"), f"{device['device']} in {device['group'] or 'no group'}"
