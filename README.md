@@ -53,3 +53,7 @@ A command whose part is not built yet exits with status 3 and names its row in `
 | `make check` | runs the project's own checks on the built views |
 | `make lock` | copies the locked specs and limits from `../shared/lock` |
 | `make clean` | removes `build/` |
+
+## Documents
+
+`doc/dtc_sky130.md` is the datasheet of the SKY130 comparator, with its first-order calculation and the figures of its last sign-off run. `doc/design_review.md` lists the findings of the design review and the test or run that covers each, and `tests/misses.md` lists the test cases that fail and stay in.
