@@ -36,7 +36,7 @@ The kit file also describes the low-threshold NMOS (`vt = "lvt"` in a sizing fil
 
 ## First-order calculation
 
-The sizing comes from the first-order calculation in `llasize/comparator/first_order.py`. It takes the operating point of every device from one `.op` run per corner (gate capacitance at mid-rail, junction and overlap capacitance, drive current at full gate drive, gm and threshold), and then computes each figure from its terms by hand.
+The sizing comes from the first-order calculation in `llasize/comparator/first_order.py`. It takes the operating point of every device from one `.op` run per corner (gate capacitance at mid-rail, junction and overlap capacitance, drive current at full gate drive, gm and threshold), and then computes each figure from its terms in closed form.
 
 - Supply current is fclk times the charge drawn per cycle: every switched node (Di+ and Di−, one latch node and its inverter chain into cload, clkb) charged to vdd, the latch tail node from about |VTp|, the pair channels and tail node refilled to vcm − VT through the pair, and the latch tail current that runs through M9 or M10 until the preamp lets go.
 - Decision time is the clock inverter delay, the preamp integration of Di from vdd plus the reset kick of M3 down to mid-rail at half the tail current, the latch regeneration τ·ln((VDD/2)/ΔV0) with τ = C/(gm5 + gm7), and two inverter delays into their loads.
@@ -71,7 +71,7 @@ The offset sigma is 2.86 mV at tt (input pair 2.08 mV, latch input devices 1.97 
 
 The `supply` bench at tt gives 30.8 µA at schematic level, against 29.8 µA from the first-order calculation. `tests/test_benches.py` repeats this comparison on every `make test` and requires a ratio between 0.75 and 1.33, which catches a factor of 2 in either direction.
 
-The first-order decision time is too low. The `decision` bench at tt gives 0.408 ns against 0.282 ns by hand. The hand figure leaves out the fall of the tail node at the start of evaluation and takes the latch gm at mid-rail with its tail at vdd. The comparison stays in `tests/test_benches.py` as a listed miss (`tests/misses.md`).
+The first-order decision time is too low. The `decision` bench at tt gives 0.408 ns against 0.282 ns from the first-order calculation. The hand figure leaves out the fall of the tail node at the start of evaluation and takes the latch gm at mid-rail with its tail at vdd. The comparison stays in `tests/test_benches.py` as a listed miss (`tests/misses.md`).
 
 ## Schematic simulation
 
