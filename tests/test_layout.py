@@ -42,7 +42,7 @@ def device_map(tmp_path_factory):
 
 def test_missing_sizing_file(tmp_path):
     missing = tmp_path / "absent.toml"
-    with pytest.raises(LayoutError, match="does not exist") as caught:
+    with pytest.raises(LayoutError, match="not found") as caught:
         build_layout("sky130", "dtc", missing, tmp_path / "out")
     print(caught.value)
     assert str(missing) in str(caught.value)

@@ -1,12 +1,11 @@
 # Devices and unit cells from the sizing file
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.kits import device_entry
+from llasize.sizing import read_sizing as read_sizing_file
 
 
 class LayoutError(LlasizeError):
@@ -61,24 +60,14 @@ class Device:
 
 def read_sizing(path):
     """Devices of a sizing file, each with the unit cell it is drawn from."""
-    path = Path(path)
     try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise LayoutError(f"sizing file {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LayoutError(f"sizing file {path} is not valid TOML: {error}") from None
-
-    entries = data.get("device", [])
-    if not entries:
-        raise LayoutError(f"sizing file {path} has no [[device]] entries")
+        data = read_sizing_file(path)
+    except LlasizeError as error:
+        raise LayoutError(str(error)) from None
+    entries = data["device"]
 
     devices = []
     for entry in entries:
-        missing = [key for key in ("name", "type", "w", "l", "nf", "d", "g", "s", "b") if key not in entry]
-        if missing:
-            raise LayoutError(f"device {entry.get('name', '?')} in {path} lacks {', '.join(missing)}")
         if entry["type"] not in ("nmos", "pmos"):
             raise LayoutError(f"device {entry['name']} has type {entry['type']}, the layout draws nmos and pmos")
         device = Device(
@@ -98,10 +87,6 @@ def read_sizing(path):
         if device.units < 1 or device.nf < device.units or device.nf % device.units:
             raise LayoutError(f"device {device.name}: nf = {device.nf} does not split into {device.units} units")
         devices.append(device)
-
-    names = [device.name for device in devices]
-    if len(set(names)) != len(names):
-        raise LayoutError(f"sizing file {path} repeats a device name")
     return data, devices
 
 
