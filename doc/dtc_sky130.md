@@ -32,7 +32,7 @@ The preamp tail is deliberately weak (W 1 µm at L 0.5 µm). It limits the pream
 
 The input pair is wide and short. At ss_cold its common mode sits at 0.81 V and the pair runs in weak inversion, so its current, and with it the decision time, scales with W/L. At ff_hot the common mode is at VDD and a wide pair keeps gm/ID, and so the noise, in hand. The short length costs offset, which the offset bench will settle. The wide latch PMOS and the small reset devices were chosen for the decision time at ss_cold after extraction.
 
-The kit file also describes the low-threshold NMOS (`vt = "lvt"` in a sizing file), and the layout draws its marker. A low-threshold pair was tried and passed the decision time with more margin, but its first-order offset was 4.0 mV against the 3 mV limit and its supply current at ff_hot reached 59.8 µA, so the standard pair was kept.
+The kit file also describes the low-threshold NMOS (`vt = "lvt"` in a sizing file), and the layout draws its marker. A low-threshold pair was tried and passed the decision time with more margin, but its first-order offset was 4.0 mV against the 3 mV limit and its supply current at ff_hot reached 59.8 µA (`signoff run signoff/dtc_sky130.toml` at commit a8f4481), so the standard pair was kept.
 
 ## First-order calculation
 
