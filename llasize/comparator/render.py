@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 from llasize import LlasizeError
+from llasize.comparator import PORTS
 from llasize.kits import device_entry, load_kit
 from llasize.sizing import TERMINALS, read_sizing
 
@@ -15,12 +16,6 @@ BENCH_FOLDER = Path(__file__).resolve().parent / "benches"
 PACKAGE_PARENT = Path(__file__).resolve().parents[2]
 GENERATOR = "llasize comparator --render"
 
-# Ports in the order of the symbol and the .subckt line
-PORTS = [
-    ("inp", "in"), ("inn", "in"), ("clk", "in"),
-    ("outp", "out"), ("outn", "out"),
-    ("vdd", "inout"), ("vss", "inout"),
-]
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 KIT_ATTRIBUTE_KEYS = ("mos_width", "mos_length", "mos_fingers", "mos_multiplier")
 

@@ -2,12 +2,13 @@
 
 from pathlib import Path
 
+from llasize.comparator import PORTS as COMPARATOR_PORTS
 from llasize.kits import load_kit
 from llasize.layout.cells import draw_cells
 from llasize.layout.devices import LayoutError, all_units, assign_units, read_sizing
 from llasize.layout.place import build_block, write_block
 
-BLOCK_PORTS = {"dtc": ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")}
+BLOCK_PORTS = {"dtc": tuple(port for port, _ in COMPARATOR_PORTS)}
 
 
 def build_layout(kit_name, block, sizing=None, output=None, log=print):
