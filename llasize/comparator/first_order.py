@@ -48,10 +48,11 @@ def instance(kit, name, device, d, g, s, b):
     finger = w / nf
     drains = (nf + 1) // 2
     sources = (nf + 2) // 2
+    length = kit["diffusion_length_um"]
     return (
         f"x{name} {d} {g} {s} {b} {model} L={l:g} W={w:g} nf={nf} "
-        f"ad={drains * finger * 0.29:.6g} as={sources * finger * 0.29:.6g} "
-        f"pd={2 * drains * (finger + 0.29):.6g} ps={2 * sources * (finger + 0.29):.6g}"
+        f"ad={drains * finger * length:.6g} as={sources * finger * length:.6g} "
+        f"pd={2 * drains * (finger + length):.6g} ps={2 * sources * (finger + length):.6g}"
     )
 
 
