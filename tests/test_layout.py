@@ -40,21 +40,15 @@ def device_map(tmp_path_factory):
     return drawn
 
 
-def test_missing_sizing_file(tmp_path):
-    missing = tmp_path / "absent.toml"
-    with pytest.raises(LayoutError, match="not found") as caught:
-        build_layout("sky130", "dtc", missing, tmp_path / "out")
+@pytest.mark.parametrize("text, message", [(None, "not found"), ('[[device]]\nname = "M1\nw =\n', "not valid TOML")])
+def test_unreadable_sizing_file(tmp_path, text, message):
+    path = tmp_path / "sizing.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(LayoutError, match=message) as caught:
+        build_layout("sky130", "dtc", path, tmp_path / "out")
     print(caught.value)
-    assert str(missing) in str(caught.value)
-
-
-def test_garbled_sizing_file(tmp_path):
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text('[[device]]\nname = "M1\nw =\n')
-    with pytest.raises(LayoutError, match="not valid TOML") as caught:
-        build_layout("sky130", "dtc", garbled, tmp_path / "out")
-    print(caught.value)
-    assert str(garbled) in str(caught.value)
+    assert str(path) in str(caught.value)
 
 
 def test_finger_below_kit_minimum(tmp_path):
