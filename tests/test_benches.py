@@ -4,10 +4,10 @@ import re
 
 import pytest
 
+from llasize.comparator.bench import bench_deck
 from llasize.comparator.first_order import estimates
-from llasize.kits import load_kit
 from llasize.spec import load_spec
-from llasize.spice import SpiceError, corner_models, run_deck
+from llasize.spice import SpiceError, run_deck
 
 DESIGN = "designs/dtc_sky130"
 XDUT = re.compile(r"^xdut\s+inp\s+inn\s", re.MULTILINE | re.IGNORECASE)
@@ -15,34 +15,11 @@ XDUT = re.compile(r"^xdut\s+inp\s+inn\s", re.MULTILINE | re.IGNORECASE)
 
 def runnable(root, bench, corner_name="tt", netlist=None, swap=False, extra=None):
     """The exported bench deck with the corner's models, parameters and the cell netlist."""
-    spec = load_spec(root / "specs/dtc_sky130.toml", root)
-    kit = load_kit("sky130")
-    corner = spec.corner(corner_name)
-    lines = (root / DESIGN / "benches" / f"{bench}.spice").read_text().splitlines()
-
-    # Drop the deck's own copy of the cell, as the sign-off does
-    body, inside = [], False
-    for line in lines[1:]:
-        if re.match(r"^\.subckt\s+dtc\b", line, re.IGNORECASE):
-            inside = True
-        if not inside:
-            body.append(line)
-        if inside and re.match(r"^\.ends\b", line, re.IGNORECASE):
-            inside = False
-    text = "\n".join(body)
+    text, kit = bench_deck(root, "dtc_sky130", bench, corner_name, netlist=netlist, params=extra)
     if swap:
         text, count = XDUT.subn("xdut inn inp ", text)
         assert count == 1, "bench has no xdut inp inn line"
-
-    # Add the corner and the cell
-    parameters = {"vdd": corner.vdd, **corner.params, **(extra or {})}
-    header = [
-        lines[0],
-        corner_models(kit, corner).rstrip(),
-        ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-        f".include {netlist or root / DESIGN / 'dtc.spice'}",
-    ]
-    return "\n".join(header) + "\n" + text + "\n", kit
+    return text, kit
 
 
 def test_decision_bench_times_both_polarities(root, tmp_path):

@@ -1,6 +1,7 @@
 # First-order estimates of the double-tail comparator
 
 import argparse
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass, field
@@ -20,6 +21,9 @@ BOLTZMANN = 1.380649e-23
 GAMMA = 1.0
 PORT_LOADS = ("outp", "outn")
 
+# Clock edge of the benches
+CLOCK_EDGE_S = 20e-12
+
 
 @dataclass
 class Estimate:
@@ -29,6 +33,7 @@ class Estimate:
     fclk: float
     figures: dict = field(default_factory=dict)
     terms: dict = field(default_factory=dict)
+    operating: dict = field(default_factory=dict)
 
 
 def read_devices(sizing_path):
@@ -136,7 +141,7 @@ def estimate(kit, corner, devices, run_dir):
     vcm = corner.params["vcm"]
     fclk = corner.params["fclk"]
     cload = corner.params["cload"]
-    result = Estimate(corner.name, vdd, vcm, fclk)
+    result = Estimate(corner.name, vdd, vcm, fclk, operating=values)
 
     # Charge per cycle of the switched nodes, one side of the latch and output
     caps = {node: node_capacitance(node, devices, values, cload) for node in SWITCHED}
@@ -215,27 +220,115 @@ def estimate(kit, corner, devices, run_dir):
     return result
 
 
-def pair_offset(kit, corner, first, second, current, run_dir, samples=40, seed=1):
-    """Sigma of a device pair's VGS difference over mismatch samples, each pair diode-connected at the current."""
-    lines = ["Device pair mismatch samples", f".options seed={seed}", corner_models(kit, corner, mismatch=True).rstrip()]
+def latch_fire(kit, corner, devices, run_dir):
+    """Di at which the balanced latch starts to regenerate, and its small-signal values there.
+
+    The latch is held balanced (lp tied to ln) while both Di nodes are swept down from vdd. It fires
+    where the cross-coupled transconductance gm5 + gm7 first exceeds the conductance gds5 + gds7 + gds9
+    that loads each latch node.
+    """
+    vdd = corner.vdd
+    lines = ["Balanced latch against Di", corner_models(kit, corner).rstrip(), f"vvdd vdd 0 {vdd:g}", f"vdi di 0 {vdd:g}"]
+    lines.append(instance(kit, "tail2", devices["Mtail2"], "ltop", "0", "vdd", "vdd"))
+    for name, d, g, s, b in (("M5", "l", "l", "ltop", "vdd"), ("M6", "l", "l", "ltop", "vdd"), ("M7", "l", "l", "0", "0"),
+                             ("M8", "l", "l", "0", "0"), ("M9", "l", "di", "0", "0"), ("M10", "l", "di", "0", "0")):
+        lines.append(instance(kit, name, devices[name], d, g, s, b))
+    quantities = {(name, quantity): probe(kit, name, devices[name], quantity) for name in ("M5", "M7", "M9") for quantity in ("gm", "gds", "id")}
+    loop = (f"({quantities['M5', 'gm']} + {quantities['M7', 'gm']})"
+            f"/({quantities['M5', 'gds']} + {quantities['M7', 'gds']} + {quantities['M9', 'gds']})")
+    lines += [".control", "save v(l) v(ltop) v(di) " + " ".join(quantities.values()), f"dc vdi {vdd:g} {vdd / 4:g} -0.002", f"let loop = {loop}"]
+    labels = ["di_fire", "l_fire", "ltop_fire"]
+    lines += ["meas dc di_fire find v(di) when loop=1 cross=1", "meas dc l_fire find v(l) when loop=1 cross=1",
+              "meas dc ltop_fire find v(ltop) when loop=1 cross=1"]
+    for (name, quantity), expression in quantities.items():
+        label = f"{name.lower()}_{quantity}_fire"
+        lines += [f"let {label}_all = {expression}", f"meas dc {label} find {label}_all when loop=1 cross=1"]
+        labels.append(label)
+    lines += [".endc", ".end"]
+    return run_deck("\n".join(lines) + "\n", run_dir, kit, expect=labels, name=f"latch_{corner.name}")
+
+
+def current_mismatch(kit, corner, first, second, bias, run_dir, samples=40, seed=1, name="pair"):
+    """Sigma in mV of the drain current difference of a device pair, referred to its gate, at a fixed bias.
+
+    bias gives the drain, gate, source and bulk voltages. Every instance draws its own mismatch, so the
+    samples share the bias nodes.
+    """
+    lines = ["Device pair current mismatch", f".options seed={seed}", corner_models(kit, corner, mismatch=True).rstrip()]
+    for terminal in ("d", "g", "s", "b"):
+        lines.append(f"v{terminal} {terminal} 0 {bias[terminal]:g}")
     for k in range(samples):
-        lines.append(f"i{k}a 0 a{k} {current:g}")
-        lines.append(f"i{k}b 0 b{k} {current:g}")
-        lines.append(instance(kit, f"a{k}", first, f"a{k}", f"a{k}", "0", "0"))
-        lines.append(instance(kit, f"b{k}", second, f"b{k}", f"b{k}", "0", "0"))
-    labels = [f"dvgs{k}" for k in range(samples)]
+        lines.append(instance(kit, f"a{k}", first, "d", "g", "s", "b"))
+        lines.append(instance(kit, f"b{k}", second, "d", "g", "s", "b"))
+    labels = [f"dvg{k}" for k in range(samples)]
     lines += [".control", "op"]
     for k in range(samples):
-        lines.append(f"let dvgs{k} = 1000*(v(a{k}) - v(b{k}))")
-        lines.append(f'echo "dvgs{k} = $&dvgs{k}"')
+        ida, idb = probe(kit, f"a{k}", first, "id"), probe(kit, f"b{k}", second, "id")
+        gma, gmb = probe(kit, f"a{k}", first, "gm"), probe(kit, f"b{k}", second, "gm")
+        lines.append(f"let dvg{k} = 2000*({ida} - {idb})/({gma} + {gmb})")
+        lines.append(f'echo "dvg{k} = $&dvg{k}"')
     lines += [".endc", ".end"]
-    values = run_deck("\n".join(lines) + "\n", run_dir, kit, expect=labels, name="pair_mismatch")
+    values = run_deck("\n".join(lines) + "\n", run_dir, kit, expect=labels, name=f"{name}_mismatch")
     differences = [values[label] for label in labels]
     mean = sum(differences) / samples
     return math.sqrt(sum((value - mean) ** 2 for value in differences) / (samples - 1))
 
 
-def estimates(sizing_path, spec_path, run_root, corners=None, offset=False):
+def offset_terms(kit, corner, devices, result, run_root):
+    """Input-referred offset of every matched pair at one corner, with its sensitivity and sigma.
+
+    Each sensitivity is the input offset per volt of threshold shift on the first device of the pair,
+    referred through the preamp gain when the latch fires.
+    """
+    run_root = Path(run_root)
+    vdd = corner.vdd
+    vcm = corner.params["vcm"]
+    preamp = result.terms["preamp"]
+    fire = latch_fire(kit, corner, devices, run_root / "latch")
+
+    # Preamp gain from the Di peak after the reset kick down to the firing point
+    gm_id = preamp["pair gm/ID 1/V"]
+    swing = vdd + preamp["reset kick on Di V"] - fire["di_fire"]
+    gain = gm_id * swing
+    gm9 = fire["m9_gm_fire"]
+
+    # Reset devices move the start of integration by their threshold over the clock slope
+    pair_current = preamp["tail current uA"] * 0.5e-6
+    c_di = result.terms["capacitance_ff"]["dip"] * 1e-15
+    start_shift = pair_current * CLOCK_EDGE_S / (vdd * c_di)
+
+    sensitivity = {
+        "M1/M2": 1.0,
+        "M3/M4": -start_shift / gain,
+        "M5/M6": fire["m5_gm_fire"] / gm9 / gain,
+        "M7/M8": -fire["m7_gm_fire"] / gm9 / gain,
+        "M9/M10": -1.0 / gain,
+    }
+
+    # Each pair's current mismatch at the bias that it has when its term acts
+    ltop, node, di = fire["ltop_fire"], fire["l_fire"], fire["di_fire"]
+    vth3 = abs(result.operating["M3_vth"])
+    biases = {
+        "M1/M2": ("M1", "M2", {"d": vdd, "g": vcm, "s": preamp["tail voltage V"], "b": 0.0}),
+        "M3/M4": ("M3", "M4", {"d": vdd / 2, "g": vdd - vth3, "s": vdd, "b": vdd}),
+        "M5/M6": ("M5", "M6", {"d": node, "g": node, "s": ltop, "b": vdd}),
+        "M7/M8": ("M7", "M8", {"d": node, "g": node, "s": 0.0, "b": 0.0}),
+        "M9/M10": ("M9", "M10", {"d": node, "g": di, "s": 0.0, "b": 0.0}),
+    }
+    sigma = {}
+    for pair, (first, second, bias) in biases.items():
+        label = first.lower()
+        sigma[pair] = current_mismatch(kit, corner, devices[first], devices[second], bias, run_root / f"{label}_mismatch", name=label)
+
+    result.terms["latch fire"] = {"Di V": di, "latch node V": node, "latch tail node V": ltop, "preamp gain": gain,
+                                  "gm5/gm9": fire["m5_gm_fire"] / gm9, "gm7/gm9": fire["m7_gm_fire"] / gm9}
+    result.terms["offset sensitivity"] = sensitivity
+    result.terms["pair mismatch mv"] = sigma
+    result.terms["offset_mv"] = {pair: abs(sensitivity[pair]) * sigma[pair] for pair in sensitivity}
+    result.figures["offset_sigma_mv"] = math.sqrt(sum(term**2 for term in result.terms["offset_mv"].values()))
+
+
+def estimates(sizing_path, spec_path, run_root, corners=None, offset=False, vcm=None):
     spec = load_spec(spec_path)
     kit = load_kit(spec.kit)
     devices = read_devices(sizing_path)
@@ -244,16 +337,13 @@ def estimates(sizing_path, spec_path, run_root, corners=None, offset=False):
         raise LlasizeError(f"corners {', '.join(corners)} are not all in {spec.limits_path}")
     results = []
     for corner in chosen:
-        print(f"first order: corner {corner.name}", flush=True)
-        result = estimate(kit, corner, devices, Path(run_root) / corner.name)
+        if vcm is not None:
+            corner = dataclasses.replace(corner, params={**corner.params, "vcm": vcm})
+        print(f"first order: corner {corner.name} at vcm {corner.params['vcm']:g} V", flush=True)
+        run_dir = Path(run_root) / f"{corner.name}_vcm{corner.params['vcm']:g}"
+        result = estimate(kit, corner, devices, run_dir)
         if offset and corner.process == "tt":
-            preamp = result.terms["preamp"]
-            pair = pair_offset(kit, corner, devices["M1"], devices["M2"], preamp["tail current uA"] * 0.5e-6, Path(run_root) / "pair_mismatch")
-
-            # Refer the latch input devices to the input through the preamp gain
-            latch = pair_offset(kit, corner, devices["M9"], devices["M10"], preamp["latch tail current uA"] * 0.5e-6, Path(run_root) / "latch_mismatch")
-            result.terms["offset_mv"] = {"input pair": pair, "latch input devices": latch / preamp["preamp gain"]}
-            result.figures["offset_sigma_mv"] = math.sqrt(pair**2 + (latch / preamp["preamp gain"]) ** 2)
+            offset_terms(kit, corner, devices, result, run_dir)
         results.append(result)
     return results
 
@@ -266,7 +356,7 @@ def report(results):
     for result in results:
         if "offset_sigma_mv" in result.figures:
             lines.append("")
-            lines.append(f"Offset sigma at {result.corner}: {result.figures['offset_sigma_mv']:.2f} mV (40 mismatch samples of each device pair)")
+            lines.append(f"Offset sigma at {result.corner}, vcm {result.vcm:g} V: {result.figures['offset_sigma_mv']:.2f} mV (40 mismatch samples of each device pair)")
     for result in results:
         lines.append("")
         lines.append(f"Terms at {result.corner}:")
@@ -282,10 +372,11 @@ def main(argv=None):
     parser.add_argument("--spec", default="specs/dtc_sky130.toml")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--run-dir", default="build/first_order")
-    parser.add_argument("--offset", action="store_true", help="also run 40 mismatch samples of the input pair and the latch input devices at the typical corner")
+    parser.add_argument("--offset", action="store_true", help="also give the offset of every matched pair at the typical corner, from 40 mismatch samples of each pair")
+    parser.add_argument("--vcm", type=float, help="input common mode in V (default each corner's)")
     arguments = parser.parse_args(argv)
     try:
-        results = estimates(arguments.sizing, arguments.spec, arguments.run_dir, arguments.corner, arguments.offset)
+        results = estimates(arguments.sizing, arguments.spec, arguments.run_dir, arguments.corner, arguments.offset, arguments.vcm)
     except LlasizeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
