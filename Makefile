@@ -64,9 +64,10 @@ check:
 	@echo "  check-ihp-rules    pending row llasize:ihp-rules"
 	@echo "  check-predictions  pending row llasize:predictions-check"
 
-mc-full:
-	@echo "make mc-full: the 300-sample Monte Carlo is not built yet (pending row llasize:mc-full)" >&2
-	@exit 1
+# Run the offset rows with 300 mismatch samples, outside CI; the ladder Monte Carlo is not built yet
+mc-full: $(STAMP)
+	$(MAKE) all
+	signoff sim signoff/dtc_sky130.toml offset --samples 300
 
 clean:
 	rm -rf build *.egg-info

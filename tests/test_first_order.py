@@ -57,3 +57,18 @@ def test_node_capacitance_sums_gates_drains_sources_and_load():
     assert x == 1.0 + 20.0 + 200.0 + 2e3 + 2e4
     assert y == 10.0 + 100.0 + 2.0
     assert outp == 3.5
+
+
+def test_latch_fires_where_its_loop_gain_is_one(root, tmp_path):
+    from llasize.comparator.first_order import latch_fire
+    from llasize.kits import load_kit
+    from llasize.spec import load_spec
+
+    spec = load_spec(root / SPEC, root)
+    corner = spec.corner("tt")
+    fire = latch_fire(load_kit("sky130"), corner, read_devices(root / "designs/dtc_sky130/sizing.toml"), tmp_path)
+    loop = (fire["m5_gm_fire"] + fire["m7_gm_fire"]) / (fire["m5_gds_fire"] + fire["m7_gds_fire"] + fire["m9_gds_fire"])
+    print(f"fires at Di {fire['di_fire']:.3f} V, latch node {fire['l_fire']:.3f} V, loop gain {loop:.4f}")
+    assert loop == pytest.approx(1.0, abs=0.01)
+    assert corner.vdd / 4 < fire["di_fire"] < corner.vdd
+    assert 0 < fire["l_fire"] < fire["ltop_fire"] < corner.vdd

@@ -141,6 +141,16 @@ def test_solver_against_a_tighter_run_at_vcm_vdd(root, tmp_path):
     assert abs(results["chosen"] - results["tight"]) < 0.1
 
 
+def test_default_reltol_flips_more_than_once_at_vcm_vdd(root, tmp_path):
+    deck, kit = bench_deck(root, DESIGN, "offset", params={"vcm": 1.8}, seed=3)
+    deck = deck.replace(CHOSEN_OPTIONS, ".options reltol=1e-3 klu")
+    with pytest.raises(SpiceError):
+        run_deck(deck, tmp_path, kit, expect=["vos_mv"], name="offset")
+    log = (tmp_path / "offset.log").read_text()
+    print([line for line in log.splitlines() if line.startswith("Error")])
+    assert "flips in the fine ramp, the decision is not monotonic" in log
+
+
 @pytest.fixture(scope="module")
 def split_and_terms(tmp_path_factory):
     run_root = tmp_path_factory.mktemp("split")
@@ -203,3 +213,18 @@ def test_shift_lowers_nmos_and_raises_pmos_gate(device, kind, source):
 def test_shift_of_a_missing_or_garbled_device_fails(text, device, kind, message):
     with pytest.raises(LlasizeError, match=message):
         shifted_netlist(text, device, 0.01, kind)
+
+
+def test_cost_of_a_missing_netlist_fails(root, tmp_path):
+    from llasize.comparator.cost import sample_cost
+
+    with pytest.raises(LlasizeError, match="not found"):
+        sample_cost(root, DESIGN, tmp_path / "nosuch.spice", [1], tmp_path)
+
+
+def test_cost_of_one_schematic_sample(root, tmp_path):
+    from llasize.comparator.cost import sample_cost
+
+    seed, offset, decisions, seconds = sample_cost(root, DESIGN, root / "designs" / DESIGN / "dtc.spice", [1], tmp_path)[0]
+    print(f"schematic, seed {seed}: vos_mv {offset:.3f}, {decisions:g} decisions, {seconds:.1f} CPU s")
+    assert decisions == 20

@@ -51,6 +51,7 @@ A command whose part is not built yet exits with status 3 and names its row in `
 | `make setup` | creates `.venv` and installs llasize with its test extras |
 | `make all` | renders the views and builds the layout of `KIT` and `BLOCK` (default `sky130` and `dtc`) |
 | `make check` | runs the project's own checks on the built views |
+| `make mc-full` | runs the offset rows of the SKY130 comparator with 300 mismatch samples, outside CI (about four processor hours) |
 | `make lock` | copies the locked specs and limits from `../shared/lock` |
 | `make clean` | removes `build/` |
 

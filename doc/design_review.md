@@ -1,6 +1,6 @@
 # Design review findings
 
-This table follows the findings of the design review of the architecture (R1 to R12) and the cases of the second review of the plan. Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
+This table follows the findings of the design review of the architecture (R1 to R12), the cases of the second review of the plan, and the findings of the review of the offset and noise work (R13 to R17 and the review of the offset bench). Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
 
 ## Findings R1 to R12
 
@@ -13,10 +13,10 @@ This table follows the findings of the design review of the architecture (R1 to 
 | R5 | The decision bench waited for a crossing that never happens | the `decision` bench times the expected output in each polarity, and a losing output above VDD/2 at any time while the clock is high fails the run; `tests/test_benches.py` runs it with the inputs swapped, with a stand-in whose losing output glitches to 0.52 and 1.0 of VDD (fails) and to 0.48 of VDD (passes), and with unequal polarity delays in both orders; `signoff run` runs it at the three corners on the extracted netlist | covered |
 | R6 | The sizer never saw the extreme corners | the first-order estimates in `llasize/comparator/first_order.py` are taken at every locked corner with its process, supply, temperature and vcm, and the decision bench also runs vcm at VDD/2 and VDD of each corner; the table-driven predictions are not built yet (`llasize:sizer`, `llasize:predictions-check`) | partly covered |
 | R7 | Two planted faults had no rebuild path | `llasize comparator --render` writes every view from a given sizing file, and `make layout` draws from the same file; the two faults are not built yet (`llasize:fault:dtc_sky130:quartered-pair`, `llasize:fault:dtc_sky130:halved-area-term`) | partly covered |
-| R8 | The offset ramp can end without a flip | not built yet (`llasize:offset-bench`, `dtc_sky130:spec:offset_sigma`) | open |
+| R8 | The offset ramp can end without a flip | the `offset` bench decides at −30 and +30 mV before it bisects, and fails the run when both ends go the same way, when the staircase has no flip or more than one, or when a cycle decides neither way; `tests/test_offset.py` runs a stand-in with a set offset at ±29.5 mV (found within 0.1 mV) and ±30.5 mV (fails the search), with an inverted band (three flips), a drifting threshold (no flip) and no decision | covered; the quartered-pair fault itself comes with the resize (R16) |
 | R9 | Pending rows for unmet stretch rows break `signoff run` | the kickback stretch row is listed as `llasize:stretch:dtc_sky130:kickback`, not under a sign-off key; CI's whole `signoff run` would fail on a row with nothing failing under it | covered for the SKY130 comparator |
 | R10 | The ladder's low-side driver cannot reach 1% of R | not built yet (`ladder_sky130:*`, `ladder_sg13g2:*`) | open |
-| R11 | CI could not afford the offset Monte Carlo | `.ci/run` prints the wall time of every step; the offset bench is not built yet, so its cost is not measured (`llasize:offset-bench`) | partly covered |
+| R11 | CI could not afford the offset Monte Carlo | the bench bisects and then ramps (20 decisions a sample); `python3 -m llasize.comparator.cost` measured 15 processor seconds a sample on the extracted netlist, and the datasheet's cost table gives every offset pass and where it runs; `.ci/run` prints the wall time of every step | covered for the SKY130 comparator; the SG13G2 comparator is not built |
 | R12 | The sizing search had no margin to read | the design targets are written into `designs/dtc_sky130/sizing.toml`, and `tests/test_benches.py` reads them back and checks that each lies inside its limit | covered for the hand sizing; the search is not built yet (`llasize:sizer`) |
 
 ## Cases of the second review
@@ -26,3 +26,22 @@ This table follows the findings of the design review of the architecture (R1 to 
 | 1. Decision time read from a glitch | It held for the plan's bench, which checked the losing output only at the end of the clock-high phase. | The bench now takes the losing output's peak over the whole clock-high phase of every cycle, at every corner and in both polarities, and fails the run above VDD/2; the glitch stand-in in `tests/cases/glitch_dtc.spice` shows it | fixed |
 | 2. Noise figure leaves out latch and reset noise | The noise bench is not built. The rule is written into the reason of `dtc_sky130:spec:noise`. The first-order calculation already carries all three terms (preamp integration, reset kT/C and latch kT/C, the last two divided by the preamp gain at each corner), so the bench has a separate hand calculation to be checked against. | `llasize/comparator/first_order.py` | not built yet, listed |
 | 3. Input range ends never simulated | It held. With the first sizing, the slow cold corner at vcm = VDD (1.62 V) gave wrong decisions. The preamp tail was made current-limiting (Mtail1 W 1 um, L 0.5 um). | The decision bench runs the corner's vcm and then VDD/2 and VDD of the corner's supply, in both polarities, and the own row `decision_time_range` holds the range ends to 1.5 ns at every corner; the offset bench at both ends and the crossings are in the reasons of `dtc_sky130:spec:offset_sigma` and `llasize:crossings` | fixed for decision time, the rest listed |
+
+## Findings R13 to R17
+
+| Id | Finding | Covered by | State |
+|---|---|---|---|
+| R13 | The offset passes could not fit CI | the `offset` bench locates the flip with two end decisions and seven bisections through `alterparam` and `reset`, then ramps 11 levels, 20 cycles a sample; the split by pair uses one threshold shift per pair instead of sampling; `tests/test_offset.py::test_cost_of_one_schematic_sample` times one sample, and the datasheet's cost table gives the measured figure for each pass | covered |
+| R14 | The noise S-curve cannot fit and trnoise does not repeat | not built yet (`llasize:noise-bench`) | open |
+| R15 | The noise cross-check is circular | not built yet (`llasize:noise-bench`) | open |
+| R16 | The quartered-pair fault came before its row can pass | no `[[fault]]` for the quartered pair is in `signoff/dtc_sky130.toml`; `llasize:fault:dtc_sky130:quartered-pair` stays pending until the resize makes `spec:offset_sigma` pass | covered by the order of the work |
+| R17 | Resizing before noise is measured | the resize is not started; the noise bench comes first (`llasize:noise-bench`) | open |
+
+## Review of the offset bench
+
+| Finding | What held | Covered by | State |
+|---|---|---|---|
+| The first-order offset was low by a factor of two | It held. The estimate of 2.86 mV left out M5 to M8 and referred M9/M10 through the integration gain to mid-rail (14.6), about twice the gain when the latch fires. | `llasize/comparator/first_order.py` now has a term for every matched pair, referred through the gain at the firing point of the balanced latch; `tests/test_offset.py` holds each term to a search with a known threshold shift on one device of its pair, within a factor of 1.6 and with the same sign; the M3/M4 and M7/M8 terms miss and are listed in `tests/misses.md` | mended, two small terms listed |
+| The default reltol gives wrong decisions and double flips | It held. A one-sample run (seed 3) on the extracted netlist at vcm = VDD flipped three times in the staircase at reltol 1e-3 with 500 ps steps. At the chosen reltol 1e-5 with 500 ps steps it agreed with runs at reltol 1e-6 and 5 ps steps. No run of the sign-off offset rows flipped twice at the chosen settings. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` and `test_default_reltol_flips_more_than_once_at_vcm_vdd`; the solver table of the datasheet | covered |
+| The bisection from a DC operating point disagreed with the ramp (found while building the bench) | With the clock low at the start, the tail node began every bisection decision fully charged, and the bisection's flip differed from the staircase's by up to 0.9 mV, close to the ±1 mV edge of the staircase. | the bench starts each run with the clock high, so that every decision follows a whole reset phase; it prints `vsearch_mv` beside `vos_mv`, and they differ by at most 0.30 mV over the 120 runs of the sign-off rows at commit 4637be7 | mended |
+| Five layout faults of a random draw at review survived `signoff run` | It held for the layout, which DRC, LVS and extraction cannot judge for centroids, end dummies and ring closure. | the five faults are in the reason of `llasize:layout-check`, the check that must catch them | listed |
