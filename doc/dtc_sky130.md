@@ -99,7 +99,7 @@ The figure `vos_mv` is the middle of the step at which the staircase flips, so i
 
 ### Solver
 
-A staircase at ngspice's default reltol of 1e-3 decided wrongly at 4 mV with no mismatch in a second simulation outside the project, and at vcm = VDD it flipped more than once in 23 of 40 samples. The tolerance and the largest time step were chosen from one mismatch sample (seed 3) at vcm = VDD on the extracted netlist, against tighter runs. Each line is `python3 -m llasize.comparator.cost --netlist build/extracted/dtc.spice --seeds 3 --vcm 1.8 --solver OPTIONS --max-step STEP` at commit 4637be7 with the solver of this change, run eight at a time on eight cores.
+A staircase at ngspice's default reltol of 1e-3 decided wrongly at 4 mV with no mismatch in a second simulation outside the project, and at vcm = VDD it flipped more than once in 23 of 40 samples. The tolerance and the largest time step were chosen from one mismatch sample (seed 3) at vcm = VDD on the extracted netlist, against tighter runs. Each line is `python3 -m llasize.comparator.cost --netlist build/extracted/dtc.spice --seeds 3 --vcm 1.8 --solver OPTIONS --max-step STEP` at commit a08142b, run eight at a time on eight cores.
 
 | reltol | Largest step | Solver | Offset (mV) | Processor time (s) |
 |---|---|---|---|---|
@@ -154,7 +154,7 @@ The model's gain is low by a factor of 1.3 to 1.5 against the shift search, so i
 
 ### Cost
 
-`python3 -m llasize.comparator.cost --netlist build/extracted/dtc.spice --seeds 1 2 3` at commit 4637be7 measured 13.5 to 17.0 processor seconds per sample on the extracted netlist (mean 15.1 s), and 7.9 to 8.1 s on the schematic, with 20 decisions per sample. A staircase of about 70 cycles cost about 50 processor seconds per sample on the extracted netlist in the second simulation outside the project.
+`python3 -m llasize.comparator.cost --netlist build/extracted/dtc.spice --seeds 1 2 3` at commit a08142b measured 13.5 to 17.0 processor seconds per sample on the extracted netlist (mean 15.1 s), and 7.9 to 8.1 s on the schematic, with 20 decisions per sample. A staircase of about 70 cycles cost about 50 processor seconds per sample on the extracted netlist in the second simulation outside the project.
 
 | Pass | Netlist | Runs | Where | Processor time |
 |---|---|---|---|---|
