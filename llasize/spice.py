@@ -55,6 +55,17 @@ def corner_models(kit, corner, mismatch=False):
     return models_include(kit, corner.process, corner.temp, res=corner.res, mismatch=mismatch)
 
 
+def joined_lines(text):
+    """Netlist lines with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def parse_figures(log_text):
     """Every 'name = value' line of a log, values as printed (last one wins)."""
     printed = {}

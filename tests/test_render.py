@@ -10,7 +10,7 @@ import pytest
 from llasize import LlasizeError
 from llasize.comparator.render import BENCH_FOLDER, render
 from llasize.kits import device_entry, load_kit
-from llasize.spice import models_include, run_deck
+from llasize.spice import joined_lines, models_include, run_deck
 
 PROJECT = Path(__file__).resolve().parent.parent
 SIZING = "designs/dtc_sky130/sizing.toml"
@@ -28,17 +28,6 @@ def copy_project(root):
     (root / SIZING).parent.mkdir(parents=True)
     shutil.copy(PROJECT / SIZING, root / SIZING)
     return root
-
-
-def joined_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 @pytest.fixture(scope="module")

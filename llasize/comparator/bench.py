@@ -47,7 +47,7 @@ def set_params(body, settings, path="bench"):
 
 
 def bench_deck(root, design, bench, corner_name="tt", netlist=None, params=None, settings=None, seed=None):
-    """A bench deck of the design at one corner, with the kit models and a cell netlist, as sign-off builds it.
+    """A bench deck of the design at one corner, with the kit models and a cell netlist.
 
     params are added to the corner's own parameters, settings replace the deck's own .param values,
     and a seed draws one mismatch sample from the kit's statistical models.

@@ -9,7 +9,7 @@ from pathlib import Path
 from llasize import LlasizeError
 from llasize.comparator.bench import bench_deck
 from llasize.sizing import read_sizing
-from llasize.spice import run_deck
+from llasize.spice import joined_lines, run_deck
 
 # First device of each matched pair and the shift put on its threshold, about two sigma of the pair
 PAIRS = (
@@ -22,17 +22,6 @@ PAIRS = (
 
 # Finer search than the sign-off bench, so that the smallest terms are resolved
 FINE_SETTINGS = {"bisections": 10, "fine_step": "0.02m"}
-
-
-def joined_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def shifted_netlist(text, device, delta, kind):
