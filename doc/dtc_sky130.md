@@ -164,7 +164,7 @@ The model's gain is low by a factor of 1.3 to 1.5 against the shift search, so i
 | `make mc-full`, three rows at 300 samples | extracted (rc) | 900 | outside CI, on request | about 4 hours |
 | Quartered-pair fault, `spec:offset_sigma` again | extracted (rc) | 40 | CI, with the resize that makes the row pass | about 10 minutes |
 
-The whole spec check took 162 s of wall time on eight cores in that sign-off run. The sample counts and cycles are fixed by count, and the rc netlist fits, so no lighter extraction is used. The SG13G2 comparator is expected to need about twice as much again, which brings the two comparators' offset rows to about 90 processor minutes, near the whole CI budget on two cores.
+The whole spec check took 162 s of wall time on eight cores in that sign-off run. `.ci/run` on a clean clone at commit a74a5fb, held to two cores with `taskset -c 0,1` and run with an empty HOME, took 852 s of wall time: 281 s of unit tests, 6 s of build and 554 s of sign-off, of which the spec check took 550 s. Its sign-off figures equal those above to the last printed digit. The sample counts and cycles are fixed by count, and the rc netlist fits, so no lighter extraction is used. The SG13G2 comparator is expected to need about twice as much again, which brings the two comparators' offset rows to about 90 processor minutes, near the whole CI budget on two cores.
 
 ## Layout
 
