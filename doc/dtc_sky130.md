@@ -129,7 +129,7 @@ All three rows miss the limit by a factor of 1.5 to 2, and the offset is largest
 
 ### Split by matched pair
 
-The split puts a known threshold shift on the first device of one pair at a time, with nominal models, and searches the offset on the schematic with a finer copy of the bench (ten bisections, 0.02 mV steps). The offset per volt of shift is the pair's sensitivity. Each term is that sensitivity times the sigma of the pair's threshold difference at the bias that the pair has when its term acts, from 40 mismatch samples of the pair (seed 1). The five searches have no sampling spread. `python3 -m llasize.comparator.split` and `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 4637be7 gave, at vcm 1.35 V:
+The split puts a known threshold shift on the first device of one pair at a time, with nominal models, and searches the offset on the schematic with a finer copy of the bench (ten bisections, 0.02 mV steps). The offset per volt of shift is the pair's sensitivity. Each term is that sensitivity times the sigma of the pair's drain current difference, referred to the gate, at the bias that the pair has when its term acts, from 40 mismatch samples of the pair (seed 1). The five searches have no sampling spread. `python3 -m llasize.comparator.split` and `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 4637be7 gave, at vcm 1.35 V:
 
 | Pair | Shift (mV) | Sensitivity, shift search | Sensitivity, first order | Pair sigma (mV) | Term, shift search (mV) | Term, first order (mV) |
 |---|---|---|---|---|---|---|
@@ -159,12 +159,12 @@ The model's gain is low by a factor of 1.3 to 1.5 against the shift search, so i
 | Pass | Netlist | Runs | Where | Processor time |
 |---|---|---|---|---|
 | Locked row and the two own rows, 40 samples each | extracted (rc) | 120 | `signoff run` in CI | about 30 minutes |
-| Solver comparison at vcm = VDD | schematic | 2 | unit tests in CI | about 0.5 minutes |
-| Split by threshold shift, with the first-order terms | schematic | 6 searches and 8 `.op` decks | unit tests in CI | about 2 minutes |
+| Solver comparison at vcm = VDD, and the run at reltol 1e-3 | schematic | 3 | unit tests in CI | about 0.5 minutes |
+| Split by threshold shift, with the first-order terms | schematic | 6 searches, 7 `.op` and DC decks | unit tests in CI | about 2 minutes |
 | `make mc-full`, three rows at 300 samples | extracted (rc) | 900 | outside CI, on request | about 4 hours |
 | Quartered-pair fault, `spec:offset_sigma` again | extracted (rc) | 40 | CI, with the resize that makes the row pass | about 10 minutes |
 
-The whole spec check took 162 s of wall time on eight cores in that sign-off run. `.ci/run` on a clean clone at commit a74a5fb, held to two cores with `taskset -c 0,1` and run with an empty HOME, took 852 s of wall time: 281 s of unit tests, 6 s of build and 554 s of sign-off, of which the spec check took 550 s. Its sign-off figures equal those above to the last printed digit. The sample counts and cycles are fixed by count, and the rc netlist fits, so no lighter extraction is used. The SG13G2 comparator is expected to need about twice as much again, which brings the two comparators' offset rows to about 90 processor minutes, near the whole CI budget on two cores.
+The whole spec check took 162 s of wall time on eight cores in that sign-off run. `.ci/run` on a clean clone at commit a74a5fb, held to two cores with `taskset -c 0,1` and run with an empty HOME, took 852 s of wall time: 281 s of unit tests, 6 s of build and 554 s of sign-off, of which the spec check took 550 s. Its sign-off figures equal those above to the last printed digit. The sample counts and cycles are fixed by count, and the rc netlist fits, so no lighter extraction is used. The SG13G2 comparator is expected to need about twice as much again, which brings the two comparators' offset rows to about 90 processor minutes, three quarters of what two cores give in the 60 minutes of CI.
 
 ## Layout
 
