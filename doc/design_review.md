@@ -41,7 +41,7 @@ This table follows the findings of the design review of the architecture (R1 to 
 
 | Finding | What held | Covered by | State |
 |---|---|---|---|
-| The first-order offset was low by a factor of two | It held. The estimate of 2.86 mV left out M5 to M8 and referred M9/M10 through the integration gain to mid-rail (14.6), about twice the gain when the latch fires. | `llasize/comparator/first_order.py` now has a term for every matched pair, referred through the gain at the firing point of the balanced latch; `tests/test_offset.py` holds each term to a search with a known threshold shift on one device of its pair, within a factor of 1.6 and with the same sign; the M3/M4 and M7/M8 terms miss and are listed in `tests/misses.md` | mended, two small terms listed |
+| The first-order offset was low by a factor of two | It held. The estimate of 2.86 mV left out M5 to M8 and referred M9/M10 through the integration gain to mid-rail (14.6), 1.6 times the gain of 9.4 that the shift search of M9 gives. | `llasize/comparator/first_order.py` now has a term for every matched pair, referred through the gain at the firing point of the balanced latch; `tests/test_offset.py` holds each term to a search with a known threshold shift on one device of its pair, within a factor of 1.6 and with the same sign; the M3/M4 and M7/M8 terms miss and are listed in `tests/misses.md` | mended, two small terms listed |
 | The default reltol gives wrong decisions and double flips | It held. A one-sample run (seed 3) on the extracted netlist at vcm = VDD flipped three times in the staircase at reltol 1e-3 with 500 ps steps. At the chosen reltol 1e-5 with 500 ps steps it agreed with runs at reltol 1e-6 and 5 ps steps. No run of the sign-off offset rows flipped twice at the chosen settings. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` and `test_default_reltol_flips_more_than_once_at_vcm_vdd`; the solver table of the datasheet | covered |
 | The bisection from a DC operating point disagreed with the ramp (found while building the bench) | With the clock low at the start, the tail node began every bisection decision fully charged, and the bisection's flip differed from the staircase's by up to 0.9 mV, close to the ±1 mV edge of the staircase. | the bench starts each run with the clock high, so that every decision follows a whole reset phase; it prints `vsearch_mv` beside `vos_mv`, and they differ by at most 0.30 mV over the 120 runs of the sign-off rows at commit 4637be7 | mended |
 | Five layout faults of a random draw at review survived `signoff run` | It held for the layout, which DRC, LVS and extraction cannot judge for centroids, end dummies and ring closure. | the five faults are in the reason of `llasize:layout-check`, the check that must catch them | listed |
