@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from llasize import LlasizeError
-from llasize.comparator.bench import bench_deck, bench_body, set_params
+from llasize.comparator.bench import bench_body, bench_deck, deck_header, set_params
 from llasize.comparator.first_order import estimates
 from llasize.comparator.split import PAIRS, sensitivities, shifted_netlist
 from llasize.spice import SpiceError, run_deck
@@ -105,29 +105,15 @@ def test_sample_keeps_its_mismatch_across_alterparam_and_reset(root, tmp_path):
     thresholds = {}
     for seed in (5, 6):
         folder = tmp_path / f"seed{seed}"
-        (folder / "benches").mkdir(parents=True)
-        deck, kit = mismatch_deck(root, body, seed)
-        run_deck(deck, folder, kit, name="reset")
+        lines = body.splitlines()
+        header, kit = deck_header(root, DESIGN, lines[0], seed=seed)
+        run_deck("\n".join(header + lines[1:]) + "\n", folder, kit, name="reset")
         values = re.findall(r"\[vth\]\s*=\s*(\S+)", (folder / "reset.log").read_text())
         print(f"seed {seed}: thresholds {values}")
         assert len(values) == 6
         assert values[0::2] == [values[0]] * 3 and values[1::2] == [values[1]] * 3
         thresholds[seed] = values[:2]
     assert thresholds[5] != thresholds[6]
-
-
-def mismatch_deck(root, body, seed):
-    from llasize.kits import load_kit
-    from llasize.spec import load_spec
-    from llasize.spice import corner_models
-
-    spec = load_spec(root / f"specs/{DESIGN}.toml", root)
-    kit = load_kit(spec.kit)
-    corner = spec.corner("tt")
-    lines = body.splitlines()
-    header = [lines[0], corner_models(kit, corner, mismatch=True).rstrip(), f".options seed={seed}",
-              f".param vdd={corner.vdd:g} vcm={corner.params['vcm']:g}", f".include {root / 'designs' / DESIGN / 'dtc.spice'}"]
-    return "\n".join(header + lines[1:]) + "\n", kit
 
 
 def test_solver_against_a_tighter_run_at_vcm_vdd(root, tmp_path):

@@ -46,21 +46,16 @@ def set_params(body, settings, path="bench"):
     return lines
 
 
-def bench_deck(root, design, bench, corner_name="tt", netlist=None, params=None, settings=None, seed=None):
-    """A bench deck of the design at one corner, with the kit models and a cell netlist.
+def deck_header(root, design, title, corner_name="tt", netlist=None, params=None, seed=None):
+    """Title, kit models, parameters and cell netlist of a deck of the design at one corner.
 
-    params are added to the corner's own parameters, settings replace the deck's own .param values,
-    and a seed draws one mismatch sample from the kit's statistical models.
+    params are added to the corner's own parameters, and a seed draws one mismatch sample from the
+    kit's statistical models.
     """
     root = Path(root)
     spec = load_spec(root / f"specs/{design}.toml", root)
     kit = load_kit(spec.kit)
     corner = spec.corner(corner_name)
-    path = root / "designs" / design / "benches" / f"{bench}.spice"
-    title, body = bench_body(path)
-    if settings:
-        body = set_params(body, settings, path)
-
     values = {"vdd": corner.vdd, **corner.params, **(params or {})}
     header = [
         title,
@@ -69,4 +64,17 @@ def bench_deck(root, design, bench, corner_name="tt", netlist=None, params=None,
         ".param " + " ".join(f"{name}={value:g}" for name, value in values.items()),
         f".include {netlist or root / 'designs' / design / 'dtc.spice'}",
     ]
+    return header, kit
+
+
+def bench_deck(root, design, bench, corner_name="tt", netlist=None, params=None, settings=None, seed=None):
+    """A bench deck of the design at one corner, with the kit models and a cell netlist.
+
+    settings replace the deck's own .param values, and the other arguments are those of deck_header.
+    """
+    path = Path(root) / "designs" / design / "benches" / f"{bench}.spice"
+    title, body = bench_body(path)
+    if settings:
+        body = set_params(body, settings, path)
+    header, kit = deck_header(root, design, title, corner_name, netlist, params, seed)
     return "\n".join(header + body) + "\n", kit
