@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from llasize import LlasizeError
-from llasize.comparator.render import BENCH_FOLDER, render
+from llasize.comparator.render import BENCH_FOLDER, kit_lines, render
 from llasize.kits import device_entry, load_kit
 from llasize.spice import joined_lines, models_include, run_deck
 
@@ -110,8 +110,16 @@ def test_bench_decks(rendered):
         assert f"xdut {PORTS} dtc" in lines
         assert not [line for line in lines if re.match(r"\s*\.(lib|include)\b", line, re.IGNORECASE)]
 
-        # Every line of the deck body survives xschem's quoting unchanged
+        # Every line of the deck body, with the kit's devices in place of their markers, survives xschem's quoting unchanged
+        body = kit_lines(body, load_kit("sky130"), deck)
+        assert "@" not in body
         assert body.strip("\n") in text
+
+
+def test_kit_without_a_ladder_unit_fails_the_kickback_bench():
+    kit = {"name": "nokit", "devices": {"resistor": {"model": "r"}}}
+    with pytest.raises(LlasizeError, match="kit nokit has no ladder unit"):
+        kit_lines("@LADDER_SOURCE@\n", kit, BENCH_FOLDER / "kickback.spice")
 
 
 def test_netlist_runs_in_ngspice(rendered, tmp_path):

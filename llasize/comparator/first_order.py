@@ -17,8 +17,6 @@ from llasize.spice import corner_models, run_deck
 SWITCHED = ("dip", "din", "lp", "xp", "outp", "clkb")
 BOLTZMANN = 1.380649e-23
 
-# Channel noise factor of the input pair, taken at 1 to stay on the safe side
-GAMMA = 1.0
 PORT_LOADS = ("outp", "outn")
 
 # Clock edge of the benches
@@ -201,11 +199,14 @@ def estimate(kit, corner, devices, run_dir):
     }
     result.figures["tdec_ns"] = (t_clock + t_pre + t_latch + t_inverters) * 1e9
 
-    # Input-referred noise of the preamp integration, the Di reset and the latch
+    # Input-referred noise of the preamp integration, the Di reset and the latch, the pair's
+    # channel noise factor taken from the model, because it is near 2 and not the long-channel 2/3
     kt = BOLTZMANN * (corner.temp + 273.15)
-    preamp = 4 * kt * GAMMA / (gm_id * c_di * (vdd / 2 + kick))
+    gamma = channel_noise_factor(kit, corner, devices, values["tail_voltage"], run_dir)
+    preamp = 4 * kt * gamma / (gm_id * c_di * (vdd / 2 + kick))
     reset = 2 * kt / c_di / gain**2
     latch = 2 * kt / c_latch / gain**2
+    result.terms["noise"] = {"channel noise factor": gamma, "window ps": t_pre * 1e12, "gain": gain}
     result.terms["noise_uv"] = {
         "preamp": math.sqrt(preamp) * 1e6,
         "reset": math.sqrt(reset) * 1e6,
@@ -218,6 +219,28 @@ def estimate(kit, corner, devices, run_dir):
     result.terms["charge_fc"]["latch crowbar"] = charges["latch crowbar"] * 1e15
     result.figures["idd_ua"] = sum(charges.values()) * fclk * 1e6
     return result
+
+
+def channel_noise_factor(kit, corner, devices, tail_voltage, run_dir, frequency=1e9):
+    """Channel noise factor of one input device at the start of evaluation, from the model's .noise.
+
+    The device has its drain at vdd, its gate at vcm and its source at the preamp tail voltage, and
+    gamma is its input-referred white density times gm over 4kT.
+    """
+    vdd = corner.vdd
+    vcm = corner.params["vcm"]
+    lines = [
+        "Input device channel noise", corner_models(kit, corner).rstrip(),
+        f"vd d 0 {vdd:g}", f"vg g 0 dc {vcm:g} ac 1", f"vs s 0 {tail_voltage:g}",
+        instance(kit, "pair", devices["M1"], "d", "g", "s", "0"),
+        "hsense out 0 vd 1",
+        ".control", "op", f"let gm = {probe(kit, 'pair', devices['M1'], 'gm')}", 'echo "pair_gm = $&gm"',
+        f"noise v(out) vg lin 1 {frequency:g} {frequency:g}", "setplot noise1",
+        "let density = inoise_spectrum", 'echo "pair_density = $&density"', ".endc", ".end",
+    ]
+    values = run_deck("\n".join(lines) + "\n", run_dir, kit, expect=["pair_gm", "pair_density"], name=f"noise_{corner.name}")
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    return values["pair_density"] ** 2 * values["pair_gm"] / (4 * kt)
 
 
 def latch_fire(kit, corner, devices, run_dir):

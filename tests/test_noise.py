@@ -1,0 +1,361 @@
+"""Noise bench tests: S-curve fit, noise sources, kernel and static case."""
+
+import math
+import random
+from pathlib import Path
+
+import pytest
+
+from llasize import LlasizeError
+from llasize.comparator import noise, probit
+from llasize.kits import load_kit
+
+LEVELS = [-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5]
+
+
+def draw_curve(generator, centre, sigma, levels, count):
+    return [sum(generator.random() < probit.phi((x - centre) / sigma) for _ in range(count)) for x in levels]
+
+
+def test_fit_recovers_a_known_sigma_and_its_spread():
+    generator = random.Random(7)
+    sigma = 0.45
+    levels = [sigma * x for x in LEVELS]
+    fits = [probit.fit(levels, draw_curve(generator, 0.05, sigma, levels, 150), [150] * 7) for _ in range(300)]
+    sigmas = [fit.sigma for fit in fits]
+    mean = sum(sigmas) / len(sigmas)
+    spread = math.sqrt(sum((s - mean) ** 2 for s in sigmas) / (len(sigmas) - 1))
+    reported = sum(fit.sigma_error for fit in fits) / len(fits)
+    print(f"true sigma {sigma}, mean fit {mean:.4f}, spread of fits {spread:.4f}, mean reported error {reported:.4f}")
+    assert mean == pytest.approx(sigma, rel=0.02)
+    assert reported == pytest.approx(spread, rel=0.2)
+
+
+@pytest.mark.parametrize("ones", [[0, 0, 0, 5, 10, 19, 19], [21, 25, 30, 35, 40, 40, 40], [20] * 7])
+def test_fit_fails_when_the_curve_never_crosses_half(ones):
+    with pytest.raises(probit.FitError, match="never crosses 50%"):
+        probit.fit(LEVELS, ones, [40] * 7)
+
+
+def test_a_curve_just_past_half_crosses():
+    assert probit.crosses_half(LEVELS, [0, 0, 5, 19, 21, 35, 40], [40] * 7)
+    assert not probit.crosses_half(LEVELS, [0, 0, 5, 19, 20, 20, 20], [40] * 7)
+
+
+def test_fit_fails_on_a_curve_without_spread():
+    with pytest.raises(probit.FitError):
+        probit.fit(LEVELS, [0, 0, 0, 40, 40, 40, 40], [40] * 7)
+
+
+@pytest.mark.parametrize("levels, ones, counts", [
+    (LEVELS, [0, 0, 5, 20, 35, 40], [40] * 7),
+    (LEVELS, [0, 0, 5, 20, 35, 40, 41], [40] * 7),
+    (LEVELS, [0, 0, 5, 20, 35, 40, 0], [40, 40, 40, 40, 40, 40, 0]),
+    (LEVELS[:2], [0, 40], [40, 40]),
+])
+def test_fit_fails_on_garbled_counts(levels, ones, counts):
+    with pytest.raises(probit.FitError):
+        probit.fit(levels, ones, counts)
+
+
+def test_corner_decisions():
+    assert noise.corner_decisions("tt=60,ss_cold=40") == {"tt": 60, "ss_cold": 40}
+    assert noise.corner_decisions("") == {}
+    with pytest.raises(LlasizeError, match="not NAME=COUNT"):
+        noise.corner_decisions("tt=sixty")
+
+
+def test_clean_step():
+    assert noise.clean_step([0, 0, 0, 1, 1, 1, 1])
+    assert noise.clean_step([0, 1, 1, 1, 1, 1, 1])
+    assert not noise.clean_step([0, 0, 1, 0, 1, 1, 1])
+    assert not noise.clean_step([1, 1, 1, 1, 1, 1, 1])
+    assert not noise.clean_step([0, 0, 0, 0, 0, 0, 0])
+    assert not noise.clean_step([])
+
+
+def test_most_sensitive_latch_time_in_both_orders():
+    early, late = (100e-12, -0.3e-3), (150e-12, -0.1e-3)
+    assert noise.most_sensitive([early, late]) == early
+    assert noise.most_sensitive([late, early]) == early
+
+
+def rectangle(count, tile=25e-12, start=0.0):
+    return noise.Kernel([start + i * tile for i in range(count)], [1.0 / count] * count, tile)
+
+
+def test_kernel_of_an_ideal_integrator():
+    kernel = rectangle(6)
+    assert kernel.area == pytest.approx(1.0)
+    assert kernel.window == pytest.approx(150e-12)
+    assert kernel.centroid == pytest.approx(75e-12)
+    assert abs(kernel.response(0.0)) == pytest.approx(1.0)
+    assert abs(kernel.response(1 / 150e-12)) < 1e-9
+    assert abs(kernel.response(0.5 / 150e-12)) == pytest.approx(2 / math.pi, rel=1e-6)
+
+
+def test_weighted_density_of_a_flat_and_a_stepped_spectrum():
+    kernel = rectangle(6)
+    frequencies = [10 ** (6 + i / 20) for i in range(101)]
+    flat = [(f, 8e-9) for f in frequencies]
+    assert noise.weighted_density(flat, kernel, 5e7) == pytest.approx(64e-18, rel=1e-9)
+
+    # A density that doubles above 20 GHz, where the integrator passes little, moves the mean only a little
+    stepped = [(f, 8e-9 if f < 2e10 else 8e-9 * math.sqrt(2)) for f in frequencies]
+    mean = noise.weighted_density(stepped, kernel, 5e7)
+    assert 64e-18 < mean < 1.1 * 64e-18
+    with pytest.raises(LlasizeError, match="fewer than two points"):
+        noise.weighted_density(flat, kernel, 2e11)
+
+
+def static(kernel=None, reset_shift=1e-3, latch_shift=-0.3e-3):
+    spectrum = [(10 ** (6 + i / 20), 8e-9) for i in range(101)]
+    return noise.static_case(kernel or rectangle(6), spectrum, 1e8, reset_shift, latch_shift, 0.05e-15, 10e-15, 9e-15, 5.5e-21)
+
+
+def test_static_terms_by_hand():
+    case = static()
+    terms = case.terms()
+    assert terms["input"] == pytest.approx(64e-18 / (2 * 150e-12))
+    assert case.gain_reset == pytest.approx(0.05e-15 / 10e-15 / 1e-3)
+    assert terms["reset"] == pytest.approx(2 * 5.5e-21 / 10e-15 / 5.0**2)
+    assert terms["latch"] == pytest.approx(2 * 5.5e-21 / 9e-15 / (0.05e-15 / 9e-15 / 0.3e-3) ** 2)
+    assert case.sigma(("reset", "latch"), gain_scale=2) == pytest.approx(0.5 * case.sigma(("reset", "latch")))
+
+
+@pytest.mark.parametrize("area, passes", [(0.79, False), (0.81, True), (1.19, True), (1.21, False), (-1.0, False)])
+def test_static_case_holds_the_kernel_area_to_a_static_input(area, passes):
+    kernel = noise.Kernel([i * 25e-12 for i in range(6)], [area / 6] * 6, 25e-12)
+    if passes:
+        static(kernel)
+    else:
+        with pytest.raises(LlasizeError, match="add up to"):
+            static(kernel)
+
+
+@pytest.mark.parametrize("reset_shift, latch_shift, message", [(-1e-3, -0.3e-3, "Di\\+"), (1e-3, 0.3e-3, "lp"), (0.0, -0.3e-3, "Di\\+")])
+def test_static_case_rejects_a_swapped_sense(reset_shift, latch_shift, message):
+    with pytest.raises(LlasizeError, match=message):
+        static(reset_shift=reset_shift, latch_shift=latch_shift)
+
+
+def corner(tmp_path):
+    return noise.Corner(Path("header.spice"), Path("cells.spice"), tmp_path, "tt", 1.8, 1.35, 1e8, 30e-15, 27.0, {})
+
+
+def sources_text(tmp_path, seed, count=20):
+    settings = noise.Settings(decisions=count // 7 + 1)
+    levels, cycles = noise.scurve_cycles(settings, 0.0, 0.5e-3)
+    return noise.scurve_sources(corner(tmp_path), settings, cycles, (-25e-12, 200e-12), static(), 120e-12,
+                                ("input", "reset", "latch"), seed)
+
+
+def test_noise_sources_repeat_with_one_seed(tmp_path):
+    first = sources_text(tmp_path, 11)
+    assert first == sources_text(tmp_path, 11)
+    assert first != sources_text(tmp_path, 12)
+    print(f"{len(first.splitlines())} source lines, identical for one seed")
+
+
+def pwl_points(text, name):
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(f"{name} "))
+    values = []
+    for line in lines[start + 1:]:
+        if line == ")":
+            break
+        values += [float(field) for field in line[2:].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_input_noise_is_random_only_in_the_window(tmp_path):
+    text = sources_text(tmp_path, 3, count=70)
+    period = 1e-8
+    levels = {round(level, 12) for level in noise.scurve_cycles(noise.Settings(), 0.0, 0.5e-3)[0]}
+    inside = outside = 0
+    for time, value in pwl_points(text, "vinp"):
+        level = round((value - 1.35) * 2, 12)
+        if -25e-12 < time % period - 0.5 * period < 200e-12:
+            inside += level not in levels
+        else:
+            outside += 1
+            assert level in levels, f"noise at {time:g} s, outside the window"
+    print(f"{inside} noisy points inside the windows, {outside} points outside on a level")
+    assert inside > 0
+
+
+def test_input_noise_density_against_an_ideal_integrator():
+    """The PWL noise of one sample per step, averaged over a window, has the variance S/(2T)."""
+    density = 64e-18
+    step = 20e-12
+    window = 200e-12
+    sample_sigma = math.sqrt(density / (2 * step))
+    stream = noise.gaussian_stream(5, "input")
+    samples = int(window / step)
+    averages = []
+    for _ in range(20000):
+        points = [0.0] + [sample_sigma * next(stream) for _ in range(samples - 1)] + [0.0]
+        area = sum(0.5 * (a + b) * step for a, b in zip(points, points[1:]))
+        averages.append(area / window)
+    variance = sum(a * a for a in averages) / len(averages)
+    expected = density / (2 * window) * (samples - 1) / samples
+    print(f"variance {variance:.4g} V^2, S/(2T) with the window's end samples at zero {expected:.4g} V^2")
+    assert variance == pytest.approx(expected, rel=0.04)
+
+
+def write_rows(path, rows):
+    path.write_text("".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
+
+
+def test_read_decisions_of_a_written_transient(tmp_path):
+    c = corner(tmp_path)
+    rows = []
+    for index, winner in enumerate([1, 0, 1]):
+        for fraction in (0.0, 0.5, 0.9, 0.99):
+            t = (index + fraction) * c.period
+            high = fraction > 0.6
+            rows.append([t, 1.8 if high and winner else 0.0, t, 1.8 if high and not winner else 0.0])
+    write_rows(tmp_path / "a.txt", rows)
+    assert noise.read_decisions(tmp_path / "a.txt", c, 3) == [1, 0, 1]
+
+    # A cycle with both outputs low decides neither way
+    rows[6][3] = rows[7][3] = 0.0
+    write_rows(tmp_path / "b.txt", rows)
+    with pytest.raises(LlasizeError, match="no decision in S-curve cycle 1"):
+        noise.read_decisions(tmp_path / "b.txt", c, 3)
+
+    # A transient that stops early, a garbled row and a missing file fail
+    with pytest.raises(LlasizeError, match="ends before cycle 3"):
+        noise.read_decisions(tmp_path / "a.txt", c, 4)
+    (tmp_path / "c.txt").write_text((tmp_path / "a.txt").read_text() + "1.0e-8 garbled 2 3\n")
+    with pytest.raises(LlasizeError, match="not numeric"):
+        noise.read_decisions(tmp_path / "c.txt", c, 3)
+    with pytest.raises(LlasizeError, match="was not written"):
+        noise.read_decisions(tmp_path / "missing.txt", c, 3)
+
+
+def test_bench_fails_without_its_signoff_variables(monkeypatch, in_root, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert noise.main([]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [["--sources", "input,shot"], ["--levels", "6"], ["--decisions", "0"],
+                                  ["--corner-decisions", "tt=0"], ["--corner-decisions", "tt:60"]])
+def test_bench_refuses_bad_options(argv, in_root, capsys):
+    assert noise.main(argv) == 1
+    print(capsys.readouterr().err)
+
+
+# Agreement that the S-curve and the static case must reach, and a doubled gain must miss
+AGREEMENT = 1.5
+DESIGN = "dtc_sky130"
+
+
+@pytest.fixture(scope="module")
+def ff_hot(tmp_path_factory):
+    """The schematic at ff_hot, the worst corner for noise, characterised once."""
+    corner = noise.corner_of_design(Path(__file__).resolve().parent.parent, DESIGN, "ff_hot", tmp_path_factory.mktemp("ff_hot"))
+    measured = noise.characterise(corner, noise.Settings())
+    static = measured.static
+    print(f"ff_hot schematic: flip {measured.offset * 1e3:.4f} mV, window {static.window * 1e12:.1f} ps, "
+          f"gains {static.gain_reset:.2f} and {static.gain_latch:.2f}, density {math.sqrt(static.density) * 1e9:.2f} nV/rtHz")
+    return corner, measured
+
+
+def within(ratio, factor=AGREEMENT):
+    return 1 / factor <= ratio <= factor
+
+
+def test_scurve_against_the_static_case_at_ff_hot(ff_hot):
+    corner, measured = ff_hot
+    static = measured.static
+    levels, noisy, fitted = noise.scurve(corner, noise.Settings(decisions=60), measured)
+    expected = static.sigma()
+    ratio = fitted.sigma / expected
+    print(f"S-curve {fitted.sigma * 1e3:.4f} +- {fitted.sigma_error * 1e3:.4f} mV, static case {expected * 1e3:.4f} mV, ratio {ratio:.3f}")
+    assert within(ratio)
+
+    # Hold the static case to a hand calculation of its three terms from the printed quantities
+    kt = corner.kt
+    by_hand = math.sqrt(static.density * static.area**2 / (2 * static.window)
+                        + 2 * kt / (static.c_di * static.gain_reset**2) + 2 * kt / (static.c_lp * static.gain_latch**2))
+    print(f"hand calculation {by_hand * 1e3:.4f} mV")
+    assert by_hand == pytest.approx(expected, rel=0.01)
+
+
+def test_reset_and_latch_noise_against_their_gains(ff_hot):
+    """The S-curve of the reset and latch sources alone holds both measured gains; doubled, they miss."""
+    corner, measured = ff_hot
+    sources = ("reset", "latch")
+    levels, noisy, fitted = noise.scurve(corner, noise.Settings(decisions=60), measured, sources, name="scurve_kt")
+    expected = measured.static.sigma(sources)
+    doubled = measured.static.sigma(sources, gain_scale=2)
+    print(f"S-curve of reset and latch {fitted.sigma * 1e3:.4f} +- {fitted.sigma_error * 1e3:.4f} mV, "
+          f"static {expected * 1e3:.4f} mV, with doubled gains {doubled * 1e3:.4f} mV")
+    assert within(fitted.sigma / expected)
+    assert not within(fitted.sigma / doubled)
+
+
+def test_scurve_solver_against_a_tighter_run(ff_hot):
+    """The chosen solver decides as a run at reltol 1e-6 with 20 ps steps does, decision by decision."""
+    corner, measured = ff_hot
+    chosen = noise.Settings(decisions=20)
+    tight = noise.Settings(decisions=20, solver="reltol=1e-6 klu", max_step=20e-12)
+    _, first, fit_chosen = noise.scurve(corner, chosen, measured, name="scurve_chosen")
+    _, second, fit_tight = noise.scurve(corner, tight, measured, name="scurve_tight")
+    differing = sum(a != b for a, b in zip(first, second))
+    print(f"chosen {fit_chosen.sigma * 1e3:.4f} mV, tight {fit_tight.sigma * 1e3:.4f} mV, {differing} of {len(first)} decisions differ")
+    assert len(first) == len(second) == 140
+    assert differing <= 3
+
+
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory, ff_hot):
+    """Bench and first-order figures of the schematic at every corner, each run once."""
+    from llasize.comparator.first_order import estimates
+
+    root = Path(__file__).resolve().parent.parent
+    cache = {"ff_hot": ff_hot}
+    first = {}
+    folder = tmp_path_factory.mktemp("first_order")
+    for result in estimates(root / "designs" / DESIGN / "sizing.toml", root / "specs" / f"{DESIGN}.toml", folder):
+        first[result.corner] = result
+        if result.corner not in cache:
+            corner = noise.corner_of_design(root, DESIGN, result.corner, tmp_path_factory.mktemp(result.corner))
+            cache[result.corner] = (corner, noise.characterise(corner, noise.Settings()))
+    return cache, first
+
+
+# First-order terms that miss the bench; see tests/misses.md
+FIRST_ORDER_MISSES = {("ss_cold", "gain"), ("ss_cold", "reset"), ("tt", "latch"), ("ss_cold", "latch")}
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("quantity", ["window", "gain", "preamp", "reset", "latch"])
+def test_first_order_noise_against_the_bench(characterised, corner_name, quantity, request):
+    """Each first-order noise term, its integration window and its gain agree with the bench within 1.5."""
+    if (corner_name, quantity) in FIRST_ORDER_MISSES:
+        request.applymarker(pytest.mark.xfail(reason="listed miss in tests/misses.md", strict=False))
+    cache, first = characterised
+    corner, measured = cache[corner_name]
+    static = measured.static
+    terms = static.terms()
+    estimate = first[corner_name].terms
+    bench = {
+        "window": static.window * 1e12,
+        "gain": static.gain_reset,
+        "preamp": math.sqrt(terms["input"]) * 1e6,
+        "reset": math.sqrt(terms["reset"]) * 1e6,
+        "latch": math.sqrt(terms["latch"]) * 1e6,
+    }[quantity]
+    hand = {
+        "window": estimate["noise"]["window ps"],
+        "gain": estimate["noise"]["gain"],
+        "preamp": estimate["noise_uv"]["preamp"],
+        "reset": estimate["noise_uv"]["reset"],
+        "latch": estimate["noise_uv"]["latch"],
+    }[quantity]
+    print(f"{corner_name} {quantity}: first order {hand:.4g}, bench {bench:.4g}, ratio {hand / bench:.3f}")
+    assert within(hand / bench)

@@ -24,7 +24,7 @@ This table follows the findings of the design review of the architecture (R1 to 
 | Case | What held | Covered by | State |
 |---|---|---|---|
 | 1. Decision time read from a glitch | It held for the plan's bench, which checked the losing output only at the end of the clock-high phase. | The bench now takes the losing output's peak over the whole clock-high phase of every cycle, at every corner and in both polarities, and fails the run above VDD/2; the glitch stand-in in `tests/cases/glitch_dtc.spice` shows it | fixed |
-| 2. Noise figure leaves out latch and reset noise | The noise bench is not built. The rule is written into the reason of `dtc_sky130:spec:noise`. The first-order calculation already carries all three terms (preamp integration, reset kT/C and latch kT/C, the last two divided by the preamp gain at each corner), so the bench has a separate hand calculation to be checked against. | `llasize/comparator/first_order.py` | not built yet, listed |
+| 2. Noise figure leaves out latch and reset noise | It held for the plan's first-order figure, which had no bench behind it. | The `noise` bench injects the Di reset kT/C and the latch kT/C as charges on their own nodes beside the input noise, and the static case adds the three terms through gains that it measures; the first-order calculation carries the same three terms and is held to the bench term by term in `tests/test_noise.py::test_first_order_noise_against_the_bench`, with four terms listed as misses in `tests/misses.md` | fixed |
 | 3. Input range ends never simulated | It held. With the first sizing, the slow cold corner at vcm = VDD (1.62 V) gave wrong decisions. The preamp tail was made current-limiting (Mtail1 W 1 um, L 0.5 um). | The decision bench runs the corner's vcm and then VDD/2 and VDD of the corner's supply, in both polarities, and the own row `decision_time_range` holds the range ends to 1.5 ns at every corner; the offset bench at both ends and the crossings are in the reasons of `dtc_sky130:spec:offset_sigma` and `llasize:crossings` | fixed for decision time, the rest listed |
 
 ## Findings R13 to R17
@@ -32,10 +32,10 @@ This table follows the findings of the design review of the architecture (R1 to 
 | Id | Finding | Covered by | State |
 |---|---|---|---|
 | R13 | The offset passes could not fit CI | the `offset` bench locates the flip with two end decisions and seven bisections through `alterparam` and `reset`, then ramps 11 levels, 20 cycles a sample; the split by pair uses one threshold shift per pair instead of sampling; `tests/test_offset.py::test_cost_of_one_schematic_sample` times one sample, and the datasheet's cost table gives the measured figure for each pass | covered |
-| R14 | The noise S-curve cannot fit and trnoise does not repeat | not built yet (`llasize:noise-bench`) | open |
-| R15 | The noise cross-check is circular | not built yet (`llasize:noise-bench`) | open |
+| R14 | The noise S-curve cannot fit and trnoise does not repeat | the `noise` command bench (`llasize/comparator/noise.py`) writes its noise as PWL sources from a seeded generator, random only in the window of the decision kernel after each rising clock edge, and runs a noise-off pass over the same levels that must step cleanly from 0 to 1; the decision count is 150 per level at ff_hot and 60 at tt and ss_cold, and the fit prints its own error; `tests/test_noise.py::test_noise_sources_repeat_with_one_seed` writes the sources twice with one seed (identical) and once with another (different), `test_input_noise_is_random_only_in_the_window` checks that every point outside the windows sits on a level, and `test_fit_recovers_a_known_sigma_and_its_spread` holds the printed fit error to the spread of 300 fits | covered |
+| R15 | The noise cross-check is circular | the bench measures the decision kernel with input pulses that tile the evaluation, and the gains of Di and the latch node with a charge on each, all by bisection of the input that cancels them and none from the S-curve; the reset and latch noise go in as charges on Di and the latch nodes. The preamp density from `.noise` sizes the S-curve's input noise and enters the static case too, so a wrong density would move both figures alike. `tests/test_noise.py::test_scurve_against_the_static_case_at_ff_hot` holds the S-curve to the static case within 1.5 and the static case to a hand calculation of its three terms within 1%, and `test_reset_and_latch_noise_against_their_gains` runs an S-curve of the reset and latch sources alone, which agrees with their static terms and misses them with both gains doubled | covered |
 | R16 | The quartered-pair fault came before its row can pass | no `[[fault]]` for the quartered pair is in `signoff/dtc_sky130.toml`; `llasize:fault:dtc_sky130:quartered-pair` stays pending until the resize makes `spec:offset_sigma` pass | covered by the order of the work |
-| R17 | Resizing before noise is measured | the resize is not started; the noise bench comes first (`llasize:noise-bench`) | open |
+| R17 | Resizing before noise is measured | the noise bench runs in `signoff run` at every corner, and the datasheet gives its figures and terms for the resize to respect | covered by the order of the work |
 
 ## Review of the offset bench
 
@@ -45,3 +45,10 @@ This table follows the findings of the design review of the architecture (R1 to 
 | The default reltol gives wrong decisions and double flips | It held. A one-sample run (seed 3) on the extracted netlist at vcm = VDD flipped three times in the staircase at reltol 1e-3 with 500 ps steps. At the chosen reltol 1e-5 with 500 ps steps it agreed with runs at reltol 1e-6 and 5 ps steps. No run of the sign-off offset rows flipped twice at the chosen settings. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` and `test_default_reltol_flips_more_than_once_at_vcm_vdd`; the solver table of the datasheet | covered |
 | The bisection from a DC operating point disagreed with the ramp (found while building the bench) | With the clock low at the start, the tail node began every bisection decision fully charged, and the bisection's flip differed from the staircase's by up to 0.9 mV, close to the ±1 mV edge of the staircase. | the bench starts each run with the clock high, so that every decision follows a whole reset phase; it prints `vsearch_mv` beside `vos_mv`, and they differ by at most 0.30 mV over the 120 runs of the sign-off rows at commit 4637be7 | mended |
 | Five layout faults of a random draw at review survived `signoff run` | It held for the layout, which DRC, LVS and extraction cannot judge for centroids, end dummies and ring closure. | the five faults are in the reason of `llasize:layout-check`, the check that must catch them | listed |
+
+## Lesser note of the offset and noise review
+
+| Finding | What held | Covered by | State |
+|---|---|---|---|
+| The one-sample accuracy comparison must run at vcm = VDD | It held for the offset bench. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` | covered |
+| With equal sources and no input difference the kickback is zero by symmetry | It held. | The `kickback` bench feeds inp through two parallel arms of two ladder units and inn through one matching unit, with a differential input of ±1 mV in both polarities; `tests/test_kickback.py` holds the bench to a hand calculation on a stand-in with a known 10 fF coupling and its solver to a tighter run at ff_hot | covered |
