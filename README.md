@@ -44,6 +44,17 @@ The following tools must be installed and on your `PATH`:
 | `llasize signoff --kit KIT --block BLOCK` | builds what is missing and signs off one block, with the exit status of `signoff` |
 | `llasize sar --kit KIT` | runs the histogram test of the behavioural 8-bit SAR loop |
 
+The comparator's studies run as Python modules from the project root. Each prints what it ran and its figures.
+
+| Module | What it does |
+|---|---|
+| `python3 -m llasize.comparator.first_order` | first-order supply current, decision time, noise and, with `--offset`, offset of every corner |
+| `python3 -m llasize.comparator.split` | offset sensitivity of each matched pair, from a known threshold shift on the schematic |
+| `python3 -m llasize.comparator.cost` | processor seconds per offset sample |
+| `python3 -m llasize.comparator.offset_report` | table and histogram of the offset samples of a sign-off run |
+| `python3 -m llasize.comparator.noise --corner CORNER` | the noise bench outside `signoff`, on the schematic or `--netlist` |
+| `python3 -m llasize.comparator.noise_report` | table and S-curves of the noise runs of a sign-off run |
+
 A command whose part is not built yet exits with status 3 and names its row in `signoff/pending`. A kit that is not installed on your machine is refused with the list of kits that are.
 
 | Make target | What it does |

@@ -40,18 +40,18 @@ The sizing comes from the first-order calculation in `llasize/comparator/first_o
 
 - Supply current is fclk times the charge drawn per cycle: every switched node (Di+ and Di−, one latch node and its inverter chain into cload, clkb) charged to vdd, the latch tail node from about |VTp|, the pair channels and tail node refilled to vcm − VT through the pair, and the latch tail current that runs through M9 or M10 until the preamp lets go.
 - Decision time is the clock inverter delay, the preamp integration of Di from vdd plus the reset kick of M3 down to mid-rail at half the tail current, the latch regeneration τ·ln((VDD/2)/ΔV0) with τ = C/(gm5 + gm7), and two inverter delays into their loads.
-- Noise is the sum of three input-referred terms: the preamp integration 4kTγ/((gm/ID)·C_Di·ΔV) with γ = 1, the Di reset noise 2kT/C_Di and the latch noise 2kT/C_latch, the last two divided by the square of the preamp gain (gm/ID)·ΔV.
+- Noise is the sum of three input-referred terms: the preamp integration 4kTγ/((gm/ID)·C_Di·ΔV), the Di reset noise 2kT/C_Di and the latch noise 2kT/C_latch, the last two divided by the square of the preamp gain (gm/ID)·ΔV. The channel noise factor γ of the pair comes from the model's `.noise` at 1 GHz with the drain at vdd and the source at the tail voltage. It is 1.5 to 2.1 over the corners, and the value of 1 that the calculation used before left the preamp term low by a factor of 1.4.
 - Offset has a term for every matched pair, each referred to the input through the preamp gain when the latch fires. The section on offset below gives the model and its figures.
 
-Run `python3 -m llasize.comparator.first_order` from the project root to repeat it. At commit 84da9e6 it printed:
+Run `python3 -m llasize.comparator.first_order` from the project root to repeat it. At commit ca63384 it printed:
 
 | Corner | vdd (V) | Temperature (°C) | vcm (V) | Supply current (µA) | Decision time (ns) | Noise (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | 1.35 | 29.8 | 0.282 | 0.34 |
-| ss_cold | 1.62 | −40 | 0.81 | 30.9 | 1.084 | 0.25 |
-| ff_hot | 1.98 | 125 | 1.98 | 39.7 | 0.209 | 0.44 |
+| tt | 1.8 | 27 | 1.35 | 29.8 | 0.282 | 0.47 |
+| ss_cold | 1.62 | −40 | 0.81 | 30.9 | 1.084 | 0.30 |
+| ff_hot | 1.98 | 125 | 1.98 | 39.7 | 0.209 | 0.62 |
 
-The noise at ff_hot misses its design target (0.4 mV) while meeting its limit (0.5 mV). The preamp gain in the table below is the integration gain to mid-rail that the decision time and noise terms use. It is about twice the gain that sets the offset, which is taken where the latch fires (see the section on offset).
+The first-order noise at ff_hot is above its limit (0.5 mV), while the noise bench measures 0.43 mV on the extracted netlist and 0.50 mV on the schematic (see the section on noise). The preamp gain in the table below is the integration gain to mid-rail that the decision time and noise terms use. It is about twice the gain that sets the offset, which is taken where the latch fires (see the section on offset).
 
 | Term at tt | Value |
 |---|---|
@@ -65,7 +65,8 @@ The noise at ff_hot misses its design target (0.4 mV) while meeting its limit (0
 | Decision time, preamp integration | 126 ps |
 | Decision time, latch regeneration | 82 ps |
 | Decision time, two inverters | 62 ps |
-| Noise, preamp / reset / latch | 329 / 61 / 64 µV |
+| Channel noise factor of the pair | 1.94 |
+| Noise, preamp / reset / latch | 458 / 61 / 64 µV |
 
 ## Hand calculation against simulation
 
