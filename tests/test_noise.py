@@ -359,3 +359,10 @@ def test_first_order_noise_against_the_bench(characterised, corner_name, quantit
     }[quantity]
     print(f"{corner_name} {quantity}: first order {hand:.4g}, bench {bench:.4g}, ratio {hand / bench:.3f}")
     assert within(hand / bench)
+
+
+def test_solver_comparison_fails_on_a_design_that_is_not_there(in_root, capsys):
+    from llasize.comparator import noise_solver
+
+    assert noise_solver.main(["--design", "nokit", "--run-dir", "build/test_noise_solver"]) == 2
+    print(capsys.readouterr().err)

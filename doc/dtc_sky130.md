@@ -167,6 +167,132 @@ The model's gain is low by a factor of 1.3 to 1.5 against the shift search, so i
 
 The whole spec check took 162 s of wall time on eight cores in that sign-off run. `.ci/run` on a clean clone at commit a74a5fb, held to two cores with `taskset -c 0,1` and run with an empty HOME, took 852 s of wall time: 281 s of unit tests, 6 s of build and 554 s of sign-off, of which the spec check took 550 s. Its sign-off figures equal those above to the last printed digit. The sample counts and cycles are fixed by count, and the rc netlist fits, so no lighter extraction is used. The SG13G2 comparator is expected to need about twice as much again, which brings the two comparators' offset rows to about 90 processor minutes, three quarters of what two cores give in the 60 minutes of CI.
 
+## Noise
+
+### Bench
+
+The `noise` bench is a command bench, `python3 -m llasize.comparator.noise`, which `signoff run` starts once at each corner on the extracted netlist. ngspice devices make no noise in a transient, so the bench measures how the decision responds to each noise source and then injects the sources as seeded waveforms. Every step is a decision of one clock cycle at the corner's clock rate, with the clock starting high as in the offset bench.
+
+1. Without noise, two decisions at −8 and +8 mV and ten bisections find the flip to 0.016 mV. One decision at 1 mV beyond the flip gives the decision time and samples Di+ every 25 ps.
+2. The impulse sensitivity of the decision is measured by bisection (eight steps over ±3 mV, 0.023 mV each) of the static input that cancels each of these, all on the same grid as a search with nothing injected:
+   - a differential pulse of 5 mV in each tile of the evaluation, one twentieth of the decision time long, from one tile before the clock edge until three tiles in a row after the peak move the flip by less than two steps;
+   - a charge of 0.1 fC into Di+ just after the clock edge;
+   - a charge of 0.1 fC into lp at seven times from 0.15 to 0.75 of the decision time.
+3. The shifts of the tiles, over the pulse amplitude, are the decision kernel. They must add up to between 0.8 and 1.2 of a static input. A pulse on inp must lower the flip, a charge into Di+ must raise it and a charge into lp must lower it, or the run fails as a swapped sense.
+4. `.noise` with the clock high and both Di nodes forced to the value that Di+ has at the kernel's centroid gives the input-referred density of the preamp. Its mean over the band above fclk/2, weighted by the kernel's |H(f)|², sizes the input noise.
+5. The admittance at 10 GHz with the clock low gives the capacitance of Di+ and of lp in reset, and the reset and latch noise are kT/C of those. The kit's models give about 3.5 times kT/C at Di in reset when `.noise` is integrated to 10 THz, most of it from a floor above 100 GHz that no decision can follow, so the bench takes kT/C.
+6. The S-curve runs in one transient: a noise-off pass over seven levels, which must step cleanly from outn to outp, and then the noisy decisions, the levels taken in turn. The levels lie at the flip ±1.5 times the static case's sigma. The input noise is a PWL source with one sample every 20 ps, random only from the first tile to two tiles past the last tile that moves the flip. Charges of 10 ps go into Di+ and Di− just after each edge and into lp and ln at the time when a latch charge moves the flip most, each with a sigma of sqrt(kT·C). Every source comes from a generator with a fixed seed (20261225), so a rerun gives the same decisions.
+7. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and a cycle that decides neither way each fail the run.
+
+The bench prints, besides the figure:
+
+| Figure | Meaning |
+|---|---|
+| `vn_error_mv` | standard error of the fitted sigma |
+| `vn_static_mv`, `vn_ratio` | the static case and the S-curve over it |
+| `vn_input_mv`, `vn_reset_mv`, `vn_latch_mv` | the static case's three terms |
+| `density_nv` | weighted input-referred density of the preamp (nV/√Hz) |
+| `window_ps` | length of an ideal integrator with the kernel's area and energy |
+| `gain_reset`, `gain_latch` | Di step, or lp step, over the input that cancels it |
+| `cdi_ff`, `clp_ff`, `latch_ps`, `kernel_area`, `decisions_count` | capacitances in reset, time of the latch charge after the edge, sum of the kernel, noisy decisions |
+
+`python3 -m llasize.comparator.noise --corner CORNER` runs the same steps outside `signoff`, on the schematic or on a netlist given with `--netlist`, and `--sources reset,latch` injects a subset of the sources.
+
+### Static case
+
+The static case is the bench's second simulation. It adds the three terms as variances:
+
+- the input noise, half the density times the integral of the squared kernel, which is the density over twice the window;
+- the Di reset noise, 2kT/C_Di over the square of the Di gain;
+- the latch noise, 2kT/C_lp over the square of the latch gain.
+
+The window and both gains come from the impulse sensitivity alone, never from the S-curve. The density from `.noise` enters both the static case and the S-curve's input source, so an error in it would move both alike.
+
+`tests/test_noise.py` runs the comparison on the schematic at ff_hot with 60 decisions per level. `test_scurve_against_the_static_case_at_ff_hot` requires the S-curve to lie within a factor of 1.5 of the static case, and the static case to equal a hand calculation of its three terms from the printed density, window, capacitances and gains within 1%. In `test_reset_and_latch_noise_against_their_gains`, an S-curve of the reset and latch sources alone must agree with their two static terms within 1.5, and must miss them when both gains are doubled. That shows that the gains, and not the input term alone, are held to the transient.
+
+### Solver
+
+The bench uses reltol 1e-5 with KLU and a largest step of 500 ps, as the offset bench does. `python3 -m llasize.comparator.noise_solver --corner ff_hot --netlist build/extracted/dtc.spice --decisions 60` at commit 93809b4 characterised ff_hot once and ran the same S-curve of 420 noisy decisions under each setting, five at a time on eight cores. It reads the kit's models through its own library file, not the sign-off header.
+
+| Settings | Sigma (mV) | Decisions that differ from the bench's settings | Processor time (s) |
+|---|---|---|---|
+| reltol 1e-5, 500 ps (the bench's) | 0.4394 ± 0.0365 | | 132 |
+| reltol 1e-6, 20 ps | 0.4422 ± 0.0368 | 2 of 420 | 336 |
+| reltol 1e-4, 500 ps | 0.4480 ± 0.0375 | 2 of 420 | 86 |
+| reltol 1e-3, 500 ps | run failed, the noise-off pass decided [1, 0, 0, 1, 0, 1, 1] | | 66 |
+| reltol 1e-5, noise step 10 ps | 0.4697 ± 0.0400 | 124 of 420, other noise samples | 149 |
+
+The tighter run decides as the bench does in all but 2 of 420 decisions near the flip, and its sigma agrees within 1%. Reltol 1e-4 agreed as well here and costs less, but it moved the offset bench's flip by 0.2 mV, so both benches keep 1e-5. At the default reltol of 1e-3 the noise-off pass decides wrongly and the run fails. A 10 ps noise step draws other samples, and its sigma agrees within the fit's error.
+
+`tests/test_noise.py::test_scurve_solver_against_a_tighter_run` repeats the comparison on the schematic at ff_hot with 140 decisions and allows at most three to differ.
+
+### Figures
+
+`signoff run signoff/dtc_sky130.toml` at commit ca63384 measured the noise on the extracted netlist, and `signoff sim signoff/dtc_sky130.toml noise --schematic` at the same commit on the schematic. `python3 -m llasize.comparator.noise_report --png doc/dtc_sky130_noise.png` wrote the tables and the plot from the run folders.
+
+| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch (mV) | Density (nV/√Hz) | Window (ps) | Gain, Di / latch | Decisions |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.338 ± 0.028 | 0.345 | 0.98 | 0.341 / 0.050 / 0.027 | 7.68 | 239 | 14.9 / 37.5 | 420 |
+| ss_cold | 0.276 ± 0.024 | 0.264 | 1.05 | 0.261 / 0.040 / 0.012 | 10.31 | 750 | 16.1 / 74.0 | 420 |
+| ff_hot | 0.432 ± 0.023 | 0.451 | 0.96 | 0.442 / 0.071 / 0.052 | 8.65 | 180 | 12.2 / 22.1 | 1050 |
+
+On the schematic:
+
+| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch (mV) | Density (nV/√Hz) | Window (ps) | Gain, Di / latch |
+|---|---|---|---|---|---|---|---|
+| tt | 0.393 ± 0.033 | 0.408 | 0.96 | 0.397 / 0.080 / 0.042 | 7.26 | 151 | 11.1 / 23.2 |
+| ss_cold | 0.318 ± 0.026 | 0.331 | 0.96 | 0.325 / 0.061 / 0.021 | 9.80 | 421 | 12.6 / 40.1 |
+| ff_hot | 0.499 ± 0.026 | 0.523 | 0.95 | 0.506 / 0.112 / 0.068 | 8.19 | 117 | 9.5 / 16.1 |
+
+The noise row (0.5 mV) is met at every corner on the extracted netlist, by 14% at ff_hot, where the fit's own error is 5%. The preamp's thermal noise sets it. The schematic meets the row at ff_hot only by the fit's error, and its static case is above it. The extracted wiring adds about 5 fF to each Di node (14.6 against 9.8 fF in reset at ff_hot), which lengthens the integration from 117 to 180 ps and lowers the noise. A floorplan that shortens the Di wiring, or a resize that raises the preamp current, gives back that margin, so the noise bench must be rerun with either.
+
+![Noise S-curves](dtc_sky130_noise.png)
+
+### First-order noise
+
+The first-order calculation now takes the pair's channel noise factor from the model (1.94 at tt, 1.46 at ss_cold, 2.11 at ff_hot) in place of 1. Its window is the time for Di to fall from its kicked peak to mid-rail at half the tail current, and its gain is gm/ID times that fall. `tests/test_noise.py::test_first_order_noise_against_the_bench` holds every first-order term, the window and the gain to the bench on the schematic within a factor of 1.5. `pytest tests/test_noise.py -k first_order -s` at commit 93809b4 printed:
+
+| Corner | Quantity | First order | Bench | Ratio |
+|---|---|---|---|---|
+| tt | window (ps) | 126.5 | 151.2 | 0.84 |
+| tt | gain | 14.63 | 11.14 | 1.31 |
+| tt | preamp / reset / latch (µV) | 458 / 61 / 64 | 398 / 80 / 42 | 1.15 / 0.76 / 1.52 |
+| ss_cold | window (ps) | 526 | 421 | 1.25 |
+| ss_cold | gain | 19.59 | 12.59 | 1.56 |
+| ss_cold | preamp / reset / latch (µV) | 293 / 39 / 44 | 325 / 61 / 21 | 0.90 / 0.64 / 2.09 |
+| ff_hot | window (ps) | 93.6 | 117.2 | 0.80 |
+| ff_hot | gain | 12.75 | 9.50 | 1.34 |
+| ff_hot | preamp / reset / latch (µV) | 610 / 83 / 84 | 506 / 112 / 68 | 1.20 / 0.75 / 1.23 |
+
+The first-order window is short by a factor of 0.8 at tt and ff_hot and long by 1.25 at ss_cold, and its gain is high by 1.3 to 1.6. With γ from the model the preamp term lies within 0.9 to 1.2 of the bench at every corner, so the first-order noise is on the safe side at tt and ff_hot. Four terms miss and stay in as listed misses in `tests/misses.md`: the gain and the reset term at ss_cold, and the latch term at tt and ss_cold, which the first-order model refers to the input through the preamp gain while the bench finds the latch node 2 to 3 times less sensitive than Di.
+
+### Cost
+
+| Pass | Netlist | Where | Processor time |
+|---|---|---|---|
+| Noise at three corners, 60 decisions per level at tt and ss_cold, 150 at ff_hot | extracted (rc) | `signoff run` in CI | about 15 minutes (tt 3.5, ss_cold 4.5, ff_hot 6.6 minutes of wall time at commit ca63384, eight runs at a time on eight cores) |
+| S-curve and static case at ff_hot, the reset and latch S-curve, the solver comparison | schematic | unit tests in CI | about 2 minutes |
+| First-order terms against the bench at three corners | schematic | unit tests in CI | about 2.5 minutes |
+| Solver comparison on the extracted netlist | extracted (rc) | `python3 -m llasize.comparator.noise_solver`, outside CI | about 15 minutes |
+
+The decision count is set from the fit's error. With 60 decisions per level the error is 8% to 9% of sigma, and with 150 it is 5%. ff_hot, with 14% of margin, runs 150 per level, and tt and ss_cold, with 32% and 45%, run 60. The counts are given on the bench's command line in `signoff/dtc_sky130.toml`.
+
+## Kickback
+
+The `kickback` bench feeds inp from the ladder's output resistance and inn through the matching resistor. The ladder is not sized yet, so its unit is a stand-in of the kit's high-sheet poly resistor (`sky130_fd_pr__res_xhigh_po_0p69`, L 15.855 µm, 50 kΩ at tt), given in the kit file. inp sees two arms of two units in parallel, as the R-2R network presents its output, and inn one unit. The differential input is +1 mV in cycles 0 and 1, −1 mV in cycles 2 and 3 and +1 mV in cycle 4, so that each polarity is measured after a cycle of the same and of the other polarity. The figure `vkick_mv` is the largest change of v(inp) − v(inn) from its value at the rising clock edge, over the clock-high phase of cycles 1 to 4. The bench uses reltol 1e-5 and a largest step of 5 ps.
+
+`signoff run signoff/dtc_sky130.toml` at commit ca63384 measured the kickback on the extracted netlist, and `signoff sim signoff/dtc_sky130.toml kickback --schematic` at the same commit on the schematic.
+
+| Corner | Extracted (mV) | Schematic (mV) | Stretch limit (mV) |
+|---|---|---|---|
+| tt | 7.97 | 8.28 | 1.76 |
+| ss_cold | 3.36 | 4.09 | 1.76 |
+| ff_hot | 11.88 | 12.68 | 1.76 |
+
+The stretch row is missed by a factor of 2 to 7, and `llasize:stretch:dtc_sky130:kickback` holds the best figure. When the tail pulls the pair's sources down at the clock edge, the pair's gate capacitance pulls both inputs down with it. A probe run with an ideal 50 kΩ resistor on each side showed both inputs falling by almost 0.9 V at ff_hot with vcm at VDD, and recovering only partly in the 5 ns of reset. The two source networks carry unequal poly capacitance, so part of that common-mode kick appears across the inputs. A sampling capacitor at the comparator's input, or a ladder of lower resistance, would cut it.
+
+`tests/test_kickback.py` checks the bench in two ways. On a stand-in comparator (`tests/cases/kickback_dtc.spice`) with 10 fF from clk to inp and 1 pF on each input, the bench must give vdd × 10/1000, 18.0 mV at tt, within 3%, and it gives 17.97 mV. At ff_hot, where the kick is largest, the schematic must agree within 2% with a run at reltol 1e-6 and 1 ps steps. ngspice on copies of the ff_hot deck of that sign-off run, with the solver lines changed, gave 11.881 mV at the bench's settings, 11.877 mV at reltol 1e-6 with 1 ps steps and 11.891 mV at reltol 1e-3 with 50 ps steps.
+
 ## Layout
 
 `make layout KIT=sky130 BLOCK=dtc` draws every device with Magic's generators and places and wires them with `llasize/layout/place.py` into `build/dtc_sky130/dtc.gds`. The two halves of the comparator are mirror images about the cell's vertical centre line, with the p-side devices (M1, M3, M5, M7, M9, M11 to M14) on the left and their partners on the right. The input pair is a cross-coupled quad of two rows (A B and B A) with a dummy at each row end, and the preamp tail and the latch tail are common-centroid rows with end dummies on the centre line. Nets that cross the centre line do so on metal 4, between grounded or supplied shields. One p-tap ring surrounds the NMOS devices, and the PMOS devices sit in one n-well inside an n-tap ring on vdd.
@@ -190,4 +316,4 @@ The mirror matters because each Di node carries only about 10 fF of device capac
 
 Extraction adds about 0.5 ns at ss_cold and 13 µA at ff_hot. The wiring carries about 8 fF on each Di node and each latch node, as much as the devices, so both figures meet their limits with little margin (8.5% on the decision time, 1.3% on the supply current) and both miss their design targets (1.0 ns and 45 µA). Shorter wiring on Di and the latch nodes is the next step for both.
 
-The three offset rows miss their limit (see the section on offset). The noise row has no bench yet, and the kickback stretch row has no figure. Each is listed in `signoff/pending`.
+The noise row is met at every corner (see the section on noise), and the kickback stretch row is missed (see the section on kickback). The three offset rows miss their limit (see the section on offset). The offset rows and the kickback figure are listed in `signoff/pending`.
