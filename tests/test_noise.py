@@ -248,8 +248,6 @@ def test_bench_refuses_bad_options(argv, in_root, capsys):
     print(capsys.readouterr().err)
 
 
-# Agreement that the S-curve and the static case must reach, and a doubled gain must miss
-AGREEMENT = 1.5
 DESIGN = "dtc_sky130"
 
 
@@ -264,8 +262,13 @@ def ff_hot(tmp_path_factory):
     return corner, measured
 
 
-def within(ratio, factor=AGREEMENT):
-    return 1 / factor <= ratio <= factor
+def within(ratio):
+    return noise.disagreement(ratio) is None
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_agreement_of_the_scurve_with_the_static_case(ratio, agrees):
+    assert within(ratio) == agrees
 
 
 def test_scurve_against_the_static_case_at_ff_hot(ff_hot):

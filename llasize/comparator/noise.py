@@ -21,6 +21,9 @@ BOLTZMANN = 1.380649e-23
 SOLVER = "reltol=1e-5 klu"
 MAX_STEP = 500e-12
 
+# The S-curve and the static case must agree within this factor
+AGREEMENT = 1.5
+
 # Clock edges of 20 ps, and the decision read at 95% of the cycle
 EDGE = 20e-12
 READ = 0.95
@@ -779,6 +782,13 @@ def measure(corner, settings, sources=("input", "reset", "latch"), log=print):
     }
 
 
+def disagreement(ratio, factor=AGREEMENT):
+    """The failure text when the S-curve over the static case lies outside 1/factor to factor, else None."""
+    if 1 / factor <= ratio <= factor:
+        return None
+    return f"noise bench: the S-curve is {ratio:.3f} times the static case, outside 1/{factor:g} to {factor:g}"
+
+
 def interpolate(points, at):
     for (t1, v1), (t2, v2) in zip(points, points[1:]):
         if t1 <= at <= t2:
@@ -827,6 +837,12 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # Fail a run whose second simulation disagrees, after printing its figures
+    problem = disagreement(figures["vn_ratio"])
+    if problem:
+        print(f"Error: {problem}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -182,7 +182,7 @@ The `noise` bench is a command bench, `python3 -m llasize.comparator.noise`, whi
 4. `.noise` with the clock high and both Di nodes forced to the value that Di+ has at the kernel's centroid gives the input-referred density of the preamp. Its mean over the band above fclk/2, weighted by the kernel's |H(f)|², sizes the input noise.
 5. The admittance at 10 GHz with the clock low gives the capacitance of Di+ and of lp in reset, and the reset and latch noise are kT/C of those. The kit's models give about 3.5 times kT/C at Di in reset when `.noise` is integrated to 10 THz, most of it from a floor above 100 GHz that no decision can follow, so the bench takes kT/C.
 6. The S-curve runs in one transient: a noise-off pass over seven levels, which must step cleanly from outn to outp, and then the noisy decisions, the levels taken in turn. The levels lie at the flip ±1.5 times the static case's sigma. The input noise is a PWL source with one sample every 20 ps, random only from the first tile to two tiles past the last tile that moves the flip. Charges of 10 ps go into Di+ and Di− just after each edge and into lp and ln at the time when a latch charge moves the flip most, each with a sigma of sqrt(kT·C). Every source comes from a generator with a fixed seed (20261225), so a rerun gives the same decisions.
-7. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and a cycle that decides neither way each fail the run.
+7. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and a cycle that decides neither way each fail the run. So does an S-curve that differs from the static case below by more than a factor of 1.5, after the figures are printed.
 
 The bench prints, besides the figure:
 
@@ -243,6 +243,8 @@ On the schematic:
 | tt | 0.393 ± 0.033 | 0.408 | 0.96 | 0.397 / 0.080 / 0.042 | 7.26 | 151 | 11.1 / 23.2 |
 | ss_cold | 0.318 ± 0.026 | 0.331 | 0.96 | 0.325 / 0.061 / 0.021 | 9.80 | 421 | 12.6 / 40.1 |
 | ff_hot | 0.499 ± 0.026 | 0.523 | 0.95 | 0.506 / 0.112 / 0.068 | 8.19 | 117 | 9.5 / 16.1 |
+
+At ff_hot, the worst corner, a hand calculation from the printed figures repeats the static case. The input term is (8.65 nV/√Hz)² × 0.970² / (2 × 180 ps), 0.442 mV. The reset term is 2kT / (14.58 fF × 12.2²), 0.071 mV, and the latch term 2kT / (8.39 fF × 22.1²), 0.052 mV, with kT at 125 °C. Together they give 0.451 mV, and the S-curve gives 0.432 ± 0.023 mV.
 
 The noise row (0.5 mV) is met at every corner on the extracted netlist, by 14% at ff_hot, where the fit's own error is 5%. The preamp's thermal noise sets it. The schematic meets the row at ff_hot only by the fit's error, and its static case is above it. The extracted wiring adds about 5 fF to each Di node (14.6 against 9.8 fF in reset at ff_hot), which lengthens the integration from 117 to 180 ps and lowers the noise. A floorplan that shortens the Di wiring, or a resize that raises the preamp current, gives back that margin, so the noise bench must be rerun with either.
 
