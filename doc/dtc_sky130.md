@@ -171,7 +171,7 @@ The whole spec check took 162 s of wall time on eight cores in that sign-off run
 
 ### Bench
 
-The `noise` bench is a command bench, `python3 -m llasize.comparator.noise`, which `signoff run` starts once at each corner on the extracted netlist. ngspice devices make no noise in a transient, so the bench measures how the decision responds to each noise source and then injects the sources as seeded waveforms. Every step is a decision of one clock cycle at the corner's clock rate, with the clock starting high as in the offset bench.
+The `noise` bench is a command bench, `python3 -m llasize.comparator.noise`, which `signoff run` starts once at each corner on the extracted netlist. ngspice devices make no noise in a transient, so the bench measures how the decision responds to each noise source and then injects the sources as seeded waveforms. Every decision is one clock cycle at the corner's clock rate, with the clock starting high as in the offset bench.
 
 1. Without noise, two decisions at −8 and +8 mV and ten bisections find the flip to 0.016 mV. One decision at 1 mV beyond the flip gives the decision time and samples Di+ every 25 ps.
 2. The impulse sensitivity of the decision is measured by bisection (eight steps over ±3 mV, 0.023 mV each) of the static input that cancels each of these, all on the same grid as a search with nothing injected:
@@ -180,7 +180,7 @@ The `noise` bench is a command bench, `python3 -m llasize.comparator.noise`, whi
    - a charge of 0.1 fC into lp at seven times from 0.15 to 0.75 of the decision time.
 3. The shifts of the tiles, over the pulse amplitude, are the decision kernel. They must add up to between 0.8 and 1.2 of a static input. A pulse on inp must lower the flip, a charge into Di+ must raise it and a charge into lp must lower it, or the run fails as a swapped sense.
 4. `.noise` with the clock high and both Di nodes forced to the value that Di+ has at the kernel's centroid gives the input-referred density of the preamp. Its mean over the band above fclk/2, weighted by the kernel's |H(f)|², sizes the input noise.
-5. The admittance at 10 GHz with the clock low gives the capacitance of Di+ and of lp in reset, and the reset and latch noise are kT/C of those. The kit's models give about 3.5 times kT/C at Di in reset when `.noise` is integrated to 10 THz, most of it from a floor above 100 GHz that no decision can follow, so the bench takes kT/C.
+5. The admittance at 10 GHz with the clock low gives the capacitance of Di+ and of lp in reset, and the reset and latch noise are kT/C of those. In a probe on the schematic at ff_hot, `.noise` integrated to 10 THz gave about 3.5 times kT/C at Di in reset, most of it from a floor of the kit's models above 100 GHz that no decision can follow, so the bench takes kT/C.
 6. The S-curve runs in one transient: a noise-off pass over seven levels, which must step cleanly from outn to outp, and then the noisy decisions, the levels taken in turn. The levels lie at the flip ±1.5 times the static case's sigma. The input noise is a PWL source with one sample every 20 ps, random only from the first tile to two tiles past the last tile that moves the flip. Charges of 10 ps go into Di+ and Di− just after each edge and into lp and ln at the time when a latch charge moves the flip most, each with a sigma of sqrt(kT·C). Every source comes from a generator with a fixed seed (20261225), so a rerun gives the same decisions.
 7. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and a cycle that decides neither way each fail the run. So does an S-curve that differs from the static case below by more than a factor of 1.5, after the figures are printed.
 
