@@ -165,7 +165,7 @@ The model's gain is low by a factor of 1.3 to 1.5 against the shift search, so i
 | `make mc-full`, three rows at 300 samples | extracted (rc) | 900 | outside CI, on request | about 4 hours |
 | Quartered-pair fault, `spec:offset_sigma` again | extracted (rc) | 40 | CI, with the resize that makes the row pass | about 10 minutes |
 
-The whole spec check took 162 s of wall time on eight cores in that sign-off run. `.ci/run` on a clean clone at commit de5e536, held to two cores with `taskset -c 0,1` and run with an empty HOME, took 2740 s of wall time: 713 s of unit tests, 8 s of build and 2016 s of sign-off, of which the spec check took 2013 s. The noise bench takes about 33 minutes of it (see the section on noise). Its sign-off figures, noise included, equal those of the runs at commits 4637be7 and ca63384 to the last printed digit. The sample counts and cycles are fixed by count, and the rc netlist fits, so no lighter extraction is used. The SG13G2 comparator, at about twice the cost per run, would not fit beside it in the 60 minutes of CI on two cores with the same benches, so its counts and the split of CI between the kits must be settled when it is built.
+The whole spec check took 162 s of wall time on eight cores in that sign-off run. `.ci/run` on a clean clone at commit 460edfa, held to two cores with `taskset -c 0,1` and run with an empty HOME, took 1596 s of wall time: 531 s of unit tests, 5 s of build and 1058 s of sign-off, of which the spec check took 1054 s. An earlier run at commit de5e536 took 2740 s, while other jobs of this machine shared its two cores. Its sign-off figures, noise included, equal those of the runs at commits 4637be7 and ca63384 to the last printed digit. The sample counts and cycles are fixed by count, and the rc netlist fits, so no lighter extraction is used. The SG13G2 comparator, at about twice the cost per run, would push CI past its 60 minutes on two cores with the same benches (about 35 processor minutes of sign-off here, 70 there, and 9 minutes of unit tests), so its counts and the split of CI between the kits must be settled when it is built.
 
 ## Noise
 
@@ -272,7 +272,7 @@ The first-order window is short by a factor of 0.8 at tt and ff_hot and long by 
 
 | Pass | Netlist | Where | Processor time |
 |---|---|---|---|
-| Noise at three corners, 60 decisions per level at tt and ss_cold, 150 at ff_hot | extracted (rc) | `signoff run` in CI | about 33 minutes on the CI machine held to two cores (tt 8.6, ss_cold 11.6, ff_hot 12.5 minutes of wall time at commit de5e536), about 15 minutes with eight runs at a time on eight cores at commit ca63384 |
+| Noise at three corners, 60 decisions per level at tt and ss_cold, 150 at ff_hot | extracted (rc) | `signoff run` in CI | about 16 minutes (tt 3.7, ss_cold 5.0, ff_hot 7.4 minutes of wall time in `.ci/run` held to two cores at commit 460edfa) |
 | S-curve and static case at ff_hot, the reset and latch S-curve, the solver comparison | schematic | unit tests in CI | about 2 minutes |
 | First-order terms against the bench at three corners | schematic | unit tests in CI | about 2.5 minutes |
 | Solver comparison on the extracted netlist | extracted (rc) | `python3 -m llasize.comparator.noise_solver`, outside CI | about 15 minutes |
@@ -303,7 +303,7 @@ The mirror matters because each Di node carries only about 10 fF of device capac
 
 ## Sign-off
 
-`signoff run signoff/dtc_sky130.toml` at commit de5e536, in `.ci/run` on a clean clone, ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The decision and supply benches run on the extracted netlist with its resistance and capacitance.
+`signoff run signoff/dtc_sky130.toml` at commit 460edfa, in `.ci/run` on a clean clone, ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The decision and supply benches run on the extracted netlist with its resistance and capacitance.
 
 | Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) |
 |---|---|---|---|
