@@ -162,9 +162,10 @@ def pwl_points(text, name):
     start = next(i for i, line in enumerate(lines) if line.startswith(f"{name} "))
     values = []
     for line in lines[start + 1:]:
-        if line == ")":
+        fields = line[2:].split()
+        values += [float(field) for field in fields if field != ")"]
+        if ")" in fields:
             break
-        values += [float(field) for field in line[2:].split()]
     return list(zip(values[0::2], values[1::2]))
 
 
@@ -230,6 +231,9 @@ def test_read_decisions_of_a_written_transient(tmp_path):
     (tmp_path / "c.txt").write_text((tmp_path / "a.txt").read_text() + "1.0e-8 garbled 2 3\n")
     with pytest.raises(LlasizeError, match="not numeric"):
         noise.read_decisions(tmp_path / "c.txt", c, 3)
+    (tmp_path / "d.txt").write_text("time v(outp) time v(outn)\n" + (tmp_path / "a.txt").read_text())
+    with pytest.raises(LlasizeError, match="line 1 is not numeric"):
+        noise.read_decisions(tmp_path / "d.txt", c, 3)
     with pytest.raises(LlasizeError, match="was not written"):
         noise.read_decisions(tmp_path / "missing.txt", c, 3)
 

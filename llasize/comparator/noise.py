@@ -11,9 +11,10 @@ from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.comparator import probit
+from llasize.comparator.bench import deck_header
 from llasize.kits import load_kit
 from llasize.spec import load_spec
-from llasize.spice import corner_models, run_deck
+from llasize.spice import run_deck
 
 BOLTZMANN = 1.380649e-23
 
@@ -82,7 +83,7 @@ def corner_from_environment(design="dtc_sky130", root="."):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCM",
                                  "SIGNOFF_FCLK", "SIGNOFF_CLOAD", "SIGNOFF_TEMP") if not os.environ.get(name)]
     if missing:
-        raise LlasizeError(f"noise bench: {', '.join(missing)} not set; run it from signoff or give --header and --netlist")
+        raise LlasizeError(f"noise bench: {', '.join(missing)} not set; run it from signoff or give --corner")
     spec = load_spec(Path(root) / f"specs/{design}.toml", root)
     return Corner(
         header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
@@ -96,15 +97,14 @@ def corner_from_environment(design="dtc_sky130", root="."):
 def corner_of_design(root, design, corner_name, folder, netlist=None):
     """A corner outside signoff, with the kit's models and the committed schematic netlist."""
     root = Path(root)
-    spec = load_spec(root / f"specs/{design}.toml", root)
-    kit = load_kit(spec.kit)
-    corner = spec.corner(corner_name)
+    corner = load_spec(root / f"specs/{design}.toml", root).corner(corner_name)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    values = {"vdd": corner.vdd, **corner.params}
+
+    # Keep the models and parameters of the bench header, without its cell netlist
+    lines, kit = deck_header(root, design, f"* {corner.name}", corner.name)
     header = folder / "header.spice"
-    header.write_text(f"* {corner.name}\n" + corner_models(kit, corner)
-                      + ".param " + " ".join(f"{name}={value:g}" for name, value in values.items()) + "\n")
+    header.write_text("\n".join(lines[:-1]) + "\n")
     return Corner(header=header, netlist=Path(netlist or root / "designs" / design / "dtc.spice").resolve(), folder=folder,
                   name=corner.name, vdd=corner.vdd, vcm=corner.params["vcm"], fclk=corner.params["fclk"],
                   cload=corner.params["cload"], temp=corner.temp, kit=kit)
@@ -155,13 +155,31 @@ def decision_lines(vh, label):
     ]
 
 
+def decide_lines(corner, settings, read_at, label):
+    """Control lines of one decision: a one-cycle transient from a fresh reset at the input vid."""
+    lines = [
+        "alterparam v0 = $&vid",
+        "reset",
+        f"tran {number(settings.max_step)} {number(corner.period)} 0 {number(settings.max_step)}",
+        f"meas tran vp find v(outp) at={number(read_at)}",
+        f"meas tran vn find v(outn) at={number(read_at)}",
+        "set vp_now = $&vp",
+        "set vn_now = $&vn",
+        "setplot const",
+        "destroy all",
+        "let vp = $vp_now",
+        "let vn = $vn_now",
+        "let decisions = decisions + 1",
+    ]
+    return lines + decision_lines(number(corner.vdd / 2), label)
+
+
 def bisection(name, alters, centre, span, steps, corner, settings, read_at):
     """Control lines of one bisection for the differential input at which the decision flips.
 
     Every decision is a one-cycle transient from a fresh reset, with the injection settings of
     alters, and the flip is printed as flip_<name>.
     """
-    vh = number(corner.vdd / 2)
     lines = [f"* flip with {name}"]
     lines += [f"alterparam {key} = {number(value)}" for key, value in alters.items()]
     lines += [f"let lo = {centre} - {number(span)}", f"let hi = {centre} + {number(span)}", "let k = 0"]
@@ -169,20 +187,8 @@ def bisection(name, alters, centre, span, steps, corner, settings, read_at):
         "if failed = 0",
         f"while k < {steps}",
         "  let vid = (lo + hi)/2",
-        "  alterparam v0 = $&vid",
-        "  reset",
-        f"  tran {number(settings.max_step)} {number(corner.period)} 0 {number(settings.max_step)}",
-        f"  meas tran vp find v(outp) at={number(read_at)}",
-        f"  meas tran vn find v(outn) at={number(read_at)}",
-        "  set vp_now = $&vp",
-        "  set vn_now = $&vn",
-        "  setplot const",
-        "  destroy all",
-        "  let vp = $vp_now",
-        "  let vn = $vn_now",
-        "  let decisions = decisions + 1",
     ]
-    lines += ["  " + line for line in decision_lines(vh, name)]
+    lines += ["  " + line for line in decide_lines(corner, settings, read_at, name)]
     lines += [
         "  if failed > 0",
         "    break",
@@ -222,14 +228,14 @@ def control_header():
     return [".control", "op", "setplot const", "destroy all", "let failed = 0", "let decisions = 0"]
 
 
-def control_footer(extra=()):
-    return ['echo "decisions_count = $&decisions"', *extra,
+def control_footer():
+    return ['echo "decisions_count = $&decisions"',
             "if failed > 0", '  echo "Error: the noise bench search failed"', "end", ".endc", ".end"]
 
 
 def search_deck(corner, settings):
     """Offset without noise, the decision time at 1 mV beyond it, and Di+ over the evaluation."""
-    read_at = corner.edge - 0.5 * corner.period + READ * corner.period
+    read_at = READ * corner.period
     lines = fixture(corner, settings, "Noise bench, flip and decision time without noise")
     lines += injection_sources(corner)
     lines += control_header()
@@ -238,17 +244,8 @@ def search_deck(corner, settings):
     # Decide at both ends of the span before bisecting
     lines += [f"* ends of the span, {number(span * 1e3)} mV"]
     for sign, expected in ((-1, -1), (1, 1)):
-        lines += [
-            f"let vid = {number(sign * span)}",
-            "alterparam v0 = $&vid",
-            "reset",
-            f"tran {number(settings.max_step)} {number(corner.period)} 0 {number(settings.max_step)}",
-            f"meas tran vp find v(outp) at={number(read_at)}",
-            f"meas tran vn find v(outn) at={number(read_at)}",
-            "set vp_now = $&vp", "set vn_now = $&vn", "setplot const", "destroy all",
-            "let vp = $vp_now", "let vn = $vn_now", "let decisions = decisions + 1",
-        ]
-        lines += decision_lines(number(corner.vdd / 2), "the span end")
+        lines += [f"let vid = {number(sign * span)}"]
+        lines += decide_lines(corner, settings, read_at, "the span end")
         lines += [f"if decided = {-expected}", f'  echo "Error: no flip in the search span of the noise bench at $&vid V"',
                   "  let failed = 1", "end"]
     # Centre the search 1 uV off zero, so that no decision lands on the balance point of a symmetric netlist
@@ -270,11 +267,6 @@ def search_deck(corner, settings):
     lines += ["end"]
     lines += control_footer()
     return "\n".join(lines) + "\n", times
-
-
-def parse_search(figures, times):
-    di = [figures[f"di_{i}"] for i in range(len(times))]
-    return figures["flip_offset"], figures["tdec_s"], list(zip(times, di))
 
 
 def tile_length(settings, tdec):
@@ -304,7 +296,7 @@ def latch_times(corner, settings, tdec):
 
 def sensitivity_deck(corner, settings, offset, tdec):
     """Flips with an input pulse in each tile, a charge on Di+ at the edge and on lp at several times."""
-    read_at = corner.edge - 0.5 * corner.period + READ * corner.period
+    read_at = READ * corner.period
     lines = fixture(corner, settings, "Noise bench, impulse sensitivity of the decision")
     lines += injection_sources(corner)
     lines += control_header()
@@ -415,8 +407,6 @@ def read_columns(path, columns=2):
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            if number_ == 1:
-                continue
             raise LlasizeError(f"noise bench: {path} line {number_} is not numeric: '{line.strip()}'")
         if len(values) < columns:
             raise LlasizeError(f"noise bench: {path} line {number_} has {len(values)} columns, {columns} expected")
@@ -545,9 +535,7 @@ def pwl_text(name, nodes, points, indent="+ "):
         if len(chunk) == 6:
             lines.append(indent + " ".join(chunk))
             chunk = []
-    if chunk:
-        lines.append(indent + " ".join(chunk))
-    lines.append(")")
+    lines.append(indent + " ".join(chunk + [")"]))
     return "\n".join(lines)
 
 

@@ -2,13 +2,13 @@
 
 import argparse
 import dataclasses
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.comparator import noise
+from llasize.comparator.cost import child_seconds
 
 # Each variant replaces these settings of the bench; the first is the bench's own
 VARIANTS = {
@@ -18,11 +18,6 @@ VARIANTS = {
     "reltol 1e-3": {"solver": "reltol=1e-3 klu"},
     "noise step 10 ps": {"noise_step": 10e-12},
 }
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_variant(corner, measured, decisions, name, changes):
