@@ -19,7 +19,7 @@ BLOCK ?= dtc
 
 .DEFAULT_GOAL := all
 
-.PHONY: setup test lock views layout all signoff check mc-full clean
+.PHONY: setup test lock views layout picture all signoff check mc-full clean
 
 setup:
 	python3 -m venv $(VENV)
@@ -45,6 +45,10 @@ views:
 layout:
 	$(PY) -m llasize.layout --kit $(KIT) --block $(BLOCK)
 
+# Picture of the built layout beside the datasheet
+picture:
+	$(PY) -m llasize.layout.picture --kit $(KIT) --gds build/$(BLOCK)_$(KIT)/$(BLOCK).gds --out doc/$(BLOCK)_$(KIT)_layout.png --width 420
+
 all: views layout
 
 signoff: $(STAMP)
@@ -58,7 +62,11 @@ signoff: $(STAMP)
 	  signoff run $$config || failed=1; \
 	done; exit $$failed
 
-check:
+# Own checks, on what signoff run wrote; run them after make signoff
+WIRED_NETS = dip,din,lp,ln,tail,clkb,ltop,xp,xn,outp,outn,inp,inn
+check: $(STAMP)
+	@echo "== wiring report of dtc_sky130 (extracted netlist of the last signoff run)"
+	$(PY) -m llasize.layout.wiring --design dtc_sky130 --require $(WIRED_NETS) --max-imbalance 0.1
 	@echo "make check: own checks not built yet"
 	@echo "  check-layout       pending row llasize:layout-check"
 	@echo "  check-ihp-rules    pending row llasize:ihp-rules"

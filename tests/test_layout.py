@@ -183,3 +183,35 @@ def test_low_threshold_pair_gets_one_marker_per_row(tmp_path):
         x1, y1, x2, y2 = device["diff"]
         inside = marker.interacting(db.Region(db.Box(int(x1 * 1000), int(y1 * 1000), int(x2 * 1000), int(y2 * 1000)))).count() > 0
         assert inside == (device["group"] == "pair"), f"{device['device']} in {device['group'] or 'no group'}"
+
+
+@pytest.mark.parametrize("table, message", [
+    ("[layout.weights]\nnowhere = 1.0\n", "no net of the devices"),
+    ("[layout.weights]\ndip = -0.5\n", "not a weight of 0 or more"),
+    ("[layout.weights]\ndip = true\n", "not a weight of 0 or more"),
+    ("[layout]\nweights = 3\n", "must be a table"),
+])
+def test_bad_layout_weights_fail(tmp_path, table, message):
+    text = re.sub(r"\[layout\.weights\]\n(?:\w+ = [\d.]+\n)+", "", SIZING.read_text())
+    sizing = tmp_path / "weights.toml"
+    sizing.write_text(text.replace("# Devices:", table + "\n# Devices:", 1))
+    with pytest.raises(LayoutError, match=message):
+        build_layout("sky130", "dtc", sizing, tmp_path / "out")
+
+
+def test_layout_weight_holds_for_both_halves_of_a_pair():
+    from llasize.layout.devices import layout_weights, read_sizing
+    from llasize.layout.symmetry import Mirror
+
+    data, devices = read_sizing(SIZING)
+    weights = layout_weights(data, devices, SIZING)
+    mirror = Mirror(devices, ("inp", "inn", "clk", "outp", "outn", "vdd", "vss"), weights)
+    for net, partner in NET_PAIRS.items():
+        assert mirror.weight(net) == mirror.weight(partner)
+    assert mirror.weight("dip") == weights["dip"] and mirror.weight("clkb") == weights["clkb"]
+    # Nets without a weight keep the default: 3 / (1 + level^2) behind the pair, 0.3 elsewhere, 0 on the rails
+    assert mirror.weight("outp") == pytest.approx(0.3)
+    assert mirror.weight("inp") == pytest.approx(0.3)
+    assert mirror.weight("vss") == 0.0
+    bare = Mirror(devices)
+    assert (bare.weight("dip"), bare.weight("lp"), bare.weight("xp")) == (3.0, 1.5, 0.6)

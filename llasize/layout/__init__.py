@@ -5,7 +5,7 @@ from pathlib import Path
 from llasize.comparator import PORTS as COMPARATOR_PORTS
 from llasize.kits import load_kit
 from llasize.layout.cells import draw_cells
-from llasize.layout.devices import LayoutError, all_units, assign_units, read_sizing
+from llasize.layout.devices import LayoutError, all_units, assign_units, layout_weights, read_sizing
 from llasize.layout.place import build_block, write_block
 
 BLOCK_PORTS = {"dtc": tuple(port for port, _ in COMPARATOR_PORTS)}
@@ -18,6 +18,7 @@ def build_layout(kit_name, block, sizing=None, output=None, log=print):
     output = Path(output or f"build/{block}_{kit_name}")
     data, devices = read_sizing(sizing)
     assign_units(devices, kit)
+    weights = layout_weights(data, devices, sizing)
     cell_name = data.get("cell", block)
     ports = data.get("ports", BLOCK_PORTS.get(block))
     if not ports:
@@ -30,7 +31,7 @@ def build_layout(kit_name, block, sizing=None, output=None, log=print):
     log(f"layout: Magic drew {len(files)} unit cells into {output / 'cells'}")
 
     # Place and route the block
-    drawing, device_map = build_block(kit, devices, files, cell_name, ports, log)
+    drawing, device_map = build_block(kit, devices, files, cell_name, ports, log, weights)
     gds_path = output / f"{cell_name}.gds"
     map_path = output / "device_map.json"
     write_block(drawing, device_map, gds_path, map_path)

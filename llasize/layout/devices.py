@@ -90,6 +90,20 @@ def read_sizing(path):
     return data, devices
 
 
+def layout_weights(data, devices, path="sizing file"):
+    """Wiring weights per net from the sizing file's [layout.weights] table, each a net of the devices."""
+    weights = data.get("layout", {}).get("weights", {})
+    if not isinstance(weights, dict):
+        raise LayoutError(f"{path}: [layout.weights] must be a table of net = weight")
+    nets = {getattr(device, terminal) for device in devices for terminal in ("d", "g", "s", "b")}
+    for net, value in weights.items():
+        if net not in nets:
+            raise LayoutError(f"{path}: [layout.weights] names {net}, which is no net of the devices")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise LayoutError(f"{path}: [layout.weights] gives {net} = {value!r}, not a weight of 0 or more")
+    return {net: float(value) for net, value in weights.items()}
+
+
 def snap(value, grid):
     return round(round(value / grid) * grid, 6)
 

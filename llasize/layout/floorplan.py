@@ -323,7 +323,7 @@ def middle_charge(items, mirror):
         if middle.x != 0 or middle.device is None or middle.shape.roles == middle.shape.roles[::-1]:
             continue
         for item in items:
-            if item is not middle and any(mirror.weight(net) > 1 for net in item.nets.values()):
+            if item is not middle and any(mirror.kind(net) in ("p", "n") and mirror.weight(net) > 1 for net in item.nets.values()):
                 charge += 20.0 / (1.0 + abs(item.x)) ** 2
     return charge
 

@@ -320,7 +320,7 @@ def plan_spines(drawing, bands, mirror, lower, gap):
         return one[1] + 2 <= other[0] or other[1] + 2 <= one[0]
 
     centre_nets = []
-    for net in sorted(shared, key=lambda n: (slots(pieces[(n, BOTH)])[0] - slots(pieces[(n, BOTH)])[1], n)):
+    for net in sorted(shared, key=lambda n: (-mirror.weight(n), slots(pieces[(n, BOTH)])[0] - slots(pieces[(n, BOTH)])[1], n)):
         reach = slots(pieces[(net, BOTH)])
         if all(apart(reach, slots(pieces[(other, BOTH)])) for other in centre_nets):
             centre_nets.append(net)
@@ -736,48 +736,59 @@ def route(drawing, rows, flips, mirror):
     return Plan(bands, right, spines, bridges, shields, regions, y)
 
 
-def routed_cost(drawing, plan, mirror):
-    """Weighted wire length of a plan, with charges for wires that run beside each other, for devices beside an
-    asymmetric device on the centre line, and for area.
+# Capacitance per um of each kind of wire, in fF, fitted to the extracted netlists of several floorplans of the
+# SKY130 comparator (doc/dtc_sky130.md, Floorplan): a met2 track, a met3 spine, a met4 bridge between shields, and
+# the extra on a wire for each neighbour at the minimum pitch.
+WIRE_FF_PER_UM = {"track": 0.10, "track_beside": 0.03, "spine": 0.12, "spine_beside": 0.10, "bridge": 0.31}
 
-    A wire that runs at the minimum pitch beside another costs three quarters of its length again, which is
-    about what the coupling adds to its capacitance.
-    """
-    beside = 0.75
+
+def wire_lengths(drawing, plan):
+    """Length of each kind of wire of every net, in um, with the lengths that run beside a wire of another net."""
     lengths = {}
 
-    def add(net, length):
-        lengths[net] = lengths.get(net, 0.0) + length
+    def add(net, kind, length):
+        lengths.setdefault(net, {kind: 0.0 for kind in WIRE_FF_PER_UM})[kind] += length
 
-    # Count track lengths and neighbours
+    # Tracks and their neighbours
     pitch = drawing.rules["track_pitch"]
     for kind in plan.bands:
         for band in plan.bands[kind]:
             tracks = [(key[1], band.tracks[key], band.spans[key]) for key in band.tracks]
             for net, y, (low, high) in tracks:
-                add(net, high - low)
+                add(net, "track", high - low)
             for a, (net, y, span) in enumerate(tracks):
                 for other, other_y, other_span in tracks[a + 1:]:
                     if other != net and abs(abs(y - other_y) - pitch) < 1e-6:
                         overlap = max(0.0, min(span[1], other_span[1]) - max(span[0], other_span[0]))
-                        add(net, beside * overlap)
-                        add(other, beside * overlap)
+                        add(net, "track_beside", overlap)
+                        add(other, "track_beside", overlap)
 
-    # Count spine lengths and neighbours
+    # Spines and their neighbours
     spines = list(plan.spines.values())
     pitch = 2 * drawing.spine_half + drawing.rules["met3_spacing"]
     for spine in spines:
-        add(spine.net, max(spine.ys) - min(spine.ys))
+        add(spine.net, "spine", max(spine.ys) - min(spine.ys))
     for a, one in enumerate(spines):
         for other in spines[a + 1:]:
             if abs(one.x - other.x) < pitch + 1e-6 and one.net != other.net:
                 overlap = max(0.0, min(max(one.ys), max(other.ys)) - max(min(one.ys), min(other.ys)))
-                add(one.net, beside * overlap)
-                add(other.net, beside * overlap)
+                add(one.net, "spine_beside", overlap)
+                add(other.net, "spine_beside", overlap)
     for net, (x1, x2, y) in plan.bridges.items():
-        add(net, (1 + 2 * beside) * (x2 - x1))
+        add(net, "bridge", x2 - x1)
+    return lengths
 
-    cost = sum(mirror.weight(net) * length for net, length in lengths.items())
+
+def wire_capacitance(lengths):
+    """Estimated wiring capacitance of each net in fF from its wire lengths."""
+    return {net: sum(WIRE_FF_PER_UM[kind] * length for kind, length in kinds.items()) for net, kinds in lengths.items()}
+
+
+def routed_cost(drawing, plan, mirror):
+    """Weighted estimate of the wiring capacitance of a plan, with charges for devices beside an asymmetric device
+    on the centre line and for area."""
+    capacitance = wire_capacitance(wire_lengths(drawing, plan))
+    cost = 10.0 * sum(mirror.weight(net) * value for net, value in capacitance.items())
     for kind in plan.bands:
         for band in plan.bands[kind]:
             cost += middle_charge(band.items, mirror)
@@ -787,18 +798,18 @@ def routed_cost(drawing, plan, mirror):
 
 # Whole block
 
-def build_block(kit, devices, files, cell_name, ports, log=None):
+def build_block(kit, devices, files, cell_name, ports, log=None, weights=None):
     drawing = Drawing(kit, cell_name)
     rules = drawing.rules
     ground, supply = rails(devices)
-    mirror = Mirror(devices)
     ports = list(ports)
+    mirror = Mirror(devices, ports, weights)
     shapes = read_unit_shapes(drawing, all_units(devices), files)
     builder = RowBuilder(mirror, devices, shapes, rules["device_spacing"], drawing.grid)
 
     # Route every candidate and orientation
     best, failure = None, None
-    candidates = candidate_floorplans(builder, devices)
+    candidates = candidate_floorplans(builder, devices, count=6)
     for number, plans in enumerate(candidates):
         count = sum(plan.rows for kind in plans for plan in plans[kind])
         for flips in itertools.product((False, True), repeat=count):

@@ -17,7 +17,9 @@ class Mirror:
     centre line or in two halves that mirror each other.
     """
 
-    def __init__(self, devices):
+    def __init__(self, devices, ports=(), weights=None):
+        self.ports = set(ports)
+        self.weights = dict(weights or {})
         nets = {getattr(device, terminal) for device in devices for terminal in TERMINALS}
         self.partner = {}
         for net in nets:
@@ -70,13 +72,18 @@ class Mirror:
         return levels
 
     def weight(self, net):
-        """How much a unit of wiring on a net costs: most on the input pair's drains, less at each later stage.
+        """How much a unit of wiring on a net costs.
 
-        Shared nets and the differential nets before the pair count a little, the rails nothing.
+        A weight given for the net (or its mirror partner) in the sizing file wins. Otherwise the input pair's drains
+        cost most and each later stage less, shared nets and the differential nets before the pair cost a little,
+        and the rails nothing.
         """
         kind = self.kind(net)
         if kind == "rail":
             return 0.0
+        for name in (net, self.mirror(net)):
+            if name in self.weights:
+                return self.weights[name]
         if net in self.levels:
             return 3.0 / (1 + self.levels[net] ** 2)
         return 0.3
