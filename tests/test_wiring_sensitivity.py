@@ -1,5 +1,7 @@
 """Decision time and supply current per fF of added wiring capacitance."""
 
+from pathlib import Path
+
 import pytest
 
 from llasize import LlasizeError
@@ -40,12 +42,14 @@ def test_zero_added_capacitance_fails(tmp_path, root):
         sensitivities(root, "dtc_sky130", root / "designs/dtc_sky130/dtc.spice", tmp_path, ["dip/din"], 0.0)
 
 
-def test_figure_per_ff_holds_at_half_the_added_capacitance(tmp_path, root):
+def test_figure_per_ff_holds_at_half_the_added_capacitance(tmp_path, root, monkeypatch):
     """Second simulation: 2.5 fF and 5 fF on dip and din give the same change per fF, so that the figure is
-    divided by the right capacitance, and both slow the decision and raise the current."""
+    divided by the right capacitance, and both slow the decision and raise the current. The run folders are
+    given relative to the working folder, as on the command line."""
     netlist = root / "designs/dtc_sky130/dtc.spice"
-    _, full = sensitivities(root, "dtc_sky130", netlist, tmp_path / "full", ["dip/din"], 5.0, jobs=2)
-    _, half = sensitivities(root, "dtc_sky130", netlist, tmp_path / "half", ["dip/din"], 2.5, jobs=2)
+    monkeypatch.chdir(tmp_path)
+    _, full = sensitivities(root, "dtc_sky130", netlist, Path("full"), ["dip/din"], 5.0, jobs=2)
+    _, half = sensitivities(root, "dtc_sky130", netlist, Path("half"), ["dip/din"], 2.5, jobs=2)
     print(f"dip/din per fF: {full['dip/din']} at 5 fF, {half['dip/din']} at 2.5 fF")
     for one, other in zip(full["dip/din"], half["dip/din"]):
         assert one > 0 and other > 0

@@ -34,7 +34,7 @@ def loaded_netlist(text, nets, added_ff):
 
 
 def measure(root, design, netlist, run_root, name, nets, added_ff, slow, fast):
-    folder = Path(run_root) / name.replace("/", "_")
+    folder = Path(run_root).resolve() / name.replace("/", "_")
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "cell.spice"
     cell.write_text(loaded_netlist(Path(netlist).read_text(), nets, added_ff))
