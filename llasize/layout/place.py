@@ -725,8 +725,8 @@ def route(drawing, rows, flips, mirror):
 # Capacitance per um of each kind of wire, in fF, outside the device cells: a met2 track, a met3 spine, a met4 bridge
 # and the extra on a wire for each um that runs beside a wire of another net at the minimum pitch.
 # Fitted by python3 -m llasize.layout.wire_fit over 15 extracted floorplans of the SKY130 comparator (doc/dtc_sky130.md,
-# Floorplan); the fit's constant of 0.63 fF per net is the same for every floorplan and is left out.
-WIRE_FF_PER_UM = {"track": 0.047, "track_beside": 0.075, "spine": 0.165, "spine_beside": 0.071, "bridge": 0.407}
+# Floorplan); the fit's constant of 0.66 fF per net is the same for every floorplan and is left out.
+WIRE_FF_PER_UM = {"track": 0.040, "track_beside": 0.063, "spine": 0.164, "spine_beside": 0.067, "bridge": 0.342}
 
 
 def wire_lengths(drawing, plan):
