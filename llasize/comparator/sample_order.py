@@ -1,13 +1,4 @@
-"""Offset sigma of an extracted netlist with its device lines in their own order and reversed, over the same seeds.
-
-    python3 -m llasize.comparator.sample_order --netlist build/signoff/dtc_sky130/netlists/dtc.spice --jobs 6
-
-The kit's mismatch models draw their random values per device instance in the order that ngspice reads them, so
-a netlist with the same devices in another order gives another set of mismatch samples for the same seeds. A
-new layout changes the order that Magic writes, so the sigma of a sign-off offset row moves by its sampling
-spread even when nothing else changes. This command measures that spread on one netlist: the same devices and
-seeds, read in two orders.
-"""
+# Offset sigma of a netlist with its device lines in two orders
 
 import argparse
 import statistics
@@ -20,6 +11,8 @@ from llasize.comparator.bench import bench_deck
 from llasize.spice import run_deck
 
 
+# The kit's mismatch models draw per device instance in the order that ngspice reads them, so the same seeds
+# give other samples when a new layout makes Magic write its devices in another order.
 def reversed_devices(text):
     """The netlist with the device lines of its first subcircuit in reverse order, every other line in place."""
     lines = text.splitlines()
@@ -53,7 +46,7 @@ def offsets(root, design, netlist, seeds, folder, vcm=None, jobs=1):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m llasize.comparator.sample_order", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.comparator.sample_order", description="Offset sigma of a netlist with its device lines in their own order and reversed, over the same seeds.")
     parser.add_argument("--design", default="dtc_sky130")
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--samples", type=int, default=40, help="seeds 1 to SAMPLES, as signoff draws them")

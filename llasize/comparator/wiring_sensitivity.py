@@ -1,11 +1,4 @@
-"""Decision time and supply current against added capacitance on each internal net of the comparator.
-
-    python3 -m llasize.comparator.wiring_sensitivity --design dtc_sky130 --jobs 4
-
-Adds a capacitor of --added fF from each listed net (each half of a pair) to vss in a copy of the cell netlist,
-runs the decision bench at the slow corner and the supply bench at the fast one, and prints the change per fF
-of each. The layout weighs the wiring of each net by these figures (doc/dtc_sky130.md, Floorplan).
-"""
+# Decision time and supply current per fF added on each internal net
 
 import argparse
 import re
@@ -58,7 +51,7 @@ def sensitivities(root, design, netlist, run_root, groups, added_ff, slow="ss_co
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m llasize.comparator.wiring_sensitivity", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.comparator.wiring_sensitivity", description="Decision time at the slow corner and supply current at the fast corner per fF added on each internal net.")
     parser.add_argument("--design", default="dtc_sky130")
     parser.add_argument("--netlist", help="cell netlist, default the design's schematic netlist")
     parser.add_argument("--groups", default=",".join(GROUPS), help=f"nets or pairs, from {', '.join(GROUPS)}")

@@ -1,7 +1,4 @@
-"""Render a built GDS to a small PNG with KLayout and the kit's layer properties.
-
-    python3 -m llasize.layout.picture --kit sky130 --gds build/dtc_sky130/dtc.gds --out doc/dtc_sky130_layout.png
-"""
+# Picture of a built layout, drawn by KLayout with the kit's layer colours
 
 import argparse
 import sys
@@ -70,7 +67,7 @@ def render(kit_name, gds, out, width=900, shown=SHOWN):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.picture", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.picture", description="Picture of a built layout, drawn by KLayout with the kit's layer colours.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--gds", required=True)
     parser.add_argument("--out", required=True)

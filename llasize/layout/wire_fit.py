@@ -1,16 +1,4 @@
-"""Wiring capacitance per um of each kind of wire, fitted to extracted floorplans, and the part of each net's
-capacitance that lies inside the device cells.
-
-    python3 -m llasize.layout.wire_fit --kit sky130 --block dtc --layouts 15
-
-The command draws the block's candidate floorplans, ranks them by the routed cost, and draws a spread of them
-(the best few and then every few down the ranking) in turn into the sign-off configuration's GDS. For each one
-`signoff run CONFIG --only pex` extracts it, and the wiring report reads the netlist. The part of each net inside
-the device cells comes from Magic's extraction of each unit cell alone. A least-squares fit then gives the
-capacitance per um of track, spine and bridge, per um run beside another wire, and a constant per net, of the
-wiring outside the cells. At the end the block is drawn again from its sizing file, so that the build is as
-before. It writes into the sign-off folder of the configuration: don't run it beside a sign-off run.
-"""
+# Wiring capacitance per um of each kind of wire, fitted to extracted floorplans
 
 import argparse
 import itertools
@@ -162,7 +150,7 @@ def main(argv=None):
     from llasize.layout.symmetry import Mirror
     from llasize.layout import BLOCK_PORTS
 
-    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.wire_fit", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.wire_fit", description="Wiring capacitance per um of each kind of wire, fitted to extracted floorplans, and the part of each net inside the device cells. It draws into the build and sign-off folders while it runs.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--block", required=True)
     parser.add_argument("--layouts", type=int, default=15)

@@ -1,15 +1,4 @@
-"""Wiring capacitance of each net of an extracted netlist, and the imbalance of each differential pair.
-
-    python3 -m llasize.layout.wiring --design dtc_sky130
-    python3 -m llasize.layout.wiring --netlist build/signoff/dtc_sky130/netlists/dtc.spice
-
-Magic names every node of a net with parasitics NET or NET__PIECE. A net's wiring capacitance is the sum of
-every capacitor with one end on a piece of the net and the other on a piece of another net, which is what a
-lumped netlist would put on it. A capacitor between two pieces of one net loads nothing and is counted apart.
-Two nets whose names differ only in a final p and n (dip and din) are a pair; its imbalance is the difference of
-their wiring capacitances. With --max-imbalance the command fails when a pair's imbalance is larger in either
-direction.
-"""
+# Wiring capacitance per net of an extracted netlist and the imbalance of each pair
 
 import argparse
 import re
@@ -34,6 +23,7 @@ def spice_value(text, where):
     return float(match.group(1)) * scale
 
 
+# Name the net of a node, because Magic names every node of a net with parasitics NET or NET__PIECE
 def net_of(node):
     return node.split("__", 1)[0]
 
@@ -51,7 +41,10 @@ def logical_lines(text):
 
 
 def read_netlist(path, cell=None):
-    """Wiring and own capacitance per net in fF, and the subcircuit's ports, from the first subcircuit (or cell)."""
+    """Wiring and own capacitance per net in fF, and the subcircuit's ports, from the first subcircuit (or cell).
+
+    A capacitor between two pieces of one net loads nothing, so it counts as the net's own and not as its wiring.
+    """
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"no extracted netlist at {path}")
@@ -151,7 +144,7 @@ def design_netlist(design, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.wiring", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.wiring", description="Wiring capacitance of each net of an extracted netlist and the imbalance of each differential pair.")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--design", help="design name; reads the netlist that signoff run wrote for it")
     source.add_argument("--netlist", help="extracted netlist")
