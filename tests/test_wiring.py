@@ -52,16 +52,24 @@ def test_second_simulation_matches_the_sum():
     text = CASE.read_text()
     body = [line for line in text.splitlines() if not re.match(r"^(X|\.subckt|\.ends)", line, re.IGNORECASE)]
     nets = ["tail", "dip", "din", "clk", "vss"]
+    data = read_netlist(CASE)
     for net in nets:
         sources = [f"V{other} {other} 0 dc 0" + (" ac 1" if other == net else "") for other in nets]
+        # The current into each other net's source gives the coupling to that net
+        others = [other for other in nets if other != net]
+        lets = [f"let c_{other} = imag(i(V{other}))/(2*pi*1e6)" for other in others]
         deck = "\n".join(["* wiring second simulation", *body, *sources, ".control", "ac lin 1 1meg 1meg",
-                          f"let c = -imag(i(V{net}))/(2*pi*1e6)", "print c", ".endc", ".end"]) + "\n"
+                          f"let cself = -imag(i(V{net}))/(2*pi*1e6)", *lets, "print cself", *[f"print c_{other}" for other in others],
+                          ".endc", ".end"]) + "\n"
         result = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, timeout=60)
-        match = re.search(r"^c\s*=\s*(\S+)", result.stdout, re.MULTILINE)
-        assert match, result.stdout + result.stderr
-        farads = float(match.group(1))
+        printed = dict(re.findall(r"^(?:\w+\.)?(c\w*)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+        assert "cself" in printed and len(printed) == len(nets), result.stdout + result.stderr
+        farads = float(printed["cself"])
         print(net, farads * 1e15, HAND[net])
         assert farads * 1e15 == pytest.approx(HAND[net], rel=1e-4)
+        for other in others:
+            expected = data["coupling"].get((net, other), 0.0)
+            assert float(printed[f"c_{other}"]) * 1e15 == pytest.approx(expected, rel=1e-4, abs=1e-6), (net, other)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -128,3 +136,51 @@ def test_imbalance_limit_without_a_pair_fails(tmp_path, capsys):
     path.write_text(".subckt single tail vss\nC0 tail vss 1f\n.ends\n")
     assert wiring.main(["--netlist", str(path), "--max-imbalance", "0.1"]) == 1
     assert "no differential pair" in capsys.readouterr().err
+
+
+def pair_netlist(path, lines):
+    path.write_text(".subckt pair dip din lp ln clk tail vdd vss\n" + "\n".join(lines) + "\n.ends\n")
+    return path
+
+
+def test_coupling_imbalance_of_the_hand_count():
+    # dip couples 0.5 fF to tail and din 0.25; dip 0.2 fF to clk and din 0.45: equal in size, the first by name is kept
+    data = read_netlist(CASE)
+    rows = wiring.coupling_imbalances(data["coupling"], [("dip", "din")])
+    assert rows == [("dip", "din", "clk", pytest.approx(0.2), pytest.approx(0.45))]
+
+
+@pytest.mark.parametrize("tail_ff, clk_ff, worst", [(0.3, 0.1, "tail"), (0.1, 0.3, "clk")])
+def test_coupling_imbalance_picks_the_largest(tmp_path, tail_ff, clk_ff, worst):
+    path = pair_netlist(tmp_path / "pair.spice", [
+        f"C0 dip tail {1.0 + tail_ff}f", "C1 din tail 1f",
+        "C2 dip clk 1f", f"C3 din clk {1.0 + clk_ff}f",
+    ])
+    rows = wiring.coupling_imbalances(read_netlist(path)["coupling"], [("dip", "din")])
+    assert rows[0][2] == worst
+
+
+def test_coupling_to_another_pair_is_held_to_its_mirror(tmp_path):
+    # dip to ln mirrors din to lp, so equal values balance and a coupling of both halves to ln does not
+    balanced = pair_netlist(tmp_path / "balanced.spice", ["C0 dip ln 0.5f", "C1 din lp 0.5f"])
+    rows = wiring.coupling_imbalances(read_netlist(balanced)["coupling"], [("dip", "din"), ("lp", "ln")])
+    assert all(to_p == pytest.approx(to_n) for _, _, _, to_p, to_n in rows)
+    crossed = pair_netlist(tmp_path / "crossed.spice", ["C0 dip ln 0.5f", "C1 din ln 0.5f"])
+    rows = wiring.coupling_imbalances(read_netlist(crossed)["coupling"], [("dip", "din"), ("lp", "ln")])
+    assert rows[0][:3] == ("dip", "din", "ln") and rows[0][3] - rows[0][4] == pytest.approx(0.5)
+
+
+def test_rails_are_left_out_of_the_coupling(tmp_path):
+    path = pair_netlist(tmp_path / "rails.spice", ["C0 dip vss 2f", "C1 din vdd 2f", "C2 dip clk 1f", "C3 din clk 1f"])
+    rows = wiring.coupling_imbalances(read_netlist(path)["coupling"], [("dip", "din")])
+    assert rows[0][3] == pytest.approx(rows[0][4])
+
+
+@pytest.mark.parametrize("p_ff, n_ff, status", [
+    ("1.0101", "1.0", 1), ("1.0", "1.0101", 1),    # 0.0101 fF just past 0.01 fF, in both directions
+    ("1.0099", "1.0", 0), ("1.0", "1.0099", 0),    # 0.0099 fF within it
+])
+def test_coupling_imbalance_limit(tmp_path, capsys, p_ff, n_ff, status):
+    path = pair_netlist(tmp_path / "pair.spice", [f"C0 dip clk {p_ff}f", f"C1 din clk {n_ff}f"])
+    assert wiring.main(["--netlist", str(path), "--max-coupling-imbalance", "0.01"]) == status
+    assert ("more than 0.01 fF" in capsys.readouterr().err) == bool(status)

@@ -35,18 +35,20 @@ def reversed_devices(text):
 
 
 def offsets(root, design, netlist, seeds, folder, vcm=None, jobs=1):
+    """Offset for each seed, or without mismatch for a seed of None."""
     params = {"vcm": vcm} if vcm is not None else None
 
     def one(seed):
         deck, kit = bench_deck(root, design, "offset", netlist=netlist, params=params, seed=seed)
-        return run_deck(deck, Path(folder) / f"seed{seed}", kit, expect=["vos_mv"], name="offset")["vos_mv"]
+        name = "nominal" if seed is None else f"seed{seed}"
+        return run_deck(deck, Path(folder) / name, kit, expect=["vos_mv"], name="offset")["vos_mv"]
 
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         return list(pool.map(one, seeds))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m llasize.comparator.sample_order", description="Offset sigma of a netlist with its device lines in their own order and reversed, over the same seeds.")
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.comparator.sample_order", description="Offset without mismatch of a netlist, and its offset sigma with its device lines in their own order and reversed, over the same seeds.")
     parser.add_argument("--design", default="dtc_sky130")
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--samples", type=int, default=40, help="seeds 1 to SAMPLES, as signoff draws them")
@@ -66,6 +68,7 @@ def main(argv=None):
         flipped = out / "reversed.spice"
         flipped.write_text(reversed_devices(netlist.read_text()))
         seeds = range(1, arguments.samples + 1)
+        nominal = offsets(root, arguments.design, netlist, [None], out, arguments.vcm)[0]
         rows = {}
         for name, path in (("own order", netlist), ("reversed", flipped)):
             values = offsets(root, arguments.design, path, seeds, out / name.replace(" ", "_"), arguments.vcm, arguments.jobs)
@@ -73,7 +76,8 @@ def main(argv=None):
     except LlasizeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(f"offset sigma over seeds 1 to {arguments.samples} of {netlist}:")
+    print(f"offset without mismatch of {netlist}: {nominal:.3f} mV")
+    print(f"offset sigma over seeds 1 to {arguments.samples}:")
     for name, sigma in rows.items():
         print(f"  devices in {name}: {sigma:.3f} mV")
     return 0

@@ -151,6 +151,14 @@ class Drawing:
         reach = self.bridge_half
         return self.rect("met4", x1 - reach, y - reach, x2 + reach, y + reach)
 
+    def shield(self, x1, x2, y):
+        """Met4 rail line between two ring straps, tied down to the met1 of each strap."""
+        for x in (x1, x2):
+            self.via(x, y)
+            self.via2(x, y)
+            self.spine(x, y, y)
+        return self.bridge(x1, x2, y)
+
     def text(self, name, label, x, y):
         self.top.shapes(self.layer(name)).insert(db.DText(label, db.DTrans(self.snap(x), self.snap(y))))
 
@@ -514,32 +522,33 @@ def draw_band(drawing, band, mirror):
 # Bridges
 
 def channel_height(drawing, count):
-    """Height of a channel that holds the bridges of count crossing pairs."""
+    """Height of a channel that holds the bridges of count crossing pairs between two shields."""
     if not count:
         return 0.0
-    return (2 * count - 1) * drawing.bridge_pitch + 2 * drawing.bridge_half
+    return (2 * count + 1) * drawing.bridge_pitch + 2 * drawing.bridge_half
 
 
-def place_bridges(drawing, channels, middles, spines, mirror):
-    """Stack the met4 bridges of each channel around its middle, the pairs nested (dip, lp, ln, din).
+def place_bridges(drawing, channels, middles, spines, mirror, shield_nets):
+    """Stack the met4 bridges of each channel around its middle, the pairs nested (dip, lp, ln, din), between two shields.
 
     Every spine of the channel's pairs is lengthened over the whole channel. A bridge then crosses the same
-    spines and has the same neighbours as its partner, so the two see the same capacitance. The channels lie
-    several um apart, so their bridges need no shield between them; shields on met4 at both ends of each channel
-    added their height to every net that crosses a channel (doc/dtc_sky130.md, Floorplan).
+    spines and has the same neighbours as its partner, so the two see the same capacitance. The shields are rail
+    lines on met4 that keep the bridges of one channel from coupling to those of another.
     """
     pitch = drawing.bridge_pitch
-    bridges = {}
+    bridges, shields = {}, []
     for place, nets in channels.items():
         order = sorted(nets) + [mirror.mirror(net) for net in reversed(sorted(nets))]
-        lines = [drawing.snap(middles[place] + (k - (len(order) - 1) / 2) * pitch) for k in range(len(order))]
+        lines = [drawing.snap(middles[place] + (k - (len(order) + 1) / 2) * pitch) for k in range(len(order) + 2)]
+        shields += [(shield_nets[place][0], lines[0]), (shield_nets[place][1], lines[-1])]
+        lines = lines[1:-1]
         for net, y in zip(order, lines):
             left, right = spines[(net, LEFT)].x, spines[(net, RIGHT)].x
             bridges[net] = (min(left, right), max(left, right), y)
         for net in order:
             for side in (LEFT, RIGHT):
                 spines[(net, side)].ys += [lines[0], lines[-1]]
-    return bridges
+    return bridges, shields
 
 
 # Implant
@@ -651,6 +660,7 @@ class Plan:
     right: float
     spines: dict
     bridges: dict
+    shields: list
     regions: list
     top: float
 
@@ -692,7 +702,7 @@ def route(drawing, rows, flips, mirror):
         if not bands[kind]:
             continue
         if regions:
-            # Let the outer bridges of the well gap's channel run over the two ring sides
+            # Put the shields of a channel in the well gap on the two ring sides, where the straps can tie them.
             spacing = max(rules["well_spacing"] + well, heights.get(gap, 0.0) - 2 * drawing.bridge_half - tap)
             middles[gap] = y + spacing / 2
             y += spacing - (well if regions[-1][0] == "pmos" else 0.0)
@@ -718,15 +728,19 @@ def route(drawing, rows, flips, mirror):
     for key, spine in spines.items():
         partner = spines[mirror.mirror_key(key)]
         spine.ys = partner.ys = sorted(set(spine.ys) | set(partner.ys))
-    bridges = place_bridges(drawing, channels, middles, spines, mirror)
-    return Plan(bands, right, spines, bridges, regions, y)
+    rail = {kind: mirror.rails_by_kind[kind] for kind in bands}
+    shield_nets = {band.index: (rail[band.kind], rail[band.kind]) for band in every_band}
+    if gap is not None:
+        shield_nets[gap] = (rail["nmos"], rail["pmos"])
+    bridges, shields = place_bridges(drawing, channels, middles, spines, mirror, shield_nets)
+    return Plan(bands, right, spines, bridges, shields, regions, y)
 
 
 # Capacitance per um of each kind of wire, in fF, outside the device cells: a met2 track, a met3 spine, a met4 bridge
-# and the extra on a wire for each um that runs beside a wire of another net at the minimum pitch.
+# between shields, and the extra on a wire for each um that runs beside a wire of another net at the minimum pitch.
 # Fitted by python3 -m llasize.layout.wire_fit over 15 extracted floorplans of the SKY130 comparator (doc/dtc_sky130.md,
-# Floorplan); the fit's constant of 0.66 fF per net is the same for every floorplan and is left out.
-WIRE_FF_PER_UM = {"track": 0.040, "track_beside": 0.063, "spine": 0.164, "spine_beside": 0.067, "bridge": 0.342}
+# Floorplan); the fit's constant of 0.63 fF per net is the same for every floorplan and is left out.
+WIRE_FF_PER_UM = {"track": 0.047, "track_beside": 0.075, "spine": 0.165, "spine_beside": 0.071, "bridge": 0.407}
 
 
 def wire_lengths(drawing, plan):
@@ -881,6 +895,10 @@ def draw_plan(drawing, plan, mirror, ports, cell_name, ground, supply):
     for key, spine in sorted(spines.items()):
         spine_boxes.setdefault(spine.net, []).append(drawing.spine(spine.x, min(spine.ys), max(spine.ys)))
     bridge_boxes = {net: drawing.bridge(x1, x2, y) for net, (x1, x2, y) in plan.bridges.items()}
+    straps = (-right - tap / 2, right + tap / 2)
+    shield_boxes = {}
+    for net, y in plan.shields:
+        shield_boxes.setdefault(net, []).append(drawing.shield(*straps, y))
 
     # Label the ports on met2
     labels = {}
@@ -909,6 +927,7 @@ def draw_plan(drawing, plan, mirror, ports, cell_name, ground, supply):
         "tracks": {net: [rounded(box) for box in boxes] for net, boxes in sorted(tracks.items())},
         "spines": {net: [rounded(box) for box in boxes] for net, boxes in sorted(spine_boxes.items())},
         "bridges": {net: rounded(box) for net, box in sorted(bridge_boxes.items())},
+        "shields": {net: [rounded(box) for box in boxes] for net, boxes in sorted(shield_boxes.items())},
         "partners": dict(sorted(mirror.device_partner.items())),
     }
     for kind in bands:

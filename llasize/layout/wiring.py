@@ -49,7 +49,7 @@ def read_netlist(path, cell=None):
     if not path.is_file():
         raise WiringError(f"no extracted netlist at {path}")
     text = path.read_text(errors="replace")
-    wiring, own = {}, {}
+    wiring, own, coupling = {}, {}, {}
     ports = None
     inside = False
     resistors = capacitors = 0
@@ -86,6 +86,8 @@ def read_netlist(path, cell=None):
             else:
                 for net in (one, other):
                     wiring[net] = wiring.get(net, 0.0) + value
+                for key in ((one, other), (other, one)):
+                    coupling[key] = coupling.get(key, 0.0) + value
         elif kind == "r":
             if len(words) != 4:
                 raise WiringError(f"{where}: a resistor needs two nodes and a value: {line.strip()}")
@@ -104,12 +106,35 @@ def read_netlist(path, cell=None):
         raise WiringError(f"{path} has no subcircuit" + (f" {cell}" if cell else ""))
     if not inside or capacitors == 0:
         raise WiringError(f"{path}: the subcircuit holds no parasitic capacitor; was it extracted with parasitics?")
-    return {"wiring": wiring, "own": own, "ports": ports, "capacitors": capacitors, "resistors": resistors}
+    return {"wiring": wiring, "own": own, "coupling": coupling, "ports": ports, "capacitors": capacitors, "resistors": resistors}
 
 
 def pairs_of(nets):
     """Differential pairs among nets, p half first, in name order."""
     return sorted((net, net[:-1] + "n") for net in nets if net.endswith("p") and net[:-1] + "n" in nets)
+
+
+def coupling_imbalances(coupling, pairs, rails=("vdd", "vss")):
+    """For each pair, the signal net whose coupling to the p half differs most from its mirror's coupling to the n half.
+
+    The mirror of a pair's net is its partner, and every other net is its own mirror. The rails are left out,
+    because both are AC ground and the pair's total imbalance covers them. Rows are (p, n, net, fF to p, fF to n).
+    """
+    partner = {}
+    for p, n in pairs:
+        partner[p], partner[n] = n, p
+    nets = {net for net, _ in coupling}
+    rows = []
+    for p, n in pairs:
+        worst = None
+        for net in sorted(nets - {p, n} - set(rails)):
+            to_p = coupling.get((p, net), 0.0)
+            to_n = coupling.get((n, partner.get(net, net)), 0.0)
+            if worst is None or abs(to_p - to_n) > abs(worst[3] - worst[4]):
+                worst = (p, n, net, to_p, to_n)
+        if worst is not None:
+            rows.append(worst)
+    return rows
 
 
 def report(path, rails=("vdd", "vss"), require=()):
@@ -123,6 +148,12 @@ def report(path, rails=("vdd", "vss"), require=()):
     rows = [(net, wiring[net]) for net in nets]
     pairs = [(p, n, wiring[p], wiring[n], wiring[p] - wiring[n]) for p, n in pairs_of(wiring)]
     return rows, pairs, data
+
+
+def format_couplings(rows):
+    lines = [f"{'pair':<10} {'net':<8} {'to_p_ff':>8} {'to_n_ff':>8} {'coupling_imbalance_ff':>22}"]
+    lines += [f"{p + '/' + n:<10} {net:<8} {to_p:>8.3f} {to_n:>8.3f} {to_p - to_n:>+22.4f}" for p, n, net, to_p, to_n in rows]
+    return "\n".join(lines)
 
 
 def format_report(rows, pairs, data, path):
@@ -151,6 +182,8 @@ def main(argv=None):
     parser.add_argument("--cell", default="dtc", help="cell of the design, default dtc")
     parser.add_argument("--require", default="", help="comma-separated nets that must carry wiring capacitance")
     parser.add_argument("--max-imbalance", type=float, help="fail when a pair's imbalance exceeds this many fF")
+    parser.add_argument("--max-coupling-imbalance", type=float,
+                        help="fail when a pair's coupling to a signal net and its mirror's differ by more than this many fF")
     arguments = parser.parse_args(argv)
     path = Path(arguments.netlist) if arguments.netlist else design_netlist(arguments.design, arguments.cell)
     require = [net for net in arguments.require.split(",") if net]
@@ -160,6 +193,19 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(format_report(rows, pairs, data, path))
+    couplings = coupling_imbalances(data["coupling"], [(p, n) for p, n, *_ in pairs])
+    print(format_couplings(couplings))
+    status = 0
+    if arguments.max_coupling_imbalance is not None:
+        if not couplings:
+            print(f"error: {path} has no differential pair to hold to --max-coupling-imbalance", file=sys.stderr)
+            return 1
+        for p, n, net, to_p, to_n in couplings:
+            if abs(to_p - to_n) > arguments.max_coupling_imbalance:
+                print(f"error: {p}/{n} couple to {net} and its mirror with {to_p - to_n:+.4f} fF of imbalance, more than {arguments.max_coupling_imbalance:g} fF", file=sys.stderr)
+                status = 1
+        if not status:
+            print(f"wiring: every pair's coupling to a signal net within {arguments.max_coupling_imbalance:g} fF of its mirror")
     if arguments.max_imbalance is not None:
         if not pairs:
             print(f"error: {path} has no differential pair to hold to --max-imbalance", file=sys.stderr)
@@ -170,7 +216,7 @@ def main(argv=None):
         if failed:
             return 1
         print(f"wiring: every pair within {arguments.max_imbalance:g} fF")
-    return 0
+    return status
 
 
 if __name__ == "__main__":
