@@ -205,7 +205,7 @@ def test_layout_weight_holds_for_both_halves_of_a_pair():
 
     data, devices = read_sizing(SIZING)
     weights = layout_weights(data, devices, SIZING)
-    mirror = Mirror(devices, ("inp", "inn", "clk", "outp", "outn", "vdd", "vss"), weights)
+    mirror = Mirror(devices, weights)
     for net, partner in NET_PAIRS.items():
         assert mirror.weight(net) == mirror.weight(partner)
     assert mirror.weight("dip") == weights["dip"] and mirror.weight("clkb") == weights["clkb"]

@@ -11,7 +11,7 @@ from llasize.layout.wiring import WiringError, read_netlist, report
 
 CASE = Path(__file__).resolve().parent / "cases" / "wiring" / "small.spice"
 
-# Counted by hand, written in the case's header
+# Sums written in the header of the case
 HAND = {"tail": 1.75, "dip": 3.00, "din": 2.50, "clk": 0.65, "vss": 4.50}
 
 

@@ -789,6 +789,8 @@ def routed_cost(drawing, plan, mirror):
     """Weighted estimate of the wiring capacitance of a plan, with charges for devices beside an asymmetric device
     on the centre line and for area."""
     capacitance = wire_capacitance(wire_lengths(drawing, plan))
+
+    # Count a fF as 10 um of wire, the scale of the charges for area and for devices beside the centre line
     cost = 10.0 * sum(mirror.weight(net) * value for net, value in capacitance.items())
     for kind in plan.bands:
         for band in plan.bands[kind]:
@@ -799,18 +801,13 @@ def routed_cost(drawing, plan, mirror):
 
 # Whole block
 
-def build_block(kit, devices, files, cell_name, ports, log=None, weights=None):
-    drawing = Drawing(kit, cell_name)
-    rules = drawing.rules
-    ground, supply = rails(devices)
-    ports = list(ports)
-    mirror = Mirror(devices, ports, weights)
-    shapes = read_unit_shapes(drawing, all_units(devices), files)
-    builder = RowBuilder(mirror, devices, shapes, rules["device_spacing"], drawing.grid)
+# NMOS and PMOS plans of the estimate that are routed against each other
+CANDIDATES = 6
 
-    # Route every candidate and orientation
-    best, failure = None, None
-    candidates = candidate_floorplans(builder, devices, count=6)
+
+def routed_plans(drawing, builder, candidates, mirror):
+    """Routed cost, candidate number and flips of every candidate in every orientation that can be routed."""
+    found, failure = [], None
     for number, plans in enumerate(candidates):
         count = sum(plan.rows for kind in plans for plan in plans[kind])
         for flips in itertools.product((False, True), repeat=count):
@@ -820,11 +817,24 @@ def build_block(kit, devices, files, cell_name, ports, log=None, weights=None):
             except LayoutError as error:
                 failure = error
                 continue
-            cost = routed_cost(drawing, plan, mirror)
-            if best is None or cost < best[0]:
-                best = (cost, number, flips)
-    if best is None:
+            found.append((routed_cost(drawing, plan, mirror), number, flips))
+    if not found:
         raise LayoutError(f"no floorplan of the block could be routed: {failure}")
+    return found
+
+
+def build_block(kit, devices, files, cell_name, ports, log=None, weights=None):
+    drawing = Drawing(kit, cell_name)
+    rules = drawing.rules
+    ground, supply = rails(devices)
+    ports = list(ports)
+    mirror = Mirror(devices, weights)
+    shapes = read_unit_shapes(drawing, all_units(devices), files)
+    builder = RowBuilder(mirror, devices, shapes, rules["device_spacing"], drawing.grid)
+
+    # Route every candidate and orientation
+    candidates = candidate_floorplans(builder, devices, count=CANDIDATES)
+    best = min(routed_plans(drawing, builder, candidates, mirror))
     cost, number, flips = best
     plans = candidates[number]
     rows = {kind: [row for plan in plans[kind] for row in builder.rows(plan)] for kind in plans}

@@ -17,8 +17,7 @@ class Mirror:
     centre line or in two halves that mirror each other.
     """
 
-    def __init__(self, devices, ports=(), weights=None):
-        self.ports = set(ports)
+    def __init__(self, devices, weights=None):
         self.weights = dict(weights or {})
         nets = {getattr(device, terminal) for device in devices for terminal in TERMINALS}
         self.partner = {}

@@ -1,7 +1,6 @@
 # Wiring capacitance per um of each kind of wire, fitted to extracted floorplans
 
 import argparse
-import itertools
 import re
 import shutil
 import subprocess
@@ -145,8 +144,8 @@ def main(argv=None):
     from llasize.layout.cells import draw_cells
     from llasize.layout.devices import all_units, assign_units, layout_weights, rails, read_sizing
     from llasize.layout.floorplan import RowBuilder, candidate_floorplans
-    from llasize.layout.place import (WIRE_FF_PER_UM, Drawing, draw_plan, read_unit_shapes, route, routed_cost,
-                                      wire_lengths, write_block)
+    from llasize.layout.place import (CANDIDATES, WIRE_FF_PER_UM, Drawing, draw_plan, read_unit_shapes, route,
+                                      routed_plans, wire_lengths, write_block)
     from llasize.layout.symmetry import Mirror
     from llasize.layout import BLOCK_PORTS
 
@@ -171,30 +170,18 @@ def main(argv=None):
         work = Path(tempfile.mkdtemp(prefix="wire_fit_"))
         files = draw_cells(all_units(devices), kit, work / "cells")
         floor = cell_floor(kit, devices, work / "cells", work / "floor")
-        mirror = Mirror(devices, ports, layout_weights(data, devices, sizing))
+        mirror = Mirror(devices, layout_weights(data, devices, sizing))
         ground, supply = rails(devices)
 
         def plans_and_builder():
             drawing = Drawing(kit, data.get("cell", arguments.block))
             shapes = read_unit_shapes(drawing, all_units(devices), files)
             builder = RowBuilder(mirror, devices, shapes, drawing.rules["device_spacing"], drawing.grid)
-            return drawing, builder, candidate_floorplans(builder, devices, count=6)
+            return drawing, builder, candidate_floorplans(builder, devices, count=CANDIDATES)
 
         # Rank every candidate and orientation by the routed cost
         drawing, builder, candidates = plans_and_builder()
-        ranked = []
-        for number, plans in enumerate(candidates):
-            count = sum(plan.rows for kind in plans for plan in plans[kind])
-            for flips in itertools.product((False, True), repeat=count):
-                rows = {kind: [row for plan in plans[kind] for row in builder.rows(plan)] for kind in plans}
-                try:
-                    plan = route(drawing, rows, flips, mirror)
-                except LlasizeError:
-                    continue
-                ranked.append((routed_cost(drawing, plan, mirror), number, flips))
-        ranked.sort()
-        if not ranked:
-            raise FitError("no floorplan could be routed")
+        ranked = sorted(routed_plans(drawing, builder, candidates, mirror))
 
         # Draw a spread of them, extract each, and collect the points
         points = []

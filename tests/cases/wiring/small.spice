@@ -1,5 +1,5 @@
 * Hand-written extracted netlist in Magic's naming, for the wiring report test.
-* Counted by hand, in fF, every capacitor with its ends on two different nets:
+* Expected sums, in fF, of every capacitor with its ends on two different nets:
 *   tail  = 1.0 (C0) + 0.5 (C1) + 0.25 (C2)                    = 1.75
 *   dip   = 0.5 (C1) + 2.0 (C3) + 0.3 (C4) + 0.2 (C5)            = 3.00
 *   din   = 0.25 (C2) + 0.3 (C4) + 1.5 (C6) + 0.45 (C7)          = 2.50

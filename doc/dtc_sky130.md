@@ -128,6 +128,8 @@ All three rows miss the limit by a factor of 1.5 to 2, and the offset is largest
 
 ![Offset histogram](dtc_sky130_offset.png)
 
+The figures above belong to the layout at 4637be7. The compact floorplan at 21dedff gave 5.23, 5.01 and 6.35 mV in the same rows, although its Di and latch wiring is within 2% of the old. The kit's mismatch models draw per device instance in the order that ngspice reads the netlist, and a new layout makes Magic write its devices in another order, so the same 40 seeds give other samples. `python3 -m llasize.comparator.sample_order --netlist build/signoff/dtc_sky130/netlists/dtc.spice --jobs 6` at commit f374a3d, on the netlist that `signoff run` extracted at 21dedff, gave 5.233 mV with the devices in their own order, as `signoff run` does, and 6.126 mV with the same devices in reverse order. So a sigma from 40 samples moves by about 15% between layouts with no change in the circuit, close to the standard error of a sigma from 40 samples (11%). The offset without mismatch is 0.334 mV on that netlist.
+
 ### Split by matched pair
 
 The split puts a known threshold shift on the first device of one pair at a time, with nominal models, and searches the offset on the schematic with a finer copy of the bench (ten bisections, 0.02 mV steps). The offset per volt of shift is the pair's sensitivity. Each term is that sensitivity times the sigma of the pair's drain current difference, referred to the gate, at the bias that the pair has when its term acts, from 40 mismatch samples of the pair (seed 1). The five searches have no sampling spread. `python3 -m llasize.comparator.split` and `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 4637be7 gave, at vcm 1.35 V:
@@ -297,25 +299,102 @@ The stretch row is missed by a factor of 2 to 7, and `llasize:stretch:dtc_sky130
 
 ## Layout
 
-`make layout KIT=sky130 BLOCK=dtc` draws every device with Magic's generators and places and wires them with `llasize/layout/place.py` into `build/dtc_sky130/dtc.gds`. The two halves of the comparator are mirror images about the cell's vertical centre line, with the p-side devices (M1, M3, M5, M7, M9, M11 to M14) on the left and their partners on the right. The input pair is a cross-coupled quad of two rows (A B and B A) with a dummy at each row end, and the preamp tail and the latch tail are common-centroid rows with end dummies on the centre line. Nets that cross the centre line do so on metal 4, between grounded or supplied shields. One p-tap ring surrounds the NMOS devices, and the PMOS devices sit in one n-well inside an n-tap ring on vdd.
+`make layout KIT=sky130 BLOCK=dtc` draws every device with Magic's generators and places and wires them with `llasize/layout/place.py` into `build/dtc_sky130/dtc.gds`. The two halves of the comparator are mirror images about the cell's vertical centre line, with the p-side devices (M1, M3, M5, M7, M9, M11 to M14) on the left and their partners on the right. The input pair is a cross-coupled quad of two rows (A B and B A) with a dummy at each row end, and the preamp tail and the latch tail are common-centroid rows with end dummies on the centre line. Each row has its gate tracks on metal 2 on one side and its source and drain tracks on the other. Nets that join rows run on metal 3 spines, and nets that cross the centre line do so on metal 4 bridges, nested with their partners' bridges in a channel between two rows with a grounded or supplied shield at each end. One p-tap ring surrounds the NMOS devices, and the PMOS devices sit in one n-well inside an n-tap ring on vdd. `make picture` draws the picture below from the built GDS with KLayout and the kit's layer colours.
 
-The mirror matters because each Di node carries only about 10 fF of device capacitance. An imbalance of 1% between Di+ and Di− moves the input offset by about 1 mV at this gm/ID. An earlier layout, with the pair in one ABBA row and the wiring left to its own, gave 1.2 fF more on dip than on din after extraction, and the comparator decided wrongly at 2 mV of overdrive. In the mirrored layout the extracted wiring of each differential pair of nets agrees within 0.004 fF.
+![Layout of the comparator](dtc_sky130_layout.png)
+
+The mirror matters because each Di node carries only about 10 fF of device capacitance. An imbalance of 1% between Di+ and Di− moves the input offset by about 1 mV at this gm/ID. An earlier layout, with the pair in one ABBA row and the wiring left to its own, gave 1.2 fF more on dip than on din after extraction, and the comparator decided wrongly at 2 mV of overdrive. Equal totals are not enough, because a common-mode swing on one net couples differentially into a pair whose two halves couple to it unequally. `make check` runs the wiring report on the netlist of the last `signoff run` and fails when the wiring of a differential pair differs by more than 0.1 fF, or when the coupling of the p half to any signal net differs by more than 0.01 fF from the coupling of the n half to that net's mirror.
+
+### Floorplan
+
+The layout generator shares the unmatched devices among the rows in every way, orders the row groups in every way (the quad's two rows stay together) and flips each row both ways, and keeps the floorplan whose wiring costs least. It ranks the plans first by a weighted half-perimeter estimate, routes the best six NMOS plans against the best six PMOS plans in every flip, and takes the plan whose routed cost is lowest. The routed cost is the sum over the nets of a weight times the estimated wiring capacitance, plus a small charge for area. The capacitance is estimated from the lengths of each net's tracks, spines and bridges, with an extra for every µm that runs beside a wire of another net at the minimum pitch.
+
+The capacitance per µm of each kind of wire comes from extraction. `python3 -m llasize.layout.wire_fit --kit sky130 --block dtc` at commit e7ad455 drew 15 floorplans, from the best to the worst of the 576 routed plans, extracted each with `signoff run --only pex`, and fitted the wiring outside the device cells of nine nets (dip, lp, xp, outp, inp, tail, ltop, clkb and clk) by least squares.
+
+| Wire | Capacitance |
+|---|---|
+| met2 track | 0.047 fF/µm |
+| met3 spine | 0.165 fF/µm |
+| met4 bridge, between shields | 0.407 fF/µm |
+| beside another net's track, extra | 0.075 fF/µm |
+| beside another net's spine, extra | 0.071 fF/µm |
+| constant per net (risers and vias) | 0.63 fF |
+
+The residual is 0.30 fF rms over the 135 points. The same command extracts each unit cell on its own with Magic and sums the capacitance between its terminals, which gives the part of each net that lies inside the device cells and that no floorplan can move.
+
+The weight of a net is what one fF on it costs the decision time at ss_cold and the supply current at ff_hot, each against its margin after extraction at main 4669ffc (128 ps and 0.8 µA). `python3 -m llasize.comparator.wiring_sensitivity --jobs 2` at commit e7ad455 added 5 fF from each net (from each half of a pair) to vss in the schematic and ran the decision and supply benches. `tests/test_wiring_sensitivity.py` holds the figures of dip and din at 5 fF and at 2.5 fF within 10% of each other.
+
+| Nets | Decision time at ss_cold (ps/fF) | Supply current at ff_hot (µA/fF) | Weight |
+|---|---|---|---|
+| dip, din | 27.1 | 0.719 | 3.0 |
+| lp, ln | 14.6 | 0.274 | 1.2 |
+| xp, xn | 6.13 | 0.194 | 0.8 |
+| tail | 1.79 | 0.203 | 0.7 |
+| ltop | 0.29 | 0.101 | 0.35 |
+| clkb | 0.01 | 0.068 | 0.25 |
+
+So the Di nodes and the latch nodes set the speed, and the tail, ltop and clkb cost only supply current. The weights are written in `[layout.weights]` of the sizing file, and every other net keeps the generator's default (0.3 for outp and outn, the inputs and clk).
+
+### Wiring
+
+`python3 -m llasize.layout.wiring --design dtc_sky130` read the netlists that `signoff run signoff/dtc_sky130.toml` extracted at main 4669ffc (before) and at commit 21dedff (after). The layout at 21dedff is the one that the generator draws now, shape for shape. The part inside the cells is from `wire_fit` at e7ad455.
+
+| Net | Before (fF) | After (fF) | Change | Inside the cells (fF) | Half of before (fF) |
+|---|---|---|---|---|---|
+| dip, din | 8.21 | 8.15 | −1% | 2.14 | 4.11 |
+| lp, ln | 7.90 | 8.07 | +2% | 1.98 | 3.95 |
+| tail | 13.45 | 8.06 | −40% | 5.04 | 6.73 |
+| clkb | 14.39 | 15.01 | +4% | 1.05 | 7.20 |
+| ltop | 8.53 | 5.09 | −40% | 2.45 | 4.27 |
+| xp, xn | 3.96 | 4.13 | +4% | 1.15 | |
+| outp, outn | 2.96 | 3.53 | +19% | 0.87 | |
+| inp, inn | 5.47 | 5.45 | 0% | 1.76 | |
+| clk | 6.45 | 13.91 | +116% | 1.48 | |
+
+| Pair | Imbalance before (fF) | Imbalance after (fF) | Largest coupling imbalance after (fF) |
+|---|---|---|---|
+| dip/din | +0.002 | +0.002 | +0.0028 (to inn and inp) |
+| lp/ln | 0.000 | 0.000 | −0.0010 (to clk) |
+| xp/xn | 0.000 | 0.000 | 0.0000 |
+| outp/outn | 0.000 | 0.000 | 0.0000 |
+| inp/inn | −0.004 | −0.004 | −0.0028 (to din and dip) |
+
+No net reaches half of its wiring at main 4669ffc. The tail and ltop fell by 40%, because each now takes the centre column, where the spines of both halves used to run at the block's edges and the tracks of every row ran out to them. clk gave up the centre column to them and runs on a spine at each side instead, which costs little because the clock is driven from outside. Each net falls short of half for its own reason:
+
+- dip and din. Half of before is 4.11 fF. 2.14 fF of it lies inside the pair, reset and M9/M10 cells, and the constant is 0.63 fF, which leaves 1.34 fF for wire, about 6 µm of spine beside its neighbours. The net must run from the drain track of the lower pair row to the reset device in the first PMOS row, over the upper pair row, the latch NMOS row and the well gap. That is about 14 µm of spine, and the net also crosses the centre line once.
+- lp and ln. The latch is cross-coupled, so each latch node is a gate and a drain in both the NMOS latch row and the PMOS latch row. Its spine spans both rows and the well gap, and its bridge of 4.4 µm alone (1.8 fF) uses more than the 1.34 fF that half of before leaves above the cells and the constant.
+- tail. 5.04 fF of its 13.45 fF lies inside the cells, because the source strips of the wide pair sit beside its drain strips, so half of before leaves 1.06 fF for its tracks in three rows and its spine.
+- clkb and ltop. Both can be halved. With the weights of tail, ltop and clkb raised to 1.5, the generator put M20 beside M19 and the latch tail, and M5/M6 into the latch tail's row, which gave clkb 3.07 fF and ltop 3.79 fF. But lp rose to 9.55 fF, so by the sensitivities that floorplan is about 31 ps slower at ss_cold than main 4669ffc, and dip and din couple to clkb with 0.024 fF of imbalance, which the wiring report fails (a copy of the project at commit f374a3d with those three weights, built and extracted with `signoff run --only drc,lvs,pex`). The floorplan kept spends that wiring where it costs least.
+
+### What was tried
+
+Each change below was made to the code of a copy of the project, which was then built and extracted. None was kept.
+
+| Change | Outcome |
+|---|---|
+| No shields at the ends of the bridge channels (commit 415a8fa, `signoff run`) | dip 7.52 fF and lp 7.16 fF, but the comparator decided wrongly at 1 mV at every corner. Without the shields, the outer bridges of each channel lie beside different rows, and dip and din couple to ln and lp with 0.036 fF of imbalance. `python3 -m llasize.comparator.sample_order` at commit f374a3d gave an offset of 1.341 mV without mismatch on that netlist, against 0.334 mV on the netlist of 21dedff. The wiring report now fails such a layout. |
+| Spines 0.45 µm and 0.6 µm apart, in a block 1.5 µm and 2.5 µm wider on each side (layout code of 21dedff) | dip 7.78 fF and 7.48 fF against 8.15, lp 8.07 fF and 8.93 fF against 8.07, area 449 µm² and 521 µm² against 356 |
+| The quad's rows holding M9/M10, M7/M8 or the inverters outside their dummies (layout code of 21dedff, the best of 15 plans by routed cost) | dip 10.0 fF and lp 10.5 fF |
+| Every order of the rows, with the quad's two rows apart (layout code of 21dedff, routed cost only) | the same floorplan as the generator's, at the same routed cost |
+
+Larger cuts need another way to wire the latch and the Di nodes, for example crossing the latch nodes on metal 2 inside their own rows with a rail track on each side, or a second n-well beside the pair for the Di reset devices.
 
 ## Sign-off
 
-`signoff run signoff/dtc_sky130.toml` at commit 460edfa, in `.ci/run` on a clean clone, ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The decision and supply benches run on the extracted netlist with its resistance and capacitance.
+`signoff run signoff/dtc_sky130.toml` at commit 21dedff, whose layout is the one that the generator draws now, ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The decision and supply benches run on the extracted netlist with its resistance and capacitance. The table gives each figure beside, in brackets, the one of commit 460edfa, whose layout is that of main 4669ffc.
 
-| Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) |
-|---|---|---|---|
-| tt | 0.663 | 0.914 | 41.1 |
-| ss_cold | 1.372 | 1.372 | 38.0 |
-| ff_hot | 0.593 | 0.758 | 59.2 |
+| Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) | Noise (mV) |
+|---|---|---|---|---|
+| tt | 0.677 (0.663) | 0.920 (0.914) | 40.87 (41.1) | 0.352 (0.338) |
+| ss_cold | 1.365 (1.372) | 1.365 (1.372) | 37.81 (38.0) | 0.288 (0.276) |
+| ff_hot | 0.609 (0.593) | 0.758 (0.758) | 58.47 (59.2) | 0.427 (0.432) |
 
 | Figure | Value | Limit |
 |---|---|---|
-| Area | 342.8 µm² | 600 µm² |
-| Extracted wiring capacitance | 86.4 fF | |
+| Area | 356.5 µm² (342.8) | 600 µm² |
+| Kickback at ff_hot | 12.26 mV (11.88) | 1.76 mV, stretch |
+| Offset sigma at vcm 1.35 V, VDD/2 and VDD | 5.23, 5.01, 6.35 mV (4.78, 4.54, 6.02) | 3 mV |
 
-Extraction adds about 0.5 ns at ss_cold and 13 µA at ff_hot. The wiring carries about 8 fF on each Di node and each latch node, as much as the devices, so both figures meet their limits with little margin (8.5% on the decision time, 1.3% on the supply current) and both miss their design targets (1.0 ns and 45 µA). Shorter wiring on Di and the latch nodes is the next step for both.
+The compact floorplan gained 7 ps at ss_cold and 0.7 µA at ff_hot, the two corners where the rows bind, and lost 14 to 16 ps at tt and ff_hot, where the decision time has more than half of its limit to spare. By the sensitivities of the floorplan section the wiring changes should have given 7 ps and 1.3 µA. The decision time at ss_cold keeps 9% of its limit and the supply current at ff_hot 2.5%, and both still miss their design targets (1.0 ns and 45 µA). The wiring on Di and the latch nodes, which sets both, is fixed by the row-and-spine wiring (see the section on the floorplan). The offset rows moved with the order of the devices in the extracted netlist (see the section on offset).
 
-The noise row is met at every corner (see the section on noise), and the kickback stretch row is missed (see the section on kickback). The three offset rows miss their limit (see the section on offset). The offset rows and the kickback figure are listed in `signoff/pending`.
+The noise row is met at every corner (see the section on noise), and the kickback stretch row is missed (see the section on kickback). The three offset rows miss their limit. The offset rows and the kickback figure are listed in `signoff/pending`.
