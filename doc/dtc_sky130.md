@@ -368,7 +368,7 @@ No net reaches half of its wiring at main 4669ffc. The tail and ltop fell by 40%
 
 ### What was tried
 
-Each change below was made to the code of a copy of the project, which was then built and extracted. None was kept.
+Each change below was built and extracted, and none was kept. The first was committed and signed off whole, and the others were made to the code of a copy of the project.
 
 | Change | Outcome |
 |---|---|
@@ -377,7 +377,7 @@ Each change below was made to the code of a copy of the project, which was then 
 | The quad's rows holding M9/M10, M7/M8 or the inverters outside their dummies (layout code of 21dedff, the best of 15 plans by routed cost) | dip 10.0 fF and lp 10.5 fF |
 | Every order of the rows, with the quad's two rows apart (layout code of 21dedff, routed cost only) | the same floorplan as the generator's, at the same routed cost |
 
-Larger cuts need another way to wire the latch and the Di nodes, for example crossing the latch nodes on metal 2 inside their own rows with a rail track on each side, or a second n-well beside the pair for the Di reset devices.
+Larger cuts need a floorplan in which the Di nodes no longer run from the pair past the latch NMOS row to the first PMOS row, for example with the Di reset devices in a second n-well beside the pair. The search over this row-and-spine wiring found none.
 
 ## Sign-off
 
