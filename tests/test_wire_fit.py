@@ -2,6 +2,8 @@
 
 import pytest
 
+from llasize import LlasizeError
+
 from llasize.layout.wire_fit import FitError, cell_terminals, fit, spread
 
 KINDS = ["track", "spine", "bridge"]
@@ -51,6 +53,8 @@ def test_garbled_cell_fails():
         cell_terminals("C0 a b 1f\n")
     with pytest.raises(FitError, match="unreadable capacitor"):
         cell_terminals(CELL.replace("C3 a_35_n269# VSUBS 0.2f", "C3 a_35_n269# nowhere 0.2f"))
+    with pytest.raises(LlasizeError, match="not a SPICE number"):
+        cell_terminals(CELL.replace("C3 a_35_n269# VSUBS 0.2f", "C3 a_35_n269# VSUBS 0.2q"))
 
 
 def test_spread_takes_the_best_and_the_last():

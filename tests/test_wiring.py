@@ -98,6 +98,13 @@ def test_netlist_without_parasitics_fails(tmp_path):
         read_netlist(path)
 
 
+def test_netlist_cut_short_fails(tmp_path):
+    path = tmp_path / "short.spice"
+    path.write_text(CASE.read_text().split("C5 ")[0])
+    with pytest.raises(WiringError, match="no .ends"):
+        read_netlist(path)
+
+
 def test_netlist_without_subcircuit_fails(tmp_path):
     path = tmp_path / "flat.spice"
     path.write_text("C0 a b 1f\n.end\n")

@@ -10,7 +10,8 @@ from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.kits import load_kit
-from llasize.layout.wiring import read_netlist
+from llasize.layout.devices import rails
+from llasize.layout.wiring import read_netlist, spice_value
 
 NETS = ("dip", "lp", "xp", "outp", "inp", "tail", "ltop", "clkb", "clk")
 EXTRACT = """crashbackups stop
@@ -61,7 +62,7 @@ def cell_terminals(text):
             words = line.split()
             if len(words) != 4 or words[1] not in role or words[2] not in role:
                 raise FitError(f"unreadable capacitor line: {line}")
-            capacitors.append((role[words[1]], role[words[2]], float(words[3].rstrip("fF")) if words[3].endswith(("f", "F")) else float(words[3]) * 1e15))
+            capacitors.append((role[words[1]], role[words[2]], spice_value(words[3], "extracted cell") * 1e15))
     return capacitors
 
 
@@ -86,7 +87,7 @@ def cell_floor(kit, devices, cells, folder):
                 raise FitError(f"Magic did not extract {name}")
             extracted[name] = cell_terminals(spice.read_text())
         cells_per_device = device.units * (unit.fingers if unit.split else 1)
-        ground, supply = ("vss", "vdd")
+        ground, supply = rails(devices)
         nets = {"d": device.d, "g": device.g, "s": device.s, "sub": ground, "well": supply}
         for one, other, value in extracted[name]:
             if nets[one] != nets[other]:
@@ -142,7 +143,7 @@ def spread(count, total):
 def main(argv=None):
     from llasize.layout import build_layout
     from llasize.layout.cells import draw_cells
-    from llasize.layout.devices import all_units, assign_units, layout_weights, rails, read_sizing
+    from llasize.layout.devices import all_units, assign_units, layout_weights, read_sizing
     from llasize.layout.floorplan import RowBuilder, candidate_floorplans
     from llasize.layout.place import (CANDIDATES, WIRE_FF_PER_UM, Drawing, draw_plan, read_unit_shapes, route,
                                       routed_plans, wire_lengths, write_block)

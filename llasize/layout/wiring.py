@@ -51,7 +51,7 @@ def read_netlist(path, cell=None):
     text = path.read_text(errors="replace")
     wiring, own, coupling = {}, {}, {}
     ports = None
-    inside = False
+    inside = ended = False
     resistors = capacitors = 0
     for number, line in enumerate(logical_lines(text), 1):
         words = line.split()
@@ -68,6 +68,7 @@ def read_netlist(path, cell=None):
             continue
         if head == ".ends":
             if inside:
+                ended = True
                 break
             continue
         if not inside:
@@ -104,6 +105,8 @@ def read_netlist(path, cell=None):
             raise WiringError(f"{where}: unexpected element {words[0]}")
     if ports is None:
         raise WiringError(f"{path} has no subcircuit" + (f" {cell}" if cell else ""))
+    if not ended:
+        raise WiringError(f"{path}: the subcircuit has no .ends; is the netlist cut short?")
     if not inside or capacitors == 0:
         raise WiringError(f"{path}: the subcircuit holds no parasitic capacitor; was it extracted with parasitics?")
     return {"wiring": wiring, "own": own, "coupling": coupling, "ports": ports, "capacitors": capacitors, "resistors": resistors}
