@@ -91,24 +91,15 @@ def test_garbled_line_fails(tmp_path, line, message):
         read_netlist(path)
 
 
-def test_netlist_without_parasitics_fails(tmp_path):
-    path = tmp_path / "bare.spice"
-    path.write_text(".subckt bare a b\nX0 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
-    with pytest.raises(WiringError, match="no parasitic capacitor"):
-        read_netlist(path)
-
-
-def test_netlist_cut_short_fails(tmp_path):
-    path = tmp_path / "short.spice"
-    path.write_text(CASE.read_text().split("C5 ")[0])
-    with pytest.raises(WiringError, match="no .ends"):
-        read_netlist(path)
-
-
-def test_netlist_without_subcircuit_fails(tmp_path):
-    path = tmp_path / "flat.spice"
-    path.write_text("C0 a b 1f\n.end\n")
-    with pytest.raises(WiringError, match="no subcircuit"):
+@pytest.mark.parametrize("text, message", [
+    (".subckt bare a b\nX0 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", "no parasitic capacitor"),
+    (CASE.read_text().split("C5 ")[0], "no .ends"),
+    ("C0 a b 1f\n.end\n", "no subcircuit"),
+])
+def test_incomplete_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "incomplete.spice"
+    path.write_text(text)
+    with pytest.raises(WiringError, match=message):
         read_netlist(path)
 
 
