@@ -84,6 +84,19 @@ def to_number(text):
     return value if math.isfinite(value) else None
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?(?:f|ohm)?$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (1.5f, 2meg, 3e-16) as a float, or None when it is not one."""
+    match = SPICE_VALUE.match(text)
+    if not match:
+        return None
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
 def run_deck(deck_text, run_dir, kit=None, expect=(), name="deck"):
     """Run one deck with ngspice -b in run_dir and return its figures.
 

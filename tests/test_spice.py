@@ -135,3 +135,20 @@ def test_corner_models_follow_the_limits(root):
     text = corner_models(load_kit("sg13g2"), spec.corner("ss_cold"), mismatch=True)
     print(text)
     assert [line.split()[-1] for line in text.splitlines()] == ["mos_ss_mismatch", "res_wcs_mismatch", "-40"]
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1.5f", 1.5e-15), ("0.25fF", 0.25e-15), ("3e-16", 3e-16), ("300a", 3e-16),
+    ("2meg", 2e6), ("2m", 2e-3), ("10ohm", 10.0), ("-1.0", -1.0),
+])
+def test_spice_number_reads_scale_suffixes(text, value):
+    from llasize.spice import spice_number
+
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.0q", "f1", "", "1.2.3", "nan"])
+def test_spice_number_refuses_what_is_not_a_value(text):
+    from llasize.spice import spice_number
+
+    assert spice_number(text) is None

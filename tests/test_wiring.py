@@ -1,13 +1,13 @@
 """Wiring report: capacitance per net and pair imbalance of an extracted netlist."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from llasize.layout import wiring
 from llasize.layout.wiring import WiringError, read_netlist, report
+from llasize.spice import run_deck
 
 CASE = Path(__file__).resolve().parent / "cases" / "wiring" / "small.spice"
 
@@ -47,29 +47,26 @@ def test_just_past_a_zero_imbalance(tmp_path):
     assert pairs == [("lp", "ln", pytest.approx(1.001), pytest.approx(1.0), pytest.approx(0.001))]
 
 
-def test_second_simulation_matches_the_sum():
-    """ngspice drives each net with 1 V at 1 MHz, every other net held at 0 V, and its current gives its capacitance."""
+def test_second_simulation_matches_the_sum(tmp_path):
+    """ngspice drives each net with 1 V at 1 MHz, every other net held at 0 V; the driven net's current gives its
+    capacitance and the current into each other net's source its coupling to that net."""
     text = CASE.read_text()
     body = [line for line in text.splitlines() if not re.match(r"^(X|\.subckt|\.ends)", line, re.IGNORECASE)]
     nets = ["tail", "dip", "din", "clk", "vss"]
     data = read_netlist(CASE)
     for net in nets:
-        sources = [f"V{other} {other} 0 dc 0" + (" ac 1" if other == net else "") for other in nets]
-        # The current into each other net's source gives the coupling to that net
         others = [other for other in nets if other != net]
+        sources = [f"V{other} {other} 0 dc 0" + (" ac 1" if other == net else "") for other in nets]
         lets = [f"let c_{other} = imag(i(V{other}))/(2*pi*1e6)" for other in others]
         deck = "\n".join(["* wiring second simulation", *body, *sources, ".control", "ac lin 1 1meg 1meg",
                           f"let cself = -imag(i(V{net}))/(2*pi*1e6)", *lets, "print cself", *[f"print c_{other}" for other in others],
                           ".endc", ".end"]) + "\n"
-        result = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, timeout=60)
-        printed = dict(re.findall(r"^(?:\w+\.)?(c\w*)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
-        assert "cself" in printed and len(printed) == len(nets), result.stdout + result.stderr
-        farads = float(printed["cself"])
-        print(net, farads * 1e15, HAND[net])
-        assert farads * 1e15 == pytest.approx(HAND[net], rel=1e-4)
+        printed = run_deck(deck, tmp_path / net, expect=["cself"] + [f"c_{other}" for other in others], name="wiring")
+        print(net, printed["cself"] * 1e15, HAND[net])
+        assert printed["cself"] * 1e15 == pytest.approx(HAND[net], rel=1e-4)
         for other in others:
             expected = data["coupling"].get((net, other), 0.0)
-            assert float(printed[f"c_{other}"]) * 1e15 == pytest.approx(expected, rel=1e-4, abs=1e-6), (net, other)
+            assert printed[f"c_{other}"] * 1e15 == pytest.approx(expected, rel=1e-4, abs=1e-6), (net, other)
 
 
 def test_missing_netlist_fails(tmp_path):

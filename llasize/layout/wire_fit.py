@@ -11,7 +11,8 @@ from pathlib import Path
 from llasize import LlasizeError
 from llasize.kits import load_kit
 from llasize.layout.devices import rails
-from llasize.layout.wiring import read_netlist, spice_value
+from llasize.layout.wiring import read_netlist
+from llasize.spice import spice_number
 
 NETS = ("dip", "lp", "xp", "outp", "inp", "tail", "ltop", "clkb", "clk")
 EXTRACT = """crashbackups stop
@@ -62,7 +63,10 @@ def cell_terminals(text):
             words = line.split()
             if len(words) != 4 or words[1] not in role or words[2] not in role:
                 raise FitError(f"unreadable capacitor line: {line}")
-            capacitors.append((role[words[1]], role[words[2]], spice_value(words[3], "extracted cell") * 1e15))
+            value = spice_number(words[3])
+            if value is None:
+                raise FitError(f"capacitor value {words[3]!r} is not a SPICE number: {line}")
+            capacitors.append((role[words[1]], role[words[2]], value * 1e15))
     return capacitors
 
 

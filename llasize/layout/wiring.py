@@ -1,14 +1,11 @@
 # Wiring capacitance per net of an extracted netlist and the imbalance of each pair
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from llasize import LlasizeError
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?(?:f|ohm)?$", re.IGNORECASE)
+from llasize.spice import spice_number
 
 
 class WiringError(LlasizeError):
@@ -16,11 +13,10 @@ class WiringError(LlasizeError):
 
 
 def spice_value(text, where):
-    match = VALUE.match(text)
-    if not match:
+    value = spice_number(text)
+    if value is None:
         raise WiringError(f"{where}: {text!r} is not a SPICE number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    return value
 
 
 # Name the net of a node, because Magic names every node of a net with parasitics NET or NET__PIECE
