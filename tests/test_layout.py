@@ -138,6 +138,20 @@ def test_halves_mirror_each_other(device_map):
             assert abs(one[0] + one[2] + other[0] + other[2] - 4 * axis) <= 2 * GRID
 
 
+def test_ports_are_labelled_symmetrically(device_map):
+    """A shared port is labelled on the centre line, because the port node is where the bench feeds the net, and a
+    label off the line gives one half's devices a longer path through the rail wiring."""
+    axis = device_map["axis_x"]
+    labels = device_map["ports"]
+    for port in ("vdd", "vss", "clk"):
+        print(f"{port} labelled at {labels[port]}")
+        assert abs(labels[port][0] - axis) <= GRID / 2
+    for left, right in (("inp", "inn"), ("outp", "outn")):
+        print(f"{left} at {labels[left]}, {right} at {labels[right]}")
+        assert abs(labels[left][0] + labels[right][0] - 2 * axis) <= GRID / 2
+        assert labels[left][1] == labels[right][1]
+
+
 def test_dummies_sit_on_their_rail(device_map):
     rails = {device["type"]: device["b"] for device in sizing_devices()}
     dummies = [entry for entry in device_map["devices"] if entry["dummy"]]

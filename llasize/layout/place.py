@@ -915,8 +915,16 @@ def draw_plan(drawing, plan, mirror, ports, cell_name, ground, supply):
     for port in ports:
         if port not in tracks:
             raise LayoutError(f"port {port} is on no device terminal")
-        track = min(tracks[port], key=lambda box: (round(box[1], 4), abs(box[0] + box[2])))
-        x, y = (track[0] + track[2]) / 2, (track[1] + track[3]) / 2
+        if mirror.kind(port) in ("p", "n"):
+            track = min(tracks[port], key=lambda box: (round(box[1], 4), abs(box[0] + box[2])))
+            x = (track[0] + track[2]) / 2
+        else:
+            across = [box for box in tracks[port] if box[0] < -end and box[2] > end]
+            if not across:
+                raise LayoutError(f"port {port} has no track across the centre line to be labelled on")
+            track = min(across, key=lambda box: round(box[1], 4))
+            x = 0.0
+        y = (track[1] + track[3]) / 2
         drawing.rect("met2_pin", x - end, track[1], x + end, track[3])
         drawing.text("met2_label", port, x, y)
         labels[port] = [round(x, 4), round(y, 4)]
