@@ -66,7 +66,8 @@ signoff: $(STAMP)
 WIRED_NETS = dip,din,lp,ln,tail,clkb,ltop,xp,xn,outp,outn,inp,inn
 check: $(STAMP)
 	@echo "== wiring report of dtc_sky130 (extracted netlist of the last signoff run)"
-	$(PY) -m llasize.layout.wiring --design dtc_sky130 --require $(WIRED_NETS) --max-imbalance 0.1 --max-coupling-imbalance 0.01
+	$(PY) -m llasize.layout.wiring --design dtc_sky130 --require $(WIRED_NETS) --max-imbalance 0.1 --max-coupling-imbalance 0.01 \
+	  --max-resistance-imbalance 0.25
 	@echo "make check: own checks not built yet"
 	@echo "  check-layout       pending row llasize:layout-check"
 	@echo "  check-ihp-rules    pending row llasize:ihp-rules"

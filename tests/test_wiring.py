@@ -1,4 +1,4 @@
-"""Wiring report: capacitance per net and pair imbalance of an extracted netlist."""
+"""Wiring report: capacitance per net, path resistance and pair imbalance of an extracted netlist."""
 
 import re
 from pathlib import Path
@@ -179,3 +179,158 @@ def test_coupling_imbalance_limit(tmp_path, capsys, p_ff, n_ff, status):
     path = pair_netlist(tmp_path / "pair.spice", [f"C0 dip clk {p_ff}f", f"C1 din clk {n_ff}f"])
     assert wiring.main(["--netlist", str(path), "--max-coupling-imbalance", "0.01"]) == status
     assert ("more than 0.01 fF" in capsys.readouterr().err) == bool(status)
+
+
+# Path resistance
+
+BRIDGE = CASE.parent / "bridge.spice"
+BRIDGE_SIZING = CASE.parent / "bridge.toml"
+
+# Path resistance in ohms worked out in the header of the bridge case
+HAND_OHMS = {"d": (4.0, 40 / 9), "g": (0.0, 0.0), "s": (610 / 21, 20.0)}
+
+
+def tail_netlist(path, p_ohms, n_ohms):
+    """M1 and M2 on one tail, each through a single resistor to the drain of Mtail."""
+    fingers = [f"X{k} {drain} {gate} tail__{side} vss sky130_fd_pr__nfet_01v8 w=2 l=0.35"
+               for k, (drain, gate, side) in enumerate([("dip", "inp", "p")] * 2 + [("din", "inn", "n")] * 2)]
+    path.write_text("\n".join([".subckt pair dip din inp inn clk vss", *fingers,
+                               "X4 tail__t clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+                               f"R0 tail__p tail__t {p_ohms}", f"R1 tail__n tail__t {n_ohms}",
+                               "C0 tail__t vss 1f", ".ends"]) + "\n")
+    return path
+
+
+def test_path_resistance_matches_the_hand_calculation():
+    rows, summary = wiring.resistance_report(BRIDGE, BRIDGE_SIZING)
+    assert summary == {"fingers": 5, "devices": 3, "dummies": 1}
+    assert [row[:4] + (row[5],) for row in rows] == [("M1", "M2", terminal, p_net, n_net) for terminal, p_net, n_net in
+                                                      [("d", "dip", "din"), ("g", "inp", "inn"), ("s", "tail", "tail")]]
+    for _, _, terminal, _, p_ohms, _, n_ohms, difference in rows:
+        print(terminal, p_ohms, n_ohms, HAND_OHMS[terminal])
+        assert (p_ohms, n_ohms) == pytest.approx(HAND_OHMS[terminal], rel=1e-6, abs=1e-12)
+        assert difference == pytest.approx(p_ohms - n_ohms)
+
+
+@pytest.mark.parametrize("half, sources, expected", [
+    ("p", ["tail__s1", "tail__s2"], 610 / 21),
+    ("n", ["tail__s3", "tail__s4"], 20.0),
+])
+def test_second_simulation_matches_the_path_resistance(tmp_path, half, sources, expected):
+    """ngspice drives 1 A into the tied sources of one half with the drain of Mtail grounded; the voltage is the resistance."""
+    resistors = [line for line in BRIDGE.read_text().splitlines() if re.match(r"^R\S* tail", line)]
+    ties = [f"Vtie{k} {sources[0]} {node} dc 0" for k, node in enumerate(sources[1:])]
+    deck = "\n".join(["* wiring path resistance second simulation", *resistors, *ties, "Vjoin tail__t 0 dc 0",
+                      f"Idrive 0 {sources[0]} dc 1", ".control", "op", f"let rpath = v({sources[0]})", "print rpath",
+                      ".endc", ".end"]) + "\n"
+    printed = run_deck(deck, tmp_path, expect=["rpath"], name="resistance")
+    rows, _ = wiring.resistance_report(BRIDGE, BRIDGE_SIZING)
+    solved = {"p": rows[2][4], "n": rows[2][6]}[half]
+    print(half, printed["rpath"], solved, expected)
+    assert printed["rpath"] == pytest.approx(expected, rel=1e-5)
+    assert printed["rpath"] == pytest.approx(solved, rel=1e-5)
+
+
+@pytest.mark.parametrize("p_ohms, n_ohms", [(12.0, 10.0), (10.0, 12.0)])
+def test_resistance_difference_sign_follows_the_larger_half(tmp_path, p_ohms, n_ohms):
+    rows, _ = wiring.resistance_report(tail_netlist(tmp_path / "pair.spice", p_ohms, n_ohms), BRIDGE_SIZING)
+    source = [row for row in rows if row[2] == "s"][0]
+    assert source[4:] == (pytest.approx(p_ohms), "tail", pytest.approx(n_ohms), pytest.approx(p_ohms - n_ohms))
+
+
+@pytest.mark.parametrize("p_ohms, n_ohms, status", [
+    (11.01, 10.0, 1), (10.0, 11.01, 1),    # 1.01 ohm just past 1 ohm, in both directions
+    (10.99, 10.0, 0), (10.0, 10.99, 0),    # 0.99 ohm within it
+])
+def test_resistance_limit(tmp_path, capsys, p_ohms, n_ohms, status):
+    path = tail_netlist(tmp_path / "pair.spice", p_ohms, n_ohms)
+    assert wiring.main(["--netlist", str(path), "--sizing", str(BRIDGE_SIZING), "--max-resistance-imbalance", "1"]) == status
+    captured = capsys.readouterr()
+    assert ("M1/M2 s on tail/tail resistance difference" in captured.err) == bool(status)
+    assert ("exceeds 1 ohm" in captured.err) == bool(status)
+    assert ("every matched path within 1 ohm" in captured.out) == (not status)
+
+
+def test_command_prints_the_resistance_table(capsys):
+    assert wiring.main(["--netlist", str(BRIDGE), "--sizing", str(BRIDGE_SIZING), "--max-resistance-imbalance", "10"]) == 0
+    out = capsys.readouterr().out
+    assert "5 fingers on 3 devices, 1 dummies" in out
+    assert re.search(r"^M1/M2\s+s\s+tail\s+29\.048\s+tail\s+20\.000\s+\+9\.048$", out, re.MULTILINE)
+    assert re.search(r"^M1/M2\s+d\s+dip\s+4\.000\s+din\s+4\.444\s+-0\.444$", out, re.MULTILINE)
+
+
+def test_design_reads_its_own_sizing_file(tmp_path, monkeypatch, capsys):
+    netlists = tmp_path / "build" / "signoff" / "bridge" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / "dtc.spice").write_text(BRIDGE.read_text())
+    (tmp_path / "designs" / "bridge").mkdir(parents=True)
+    (tmp_path / "designs" / "bridge" / "sizing.toml").write_text(BRIDGE_SIZING.read_text())
+    monkeypatch.chdir(tmp_path)
+    assert wiring.main(["--design", "bridge", "--max-resistance-imbalance", "10"]) == 0
+    assert "resistance: designs/bridge/sizing.toml" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("R5 tail__y tail__t 50", "R5 tail__y tail__t 50q", "not a SPICE number"),
+    ("R5 tail__y tail__t 50", "R5 tail__y tail__t 0", "must be above zero"),
+    ("X1 dip__f2 inp tail__s2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.35",
+     "X1 dip__f2 inp tail__s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5", "finger X1 .* matches no device"),
+    ("X1 dip__f2 inp tail__s2 vss", "X1 dip__f2 inn tail__s2 vss", "finger X1 .* matches no device"),
+    ("X1 dip__f2 inp tail__s2 vss sky130_fd_pr__nfet_01v8", "X1 dip__f2 inp tail__s2 vss sky130_fd_pr__pfet_01v8",
+     "finger X1 .* matches no device"),
+    ("X1 ", "* X1 ", "device M1 has nf = 2 in the sizing file and 1 in the netlist"),
+    ("X5 vss__d1 vss vss__d2 vss sky130_fd_pr__nfet_01v8", "X5 vss__d1 vss vss__d2 vss sky130_fd_pr__res_generic_po",
+     "neither an nfet nor a pfet"),
+    ("R4 tail__x tail__t 40\nR5 tail__y tail__t 50\n", "", r"M1 s on tail: tail__s1, tail__s2 not connected"),
+    ("R11 din din__f2 10", "R11 din__x din__f2 10", r"M2 d on din: din__f2 not connected"),
+])
+def test_garbled_resistance_netlist_fails(tmp_path, old, new, message):
+    assert old in BRIDGE.read_text()
+    path = tmp_path / "garbled.spice"
+    path.write_text(BRIDGE.read_text().replace(old, new, 1))
+    with pytest.raises(WiringError, match=message):
+        wiring.resistance_report(path, BRIDGE_SIZING)
+
+
+def test_finger_matching_two_devices_fails(tmp_path):
+    sizing = tmp_path / "twice.toml"
+    first = BRIDGE_SIZING.read_text().split("[[device]]")[2]
+    sizing.write_text(BRIDGE_SIZING.read_text() + "[[device]]" + first.replace('"M1"', '"M1b"'))
+    with pytest.raises(WiringError, match="finger X0 .* matches M1, M1b"):
+        wiring.resistance_report(BRIDGE, sizing)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "sizing file .* not found"),
+    ("kit = \"sky130\"\ncell = \"bridge\"\n[[device]\nname = \"M1\"\n", "not valid TOML"),
+    ("kit = \"sky130\"\ncell = \"bridge\"\n[[device]]\nname = \"M1\"\ntype = \"nmos\"\n", "device M1 has no w, l, nf, d, g, s, b"),
+])
+def test_missing_or_garbled_sizing_fails(tmp_path, capsys, text, message):
+    sizing = tmp_path / "sizing.toml"
+    if text is not None:
+        sizing.write_text(text)
+    with pytest.raises(WiringError, match=message):
+        wiring.resistance_report(BRIDGE, sizing)
+    assert wiring.main(["--netlist", str(BRIDGE), "--sizing", str(sizing)]) == 2
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_missing_netlist_fails_the_resistance_report(tmp_path):
+    with pytest.raises(WiringError, match="no extracted netlist"):
+        wiring.resistance_report(tmp_path / "absent.spice", BRIDGE_SIZING)
+
+
+def test_resistance_limit_without_a_pair_fails(tmp_path, capsys):
+    netlist = tmp_path / "tail.spice"
+    netlist.write_text(".subckt tail clk vss\nX0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\nC0 tail vss 1f\n.ends\n")
+    sizing = tmp_path / "tail.toml"
+    sizing.write_text(BRIDGE_SIZING.read_text().split("[[device]]\nname = \"M1\"")[0])
+    assert wiring.main(["--netlist", str(netlist), "--sizing", str(sizing), "--max-resistance-imbalance", "1"]) == 1
+    assert "no matched device pair" in capsys.readouterr().err
+
+
+def test_resistance_limit_needs_a_sizing_file_with_a_netlist(capsys):
+    with pytest.raises(SystemExit) as stop:
+        wiring.main(["--netlist", str(BRIDGE), "--max-resistance-imbalance", "1"])
+    assert stop.value.code == 2
+    assert "needs --sizing" in capsys.readouterr().err

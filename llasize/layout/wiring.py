@@ -1,10 +1,16 @@
-# Wiring capacitance per net of an extracted netlist and the imbalance of each pair
+# Wiring capacitance and path resistance of an extracted netlist and the imbalance of each pair
 
 import argparse
+import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from llasize import LlasizeError
+from llasize.layout.devices import LayoutError, rails, read_sizing
+from llasize.layout.symmetry import Mirror
 from llasize.spice import spice_number
 
 
@@ -40,12 +46,14 @@ def read_netlist(path, cell=None):
     """Wiring and own capacitance per net in fF, and the subcircuit's ports, from the first subcircuit (or cell).
 
     A capacitor between two pieces of one net loads nothing, so it counts as the net's own and not as its wiring.
+    The resistors (node, node, ohms, line) and the device lines (words, line) are kept for the resistance report.
     """
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"no extracted netlist at {path}")
     text = path.read_text(errors="replace")
     wiring, own, coupling = {}, {}, {}
+    network, elements = [], []
     ports = None
     inside = ended = False
     resistors = capacitors = 0
@@ -88,13 +96,14 @@ def read_netlist(path, cell=None):
         elif kind == "r":
             if len(words) != 4:
                 raise WiringError(f"{where}: a resistor needs two nodes and a value: {line.strip()}")
-            spice_value(words[3], where)
+            value = spice_value(words[3], where)
             one, other = net_of(words[1]), net_of(words[2])
             if one != other:
                 raise WiringError(f"{where}: resistor {words[0]} joins {words[1]} of net {one} to {words[2]} of net {other}")
             resistors += 1
+            network.append((words[1], words[2], value, where))
         elif kind in "xm":
-            continue
+            elements.append((words, where))
         elif head.startswith("."):
             continue
         else:
@@ -105,7 +114,8 @@ def read_netlist(path, cell=None):
         raise WiringError(f"{path}: the subcircuit has no .ends; is the netlist cut short?")
     if not inside or capacitors == 0:
         raise WiringError(f"{path}: the subcircuit holds no parasitic capacitor; was it extracted with parasitics?")
-    return {"wiring": wiring, "own": own, "coupling": coupling, "ports": ports, "capacitors": capacitors, "resistors": resistors}
+    return {"wiring": wiring, "own": own, "coupling": coupling, "ports": ports, "capacitors": capacitors, "resistors": resistors,
+            "network": network, "elements": elements}
 
 
 def pairs_of(nets):
@@ -169,31 +179,266 @@ def unbalanced(pairs, limit):
     return [(p, n, diff) for p, n, _, _, diff in pairs if abs(diff) > limit]
 
 
+# Resistance of each matched path
+
+MODELS = (("nfet", "nmos"), ("pfet", "pmos"))
+TERMINALS = ("d", "g", "s", "b")
+PATH_TERMINALS = ("d", "g", "s")
+
+
+@dataclass
+class Finger:
+    """One transistor line: nodes by terminal, nmos or pmos, and the finger's width and length in um."""
+
+    name: str
+    type: str
+    nodes: dict
+    w: float
+    l: float
+    where: str
+
+    def net(self, terminal):
+        return net_of(self.nodes[terminal])
+
+
+def read_fingers(elements):
+    fingers = []
+    for words, where in elements:
+        if len(words) < 6:
+            raise WiringError(f"{where}: a transistor needs four nodes and a model: {' '.join(words)}")
+        kinds = [kind for key, kind in MODELS if key in words[5].lower()]
+        if len(kinds) != 1:
+            raise WiringError(f"{where}: {words[0]} is a {words[5]}, neither an nfet nor a pfet")
+        parameters = {key.lower(): value for key, _, value in (word.partition("=") for word in words[6:]) if value}
+        sizes = {}
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise WiringError(f"{where}: {words[0]} has no {key}")
+            sizes[key] = spice_value(parameters[key], where)
+        fingers.append(Finger(words[0], kinds[0], dict(zip(TERMINALS, words[1:5])), sizes["w"], sizes["l"], where))
+    return fingers
+
+
+def same_size(one, other):
+    return math.isclose(one, other, rel_tol=1e-6, abs_tol=1e-9)
+
+
+def map_fingers(fingers, devices, path):
+    """Nodes by terminal of every finger of each sizing device, and the number of dummies skipped.
+
+    Magic may name a finger's drain and source the other way round, so the two are matched as a set and then put
+    back in the device's order. A finger with every terminal on a rail is a dummy.
+    """
+    rail_nets = set(rails(devices))
+    matched = {device.name: [] for device in devices}
+    dummies = 0
+    for finger in fingers:
+        nets = {terminal: finger.net(terminal) for terminal in TERMINALS}
+        if set(nets.values()) <= rail_nets:
+            dummies += 1
+            continue
+
+        # Find the one device the finger belongs to
+        candidates = [device for device in devices
+                      if device.type == finger.type and same_size(device.l, finger.l) and same_size(device.w / device.nf, finger.w)
+                      and device.g == nets["g"] and {device.d, device.s} == {nets["d"], nets["s"]}]
+        description = (f"finger {finger.name} ({finger.type} w={finger.w:g} l={finger.l:g}, gate on {nets['g']}, "
+                       f"drain and source on {nets['d']} and {nets['s']})")
+        if not candidates:
+            raise WiringError(f"{finger.where}: {description} matches no device of the sizing file")
+        if len(candidates) > 1:
+            raise WiringError(f"{finger.where}: {description} matches {', '.join(device.name for device in candidates)}")
+        device = candidates[0]
+
+        # Put drain and source in the device's order
+        nodes = dict(finger.nodes)
+        if nets["d"] != device.d:
+            nodes["d"], nodes["s"] = nodes["s"], nodes["d"]
+        matched[device.name].append(nodes)
+
+    for device in devices:
+        count = len(matched[device.name])
+        if count != device.nf:
+            raise WiringError(f"{path}: device {device.name} has nf = {device.nf} in the sizing file and {count} in the netlist")
+    return matched, dummies
+
+
+def networks_by_net(network):
+    networks = {}
+    for one, other, ohms, where in network:
+        if ohms <= 0:
+            raise WiringError(f"{where}: resistor between {one} and {other} has {ohms:g} ohm, a wiring resistance must be above zero")
+        networks.setdefault(net_of(one), []).append((one, other, ohms))
+    return networks
+
+
+def effective_resistance(network, sources, sinks, label):
+    """Ohms from the source nodes, tied together, to the sink nodes, tied together, through one net's resistors."""
+    if not network:
+        return 0.0
+
+    # Check that every source node reaches a sink
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for one, other, _ in network:
+        parent[root(one)] = root(other)
+    reached = {root(node) for node in sinks if node in parent}
+    loose = sorted(node for node in sources - sinks if node not in parent or root(node) not in reached)
+    if loose:
+        raise WiringError(f"{label}: {', '.join(loose)} not connected by resistors to {', '.join(sorted(sinks))}")
+    if sources & sinks:
+        return 0.0
+
+    # Number the nodes with the sources as 0 and the sinks as 1
+    index = {}
+
+    def number(node):
+        if node in sources:
+            return 0
+        if node in sinks:
+            return 1
+        return index.setdefault(node, len(index) + 2)
+
+    edges = [(number(one), number(other), 1.0 / ohms) for one, other, ohms in network]
+    edges = [(i, j, conductance) for i, j, conductance in edges if i != j]
+
+    # Keep the island of the sources, where the tie made it one
+    neighbours = {}
+    for i, j, _ in edges:
+        neighbours.setdefault(i, []).append(j)
+        neighbours.setdefault(j, []).append(i)
+    island, frontier = {0}, [0]
+    while frontier:
+        for j in neighbours.get(frontier.pop(), []):
+            if j not in island:
+                island.add(j)
+                frontier.append(j)
+
+    # Solve the Laplacian with the sinks grounded and 1 A into the sources
+    position = {node: k for k, node in enumerate(sorted(island - {1}))}
+    laplacian = np.zeros((len(position), len(position)))
+    for i, j, conductance in edges:
+        if i not in island:
+            continue
+        for a, b in ((i, j), (j, i)):
+            if a != 1:
+                laplacian[position[a], position[a]] += conductance
+                if b != 1:
+                    laplacian[position[a], position[b]] -= conductance
+    current = np.zeros(len(position))
+    current[position[0]] = 1.0
+    return float(np.linalg.solve(laplacian, current)[position[0]])
+
+
+def path_resistances(data, devices, matched):
+    """Rows of (p device, n device, terminal, p net, p ohms, n net, n ohms, difference) for every matched pair.
+
+    A port net joins the rest of the circuit at its port node. Any other net joins at the terminals of the other
+    devices on it, but not at the partner's mirror-image terminal, so both halves are measured to the same point
+    (the sources of M1 and of M2 each to the drain of the tail).
+    """
+    mirror = Mirror(devices)
+    by_name = {device.name: device for device in devices}
+    ports = set(data["ports"])
+    networks = networks_by_net(data["network"])
+    nodes = {(name, terminal): {finger[terminal] for finger in fingers}
+             for name, fingers in matched.items() for terminal in TERMINALS}
+
+    def resistance(device, terminal, partner, mirrored):
+        net = getattr(device, terminal)
+        label = f"{device.name} {terminal} on {net}"
+        if net in ports:
+            sinks = {net}
+        else:
+            sinks = set()
+            for (name, other), others in nodes.items():
+                if name != device.name and (name, other) != (partner.name, mirrored) and getattr(by_name[name], other) == net:
+                    sinks |= others
+            if not sinks:
+                raise WiringError(f"{label}: no other device joins the net")
+        return effective_resistance(networks.get(net, []), nodes[(device.name, terminal)], sinks, label)
+
+    rows = []
+    for device in mirror.left:
+        partner = by_name[mirror.device_partner[device.name]]
+        exchanged = mirror.swapped(device) != mirror.signature(partner)
+        for terminal in PATH_TERMINALS:
+            mirrored = {"d": "s", "s": "d"}.get(terminal, terminal) if exchanged else terminal
+            p_ohms = resistance(device, terminal, partner, mirrored)
+            n_ohms = resistance(partner, mirrored, device, terminal)
+            rows.append((device.name, partner.name, terminal, getattr(device, terminal), p_ohms,
+                         getattr(partner, mirrored), n_ohms, p_ohms - n_ohms))
+    return rows
+
+
+def resistance_report(path, sizing, data=None):
+    """Rows of path resistance per pair and terminal, and a summary of fingers matched, devices and dummies."""
+    if data is None:
+        data = read_netlist(path)
+    try:
+        _, devices = read_sizing(sizing)
+        fingers = read_fingers(data["elements"])
+        matched, dummies = map_fingers(fingers, devices, path)
+        rows = path_resistances(data, devices, matched)
+    except LayoutError as error:
+        raise WiringError(str(error)) from None
+    summary = {"fingers": len(fingers) - dummies, "devices": len(devices), "dummies": dummies}
+    return rows, summary
+
+
+def format_resistances(rows, summary, sizing):
+    lines = [f"resistance: {sizing}: {summary['fingers']} fingers on {summary['devices']} devices, {summary['dummies']} dummies"]
+    lines.append(f"{'pair':<10} {'terminal':<8} {'p_net':<8} {'p_ohm':>10} {'n_net':<8} {'n_ohm':>10} {'difference_ohm':>15}")
+    lines += [f"{p + '/' + n:<10} {terminal:<8} {p_net:<8} {p_ohms:>10.3f} {n_net:<8} {n_ohms:>10.3f} {diff:>+15.3f}"
+              for p, n, terminal, p_net, p_ohms, n_net, n_ohms, diff in rows]
+    return "\n".join(lines)
+
+
 def design_netlist(design, cell):
     return Path("build") / "signoff" / design / "netlists" / f"{cell}.spice"
 
 
+def design_sizing(design):
+    return Path("designs") / design / "sizing.toml"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.wiring", description="Wiring capacitance of each net of an extracted netlist and the imbalance of each differential pair.")
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.wiring", description="Wiring capacitance of each net of an extracted netlist, the imbalance of each differential pair and the resistance of each matched path.")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--design", help="design name; reads the netlist that signoff run wrote for it")
     source.add_argument("--netlist", help="extracted netlist")
     parser.add_argument("--cell", default="dtc", help="cell of the design, default dtc")
+    parser.add_argument("--sizing", help="sizing file that the fingers are matched to, default designs/<design>/sizing.toml with --design")
     parser.add_argument("--require", default="", help="comma-separated nets that must carry wiring capacitance")
     parser.add_argument("--max-imbalance", type=float, help="fail when a pair's imbalance exceeds this many fF")
     parser.add_argument("--max-coupling-imbalance", type=float,
                         help="fail when a pair's coupling to a signal net and its mirror's differ by more than this many fF")
+    parser.add_argument("--max-resistance-imbalance", type=float,
+                        help="fail when the path resistances of a matched pair's terminal differ by more than this many ohms")
     arguments = parser.parse_args(argv)
     path = Path(arguments.netlist) if arguments.netlist else design_netlist(arguments.design, arguments.cell)
+    sizing = Path(arguments.sizing) if arguments.sizing else design_sizing(arguments.design) if arguments.design else None
+    if sizing is None and arguments.max_resistance_imbalance is not None:
+        parser.error("--max-resistance-imbalance with --netlist needs --sizing")
     require = [net for net in arguments.require.split(",") if net]
     try:
         rows, pairs, data = report(path, require=require)
+        resistances = resistance_report(path, sizing, data) if sizing else None
     except LlasizeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(format_report(rows, pairs, data, path))
     couplings = coupling_imbalances(data["coupling"], [(p, n) for p, n, *_ in pairs])
     print(format_couplings(couplings))
+    if resistances is not None:
+        print(format_resistances(*resistances, sizing))
     status = 0
     if arguments.max_coupling_imbalance is not None:
         if not couplings:
@@ -213,8 +458,22 @@ def main(argv=None):
         for p, n, diff in failed:
             print(f"error: {p}/{n} imbalance {diff:+.3f} fF exceeds {arguments.max_imbalance:g} fF", file=sys.stderr)
         if failed:
+            status = 1
+        else:
+            print(f"wiring: every pair within {arguments.max_imbalance:g} fF")
+    if arguments.max_resistance_imbalance is not None:
+        limit = arguments.max_resistance_imbalance
+        paths = resistances[0]
+        if not paths:
+            print(f"error: {sizing} has no matched device pair to hold to --max-resistance-imbalance", file=sys.stderr)
             return 1
-        print(f"wiring: every pair within {arguments.max_imbalance:g} fF")
+        failed = [row for row in paths if abs(row[7]) > limit]
+        for p, n, terminal, p_net, _, n_net, _, diff in failed:
+            print(f"error: {p}/{n} {terminal} on {p_net}/{n_net} resistance difference {diff:+.3f} ohm exceeds {limit:g} ohm", file=sys.stderr)
+        if failed:
+            status = 1
+        else:
+            print(f"wiring: every matched path within {limit:g} ohm of its mirror")
     return status
 
 

@@ -61,7 +61,7 @@ The layout's studies and reports run the same way.
 
 | Module | What it does |
 |---|---|
-| `python3 -m llasize.layout.wiring --design DESIGN` | wiring capacitance of each net, the imbalance of each differential pair and its largest coupling imbalance to a signal net, from the netlist that `signoff run` extracted |
+| `python3 -m llasize.layout.wiring --design DESIGN` | wiring capacitance of each net, the imbalance of each differential pair, its largest coupling imbalance to a signal net and the path resistance of every matched terminal against its mirror's, from the netlist that `signoff run` extracted |
 | `python3 -m llasize.layout.wire_fit --kit KIT --block BLOCK` | capacitance per um of each kind of wire, fitted to a spread of extracted floorplans, and each net's part inside the device cells; it overwrites the build and the sign-off folder while it runs |
 | `python3 -m llasize.layout.picture --kit KIT --gds GDS --out PNG` | a picture of a built layout, drawn by KLayout with the kit's layer colours |
 
@@ -71,7 +71,7 @@ A command whose part is not built yet exits with status 3 and names its row in `
 |---|---|
 | `make setup` | creates `.venv` and installs llasize with its test extras |
 | `make all` | renders the views and builds the layout of `KIT` and `BLOCK` (default `sky130` and `dtc`) |
-| `make check` | runs the project's own checks on what the last `signoff run` built: the wiring report of the comparator, which fails on a missing or unreadable netlist, a pair whose wiring differs by more than 0.1 fF, or a pair whose coupling to any signal net differs from its mirror's by more than 0.01 fF |
+| `make check` | runs the project's own checks on what the last `signoff run` built: the wiring report of the comparator, which fails on a missing or unreadable netlist, a pair whose wiring differs by more than 0.1 fF, a pair whose coupling to any signal net differs from its mirror's by more than 0.01 fF, or a matched terminal whose path resistance differs from its mirror's by more than 0.25 Ω |
 | `make picture` | draws `doc/BLOCK_KIT_layout.png` from the built layout |
 | `make mc-full` | runs the offset rows of the SKY130 comparator with 300 mismatch samples, outside CI (about four processor hours) |
 | `make lock` | copies the locked specs and limits from `../shared/lock` |
