@@ -1,0 +1,424 @@
+# Layout balance of comparator sizings after extraction
+
+import argparse
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from llasize import LlasizeError
+from llasize.comparator.bench import bench_deck
+from llasize.comparator.render import render
+from llasize.comparator.split import FINE_SETTINGS, PAIRS, shifted_netlist
+from llasize.layout import build_layout
+from llasize.layout.devices import read_sizing
+from llasize.layout.wiring import coupling_imbalances, logical_lines, map_fingers, pairs_of, read_fingers, read_netlist, resistance_report
+from llasize.spec import load_spec
+from llasize.spice import SpiceError, parse_figures, run_deck
+
+STUDY = Path(__file__).resolve().parent / "balance.toml"
+SIZES = ("w", "l", "nf", "units")
+RAILS = ("vdd", "vss")
+
+# A sensitivity ratio is judged only on pairs whose term reaches the input, because the others move the offset
+# by less than the search resolves (below 0.003 V/V at tt on the committed sizing).
+JUDGED_PAIRS = ("M1/M2", "M5/M6", "M9/M10")
+SENSITIVITY_TOLERANCE = 0.10
+OFFSET_LIMIT_MV = 0.3
+
+
+class StudyError(LlasizeError):
+    pass
+
+
+def read_study(path):
+    """Design name and the list of sizings, each a name, a note and its changes by device."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no study file {path}")
+    try:
+        with path.open("rb") as handle:
+            study = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"study file {path} is not valid TOML ({error})") from None
+    entries = study.get("sizing")
+    if not isinstance(study.get("design"), str) or not isinstance(entries, list) or not entries:
+        raise StudyError(f"study file {path} needs a design name and [[sizing]] entries")
+    names = [entry.get("name") for entry in entries]
+    if not all(isinstance(name, str) and re.fullmatch(r"[\w.-]+", name) for name in names) or len(set(names)) != len(names):
+        raise StudyError(f"study file {path}: every sizing needs its own name of letters, digits, '.', '-' or '_'")
+    return study["design"], entries
+
+
+def changed_sizing(text, changes, where="sizing"):
+    """Sizing file text with the named fields of the named devices set to new values, every other line kept."""
+    blocks = re.split(r"(?m)^(?=\[\[device\]\])", text)
+    left = {device: dict(fields) for device, fields in (changes or {}).items()}
+    for index, block in enumerate(blocks):
+        match = re.search(r'(?m)^name = "([^"]+)"$', block)
+        if not block.startswith("[[device]]") or not match or match.group(1) not in left:
+            continue
+        for key, value in left.pop(match.group(1)).items():
+            if key not in SIZES:
+                raise StudyError(f"{where}: {key} of {match.group(1)} is not a size ({', '.join(SIZES)})")
+            block, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value!r}", block)
+            if count != 1:
+                raise StudyError(f"{where}: device {match.group(1)} has no single {key} line")
+        blocks[index] = block
+    if left:
+        raise StudyError(f"{where}: no device {', '.join(sorted(left))} in the sizing file")
+    return "".join(blocks)
+
+
+def estimate_netlist(schematic, wiring, cell="dtc", ground="vss"):
+    """The schematic netlist with the extracted wiring of every net added as one capacitor to ground."""
+    lines = schematic.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(rf"^\.subckt\s+{cell}\b", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise StudyError(f"the schematic holds {len(starts)} subcircuits {cell}")
+    ends = [k for k in range(starts[0], len(lines)) if re.match(r"^\.ends\b", lines[k], re.IGNORECASE)]
+    if not ends:
+        raise StudyError(f"the schematic's subcircuit {cell} has no .ends")
+    added = [f"Cwire_{net} {net} {ground} {value:.4f}f" for net, value in sorted(wiring.items()) if net not in RAILS]
+    if not added:
+        raise StudyError("the extracted netlist gives no wiring capacitance to add")
+    return "\n".join(lines[:ends[0]] + ["* extracted wiring, one capacitor per net"] + added + lines[ends[0]:]) + "\n"
+
+
+def extracted_fingers(path, sizing):
+    """Nodes of every finger of each device of the sizing file in an extracted netlist."""
+    _, devices = read_sizing(sizing)
+    elements = []
+    for number, line in enumerate(logical_lines(Path(path).read_text()), 1):
+        if line[:1] in "Xx":
+            elements.append((line.split(), f"{path} line {number}"))
+    matched, _ = map_fingers(read_fingers(elements), devices, path)
+    return matched
+
+
+def shifted_extracted(text, fingers, device, delta, kind):
+    """The extracted netlist with the threshold of every finger of one device raised by delta volts, as
+    llasize.comparator.split does on the schematic."""
+    if kind not in ("nmos", "pmos"):
+        raise StudyError(f"device {device} has type '{kind}', not nmos or pmos")
+    terminals = {tuple(nodes[t] for t in order) for nodes in fingers for order in (("d", "g", "s", "b"), ("s", "g", "d", "b"))}
+    lines, found = [], 0
+    for line in logical_lines(text):
+        words = line.split()
+        if words[:1] and words[0][:1] in "Xx" and tuple(words[1:5]) in terminals:
+            moved = f"{words[2]}_shift{found}"
+            lines.append(" ".join([words[0], words[1], moved] + words[3:]))
+            lines.append(f"vshift_{device.lower()}_{found} {moved} {words[2]} {-delta if kind == 'nmos' else delta:g}")
+            found += 1
+        else:
+            lines.append(line)
+    if found != len(fingers):
+        raise StudyError(f"shifted {found} of the {len(fingers)} fingers of {device}")
+    return "\n".join(lines) + "\n"
+
+
+def series_resistor(text, device, terminal, ohms):
+    """The schematic netlist with a resistor in series with one terminal of one device."""
+    index = {"d": 1, "g": 2, "s": 3}[terminal]
+    pattern = re.compile(rf"^X{re.escape(device)}\s", re.IGNORECASE)
+    lines, found = [], 0
+    for line in logical_lines(text):
+        if pattern.match(line):
+            words = line.split()
+            moved = f"{words[index]}_series_{device.lower()}"
+            lines.append(" ".join(words[:index] + [moved] + words[index + 1:]))
+            lines.append(f"rseries_{device.lower()} {moved} {words[index]} {ohms:g}")
+            found += 1
+        else:
+            lines.append(line)
+    if found != 1:
+        raise StudyError(f"the netlist has {found} instances X{device}")
+    return "\n".join(lines) + "\n"
+
+
+# Folders
+
+def prepare(root, design, entry, folder, log=print):
+    """Render, draw and extract one sizing in a project folder of its own, and write its wiring estimate."""
+    root, folder = Path(root).resolve(), Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    for name in (f"specs/{design}.toml", f"signoff/{design}.toml", f"signoff/{design}.limits.toml"):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / name, folder / name)
+    base = root / "designs" / design / "sizing.toml"
+    sizing = folder / "designs" / design / "sizing.toml"
+    sizing.parent.mkdir(parents=True)
+    sizing.write_text(changed_sizing(base.read_text(), entry.get("changes"), f"sizing {entry['name']}"))
+    data = read_sizing(sizing)[0]
+
+    # Render the views and draw the layout
+    log(f"balance: {entry['name']}: rendering and drawing in {folder}")
+    render(sizing, sizing.parent, folder)
+    _, device_map = build_layout(data["kit"], data.get("block", "dtc"), sizing, folder / "build" / design, log=lambda text: None)
+
+    # Extract with the sign-off command's own match
+    result = subprocess.run(["signoff", "extract", f"signoff/{design}.toml"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    cell = data["cell"]
+    extracted = folder / "build" / "extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not extracted.is_file():
+        raise StudyError(f"signoff extract failed for {entry['name']}, see {folder / 'extract.log'}")
+
+    # Add the extracted wiring to the schematic
+    wiring = read_netlist(extracted, cell)["wiring"]
+    estimate = folder / "estimate.spice"
+    estimate.write_text(estimate_netlist((sizing.parent / f"{cell}.spice").read_text(), wiring, cell))
+    return {"sizing": sizing, "extracted": extracted, "estimate": estimate, "area_um2": device_map["area_um2"], "cell": cell}
+
+
+def worst(values, what, figure=lambda value: value):
+    """The value whose figure has the largest magnitude."""
+    values = list(values)
+    if not values:
+        raise StudyError(f"no {what} to take the worst of")
+    return max(values, key=lambda value: abs(figure(value)))
+
+
+def balance(extracted, sizing, cell="dtc"):
+    """Largest capacitance, coupling and resistance imbalance of the matched halves of an extracted netlist."""
+    data = read_netlist(extracted, cell)
+    wiring = data["wiring"]
+    pairs = pairs_of(wiring)
+    capacitance = worst((wiring[p] - wiring[n] for p, n in pairs), "pair capacitance")
+    coupling = worst((to_p - to_n for _, _, _, to_p, to_n in coupling_imbalances(data["coupling"], pairs)), "coupling")
+    rows, _ = resistance_report(extracted, sizing, data)
+    resistance = worst(rows, "path resistance", lambda row: row[-1])
+    return {"capacitance_ff": capacitance, "coupling_ff": coupling, "resistance_ohm": resistance[-1],
+            "resistance_at": f"{resistance[0]}/{resistance[1]} {resistance[2]}"}
+
+
+# Runs
+
+def offset_run(root, design, netlist, folder, corner="tt", vcm=None, seed=None, settings=None):
+    params = {"vcm": vcm} if vcm is not None else None
+    deck, kit = bench_deck(root, design, "offset", corner, netlist=netlist, params=params, settings=settings, seed=seed)
+    return run_deck(deck, folder, kit, expect=["vos_mv"], name="offset")["vos_mv"]
+
+
+def systematic_run(root, design, netlist, folder, corner):
+    """Offset without mismatch by common mode, from one run of the systematic bench at one corner."""
+    deck, kit = bench_deck(root, design, "systematic", corner, netlist=netlist)
+    run_deck(deck, folder, kit, expect=["vicm_v", "vsys_mv"], name="systematic")
+    return systematic_figures((Path(folder) / "systematic.log").read_text(errors="replace"))
+
+
+def systematic_figures(log_text):
+    printed = parse_figures(log_text)
+    modes, offsets = printed.get("vicm_v", []), printed.get("vsys_mv", [])
+    if not offsets or len(modes) != len(offsets):
+        raise StudyError(f"the systematic bench printed {len(modes)} common modes and {len(offsets)} offsets")
+    try:
+        return {round(float(mode), 4): float(offset) for mode, offset in zip(modes, offsets)}
+    except ValueError:
+        raise StudyError(f"the systematic bench printed a figure that is not a number: {modes} {offsets}") from None
+
+
+def decision_run(root, design, netlist, folder, corner):
+    """Decision time at the corner's vcm and at its range ends, or the error of a wrong or missing decision."""
+    deck, kit = bench_deck(root, design, "decision", corner, netlist=netlist)
+    try:
+        figures = run_deck(deck, folder, kit, expect=["tdec_ns", "tdec_range_ns"], name="decision")
+    except SpiceError as error:
+        return None, str(error)
+    return (figures["tdec_ns"], figures["tdec_range_ns"]), ""
+
+
+def plan_runs(root, design, name, paths, samples, sigma_vcm, types):
+    """Every run of one sizing as (key, function, arguments)."""
+    spec = load_spec(Path(root) / f"specs/{design}.toml", root)
+    folder = paths["extracted"].parent.parent.parent / "runs"
+    runs = []
+    for corner in spec.corners:
+        runs.append(((name, "nominal", corner.name), systematic_run, (root, design, paths["extracted"], folder / f"nominal_{corner.name}", corner.name)))
+    for corner in spec.corners:
+        runs.append(((name, "decision", corner.name), decision_run, (root, design, paths["extracted"], folder / f"decision_{corner.name}", corner.name)))
+
+    # Shift one device of each pair in both netlists, at the typical corner's vcm and at VDD
+    tt = spec.corner("tt")
+    fingers = extracted_fingers(paths["extracted"], paths["sizing"])
+    texts = {"extracted": paths["extracted"].read_text(), "estimate": paths["estimate"].read_text()}
+    for vcm in (tt.params["vcm"], tt.vdd):
+        for view in texts:
+            shifts = [("none", 0.0, None)] + [(device, delta, device) for _, device, delta in PAIRS]
+            for label, delta, device in shifts:
+                path = folder / f"shift_{view}_{label}.spice"
+                if not path.exists():
+                    path.parent.mkdir(parents=True, exist_ok=True)
+                    if device is None:
+                        text = texts[view]
+                    elif view == "extracted":
+                        text = shifted_extracted(texts[view], fingers[device], device, delta, types[device])
+                    else:
+                        text = shifted_netlist(texts[view], device, delta, types[device])
+                    path.write_text(text)
+                runs.append(((name, "shift", view, vcm, label), offset_run, (root, design, path, folder / f"shift_{view}_{label}_{vcm}", "tt", vcm, None, FINE_SETTINGS)))
+
+    # Sample the offset of both netlists at the sigma's vcm
+    for view in ("extracted", "estimate"):
+        for seed in range(1, samples + 1):
+            runs.append(((name, "sample", view, seed), offset_run, (root, design, paths[view], folder / f"sample_{view}_{seed}", "tt", sigma_vcm, seed, None)))
+    return runs
+
+
+def run_all(runs, jobs, log=print):
+    """Results by key, an error text in place of a failed run's figure."""
+    done = {}
+
+    def one(run):
+        key, function, arguments = run
+        try:
+            return key, function(*arguments)
+        except LlasizeError as error:
+            return key, error
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        for count, (key, value) in enumerate(pool.map(one, runs), 1):
+            done[key] = value
+            if count % 20 == 0 or count == len(runs):
+                log(f"balance: {count} of {len(runs)} runs done")
+    return done
+
+
+# Figures
+
+def summarise(name, results, samples):
+    """Nominal offsets, decisions, sensitivity ratios and the sigma ratio of one sizing."""
+    mine = {key[1:]: value for key, value in results.items() if key[0] == name}
+    nominal = {}
+    for key, value in mine.items():
+        if key[0] == "nominal":
+            if isinstance(value, Exception):
+                nominal[(key[1], None)] = value
+            else:
+                nominal.update({(key[1], vcm): offset for vcm, offset in value.items()})
+    decisions = {key[1]: value for key, value in mine.items() if key[0] == "decision"}
+    sensitivities = {}
+    for key, value in mine.items():
+        if key[0] != "shift" or key[3] == "none":
+            continue
+        _, view, vcm, device = key
+        base = mine[("shift", view, vcm, "none")]
+        pair, _, delta = next(entry for entry in PAIRS if entry[1] == device)
+        if isinstance(value, Exception) or isinstance(base, Exception):
+            sensitivities.setdefault((pair, vcm), {})[view] = None
+        else:
+            sensitivities.setdefault((pair, vcm), {})[view] = (value - base) / (delta * 1e3)
+    sigma = {}
+    for view in ("extracted", "estimate"):
+        values = [mine[("sample", view, seed)] for seed in range(1, samples + 1)]
+        failed = [value for value in values if isinstance(value, Exception)]
+        sigma[view] = None if failed or len(values) < 2 else statistics.stdev(values)
+    return nominal, decisions, sensitivities, sigma
+
+
+def judge(nominal, decisions, sensitivities):
+    """Reasons why a sizing is not balanced, empty when it is."""
+    reasons = []
+    for (corner, vcm), value in sorted(nominal.items()):
+        if isinstance(value, Exception):
+            reasons.append(f"no offset at {corner} ({str(value).split(';')[0][:160]})")
+        elif not -OFFSET_LIMIT_MV <= value <= OFFSET_LIMIT_MV:
+            reasons.append(f"offset without mismatch {value:+.3f} mV at {corner}, vcm {vcm} V")
+    for corner, (times, error) in sorted(decisions.items()):
+        if times is None:
+            reasons.append(f"decision at {corner}: {error.split(';')[0][:160]}")
+    for (pair, vcm), views in sorted(sensitivities.items()):
+        extracted, estimate = views.get("extracted"), views.get("estimate")
+        if extracted is None or estimate is None:
+            reasons.append(f"no sensitivity of {pair} at vcm {vcm} V")
+        elif pair in JUDGED_PAIRS and abs(extracted / estimate - 1) > SENSITIVITY_TOLERANCE:
+            reasons.append(f"{pair} sensitivity {extracted:+.4f} against {estimate:+.4f} on the estimate at vcm {vcm} V")
+    return reasons
+
+
+def number(value, digits=3):
+    if value is None or isinstance(value, Exception):
+        return "failed"
+    return f"{value:+.{digits}f}"
+
+
+def report(entries, prepared, results, samples, sigma_vcm):
+    lines = []
+    for entry in entries:
+        name = entry["name"]
+        nominal, decisions, sensitivities, sigma = summarise(name, results, samples)
+        figures = prepared[name]
+        lines.append(f"== {name}: {entry.get('about', 'the committed sizing')}, area {figures['area_um2']:.1f} um2")
+        lines.append("offset without mismatch (mV): " + ", ".join(
+            f"{corner} {vcm:g} V {number(value)}" if vcm is not None else f"{corner} {number(value)}"
+            for (corner, vcm), value in sorted(nominal.items(), key=lambda item: (item[0][0], item[0][1] or 0))))
+        lines.append("decision at 1 mV (ns, corner vcm / range ends): " + ", ".join(
+            f"{corner} {times[0]:.3f} / {times[1]:.3f}" if times else f"{corner} wrong or none" for corner, (times, _) in sorted(decisions.items())))
+        lines.append("| Pair | vcm (V) | Sensitivity, extracted | Sensitivity, estimate | Ratio |")
+        lines.append("|---|---|---|---|---|")
+        for (pair, vcm), views in sorted(sensitivities.items(), key=lambda item: (item[0][1], item[0][0])):
+            extracted, estimate = views.get("extracted"), views.get("estimate")
+            ratio = f"{extracted / estimate:.3f}" if extracted is not None and estimate else "failed"
+            lines.append(f"| {pair} | {vcm:g} | {number(extracted, 4)} | {number(estimate, 4)} | {ratio} |")
+        if samples:
+            ratio = sigma["extracted"] / sigma["estimate"] if sigma["extracted"] and sigma["estimate"] else None
+            lines.append(f"offset sigma at tt, vcm {sigma_vcm:g} V, seeds 1 to {samples}: extracted {number(sigma['extracted'])} mV, estimate {number(sigma['estimate'])} mV, "
+                         f"ratio {ratio:.3f} (no pass mark)" if ratio else "ratio failed")
+        wiring = figures["balance"]
+        lines.append(f"wiring balance: capacitance {wiring['capacitance_ff']:+.4f} fF, coupling {wiring['coupling_ff']:+.4f} fF, "
+                     f"resistance {wiring['resistance_ohm']:+.3f} ohm at {wiring['resistance_at']}")
+        reasons = judge(nominal, decisions, sensitivities)
+        lines.append("balanced" if not reasons else "not balanced: " + "; ".join(reasons))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.studies.balance", description="Draw, extract and measure a list of comparator sizings, each in a folder of its own.")
+    parser.add_argument("--study", default=str(STUDY), help="list of sizings (default the study file beside this module)")
+    parser.add_argument("--only", default="", help="comma-separated names of the sizings to run")
+    parser.add_argument("--samples", type=int, default=80, help="mismatch samples of each netlist for the sigma ratio, 0 for none")
+    parser.add_argument("--sigma-vcm", type=float, default=1.8, help="vcm of the sigma ratio in V (default VDD of tt)")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default="build/balance")
+    arguments = parser.parse_args(argv)
+    root = Path(".").resolve()
+    out = Path(arguments.out).resolve()
+    try:
+        design, entries = read_study(arguments.study)
+        if arguments.only:
+            wanted = arguments.only.split(",")
+            unknown = set(wanted) - {entry["name"] for entry in entries}
+            if unknown:
+                raise StudyError(f"no sizing {', '.join(sorted(unknown))} in {arguments.study}")
+            entries = [entry for entry in entries if entry["name"] in wanted]
+        if arguments.samples == 1 or arguments.samples < 0:
+            raise StudyError("a sigma needs at least two samples, or 0 for none")
+
+        # Draw and extract each sizing, one folder a worker
+        with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+            folders = list(pool.map(lambda entry: prepare(root, design, entry, out / entry["name"]), entries))
+        prepared = dict(zip((entry["name"] for entry in entries), folders))
+        for name, paths in prepared.items():
+            paths["balance"] = balance(paths["extracted"], paths["sizing"], paths["cell"])
+
+        # Measure every sizing
+        runs = []
+        for name, paths in prepared.items():
+            types = {device["name"]: device["type"] for device in read_sizing(paths["sizing"])[0]["device"]}
+            runs += plan_runs(root, design, name, paths, arguments.samples, arguments.sigma_vcm, types)
+        print(f"balance: {len(runs)} ngspice runs on {arguments.jobs} workers", flush=True)
+        results = run_all(runs, arguments.jobs)
+    except LlasizeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(report(entries, prepared, results, arguments.samples, arguments.sigma_vcm))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
