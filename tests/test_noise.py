@@ -9,7 +9,9 @@ import pytest
 from llasize import LlasizeError
 from llasize.comparator import noise, probit
 from llasize.kits import load_kit
+from llasize.spice import SpiceError, run_deck
 
+PROJECT = Path(__file__).resolve().parent.parent
 LEVELS = [-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5]
 
 
@@ -373,3 +375,39 @@ def test_solver_comparison_fails_on_a_design_that_is_not_there(in_root, capsys):
 
     assert noise_solver.main(["--design", "nokit", "--run-dir", "build/test_noise_solver"]) == 2
     print(capsys.readouterr().err)
+
+
+def bisection_run(tmp_path, vos_in, band):
+    """The noise bench's flip search on the stand-in with a band of no decision, from its span ends inwards."""
+    (tmp_path / "header.spice").write_text(f".param vos_in={vos_in:g} band={band:g}\n")
+    c = noise.Corner(tmp_path / "header.spice", PROJECT / "tests" / "cases" / "metastable_dtc.spice", tmp_path, "tt", 1.8, 0.9,
+                     1e8, 30e-15, 27.0, {})
+    settings = noise.Settings()
+    read_at = noise.READ * c.period
+    lines = noise.fixture(c, settings, "Noise bench flip search on a stand-in") + noise.injection_sources(c) + noise.control_header()
+    for sign in (-1, 1):
+        lines += [f"let vid = {sign * settings.offset_span:g}"] + noise.decide_lines(c, settings, read_at, "the span end")
+    lines += noise.bisection("offset", {}, "1u", settings.offset_span, settings.offset_bisections, c, settings, read_at)
+    lines += noise.control_footer()
+    return run_deck("\n".join(lines) + "\n", tmp_path, None, expect=["flip_offset", "metastable_count"], name="search"), settings
+
+
+def test_bisection_takes_a_cycle_without_decision_as_the_flip(tmp_path):
+    # The first bisection point is the search centre, 1 uV, so a flip there with a 0.5 uV band decides neither way
+    figures, settings = bisection_run(tmp_path, 1e-6, 0.5e-6)
+    step = 2 * settings.offset_span / 2**settings.offset_bisections
+    print(f"flip {figures['flip_offset'] * 1e6:.2f} uV, step {step * 1e6:.2f} uV, {figures['metastable_count']:g} cycles without decision")
+    assert figures["metastable_count"] == 1
+    assert abs(figures["flip_offset"] - 1e-6) < step
+
+
+def test_bisection_off_the_band_has_no_undecided_cycle(tmp_path):
+    figures, settings = bisection_run(tmp_path, 0.37e-3, 0.5e-6)
+    print(f"flip {figures['flip_offset'] * 1e6:.2f} uV")
+    assert figures["metastable_count"] == 0
+    assert abs(figures["flip_offset"] - 0.37e-3) < 2 * settings.offset_span / 2**settings.offset_bisections
+
+
+def test_no_decision_at_a_span_end_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no decision in the span end"):
+        bisection_run(tmp_path, 0.0, 1.0)

@@ -135,8 +135,17 @@ def fixture(corner, settings, title):
     ]
 
 
-def decision_lines(vh, label):
-    """Control lines that set 'decided' from vp and vn, and fail on a cycle that decides neither way."""
+def decision_lines(vh, label, inside=False):
+    """Control lines that set 'decided' from vp and vn, and fail on a cycle that decides neither way.
+
+    Inside a bisection, a cycle that decides neither way lies on the flip itself, where the latch has not left its
+    balance point by the time it is read. It is counted as outp winning, which moves the flip by less than one step.
+    """
+    outputs = f"{label} at $&vid V, outp $&vp V, outn $&vn V"
+    if inside:
+        undecided = [f'  echo "note: no decision in {outputs}; taken as the flip"', "  let decided = 1", "  let metastable = metastable + 1"]
+    else:
+        undecided = [f'  echo "Error: no decision in {outputs}"', "  let failed = 1"]
     return [
         "let decided = 0",
         f"if vp > {vh}",
@@ -149,13 +158,12 @@ def decision_lines(vh, label):
         "  end",
         "end",
         "if decided = 0",
-        f'  echo "Error: no decision in {label} at $&vid V, outp $&vp V, outn $&vn V"',
-        "  let failed = 1",
+        *undecided,
         "end",
     ]
 
 
-def decide_lines(corner, settings, read_at, label):
+def decide_lines(corner, settings, read_at, label, inside=False):
     """Control lines of one decision: a one-cycle transient from a fresh reset at the input vid."""
     lines = [
         "alterparam v0 = $&vid",
@@ -171,7 +179,7 @@ def decide_lines(corner, settings, read_at, label):
         "let vn = $vn_now",
         "let decisions = decisions + 1",
     ]
-    return lines + decision_lines(number(corner.vdd / 2), label)
+    return lines + decision_lines(number(corner.vdd / 2), label, inside)
 
 
 def bisection(name, alters, centre, span, steps, corner, settings, read_at):
@@ -188,7 +196,7 @@ def bisection(name, alters, centre, span, steps, corner, settings, read_at):
         f"while k < {steps}",
         "  let vid = (lo + hi)/2",
     ]
-    lines += ["  " + line for line in decide_lines(corner, settings, read_at, name)]
+    lines += ["  " + line for line in decide_lines(corner, settings, read_at, name, inside=True)]
     lines += [
         "  if failed > 0",
         "    break",
@@ -225,11 +233,11 @@ def injection_sources(corner):
 
 
 def control_header():
-    return [".control", "op", "setplot const", "destroy all", "let failed = 0", "let decisions = 0"]
+    return [".control", "op", "setplot const", "destroy all", "let failed = 0", "let decisions = 0", "let metastable = 0"]
 
 
 def control_footer():
-    return ['echo "decisions_count = $&decisions"',
+    return ['echo "decisions_count = $&decisions"', 'echo "metastable_count = $&metastable"',
             "if failed > 0", '  echo "Error: the noise bench search failed"', "end", ".endc", ".end"]
 
 
