@@ -229,3 +229,45 @@ def test_layout_weight_holds_for_both_halves_of_a_pair():
     assert mirror.weight("vss") == 0.0
     bare = Mirror(devices)
     assert (bare.weight("dip"), bare.weight("lp"), bare.weight("xp")) == (3.0, 1.5, 0.6)
+
+
+def test_even_finger_unit_has_its_sources_outside(tmp_path):
+    import klayout.db as db
+
+    # Draw the pair with two fingers per unit, so that each unit is one cell of two fingers
+    text = SIZING.read_text()
+    for name in ("M1", "M2"):
+        text = re.sub(rf'(name = "{name}"\n(?:.*\n)*?)w = [\d.]+\n((?:.*\n)*?)nf = \d+', r"\g<1>w = 12.0\n\g<2>nf = 4", text, count=1)
+    sizing = tmp_path / "pair12.toml"
+    sizing.write_text(text)
+    gds, _ = build_layout("sky130", "dtc", sizing, tmp_path / "out")
+
+    # Find the source strips by their met1, which covers the whole strip, and the drain by its one contact
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("nmos_w3_l0p35_f2_sds")
+    assert cell is not None, "no cell nmos_w3_l0p35_f2_sds in the layout"
+    diffusion = db.Region(cell.begin_shapes_rec(layout.find_layer(65, 20))).bbox()
+    strips = sorted((box for box in (shape.bbox() for shape in cell.each_shape(layout.find_layer(68, 20)))
+                     if box.bottom < diffusion.top and box.top > diffusion.bottom), key=lambda box: box.left)
+    covered = [round(box.height() / diffusion.height(), 2) for box in strips]
+    print(f"met1 over the diffusion, left to right, as a fraction of its height: {covered}")
+    assert len(strips) == 3
+    assert covered[0] > 0.9 and covered[2] > 0.9 and covered[1] < 0.5
+
+
+def test_outer_source_needs_its_kit_options(tmp_path):
+    from llasize.kits import load_kit
+    from llasize.layout.cells import write_jobs
+    from llasize.layout.devices import UnitCell
+
+    units = [UnitCell("nmos", 3.0, 0.35, 2, False), UnitCell("nmos", 3.0, 0.35, 3, False), UnitCell("nmos", 1.0, 0.15, 2, True)]
+    assert [unit.outer_source for unit in units] == [True, False, False]
+    kit = load_kit("sky130")
+    path, names = write_jobs(units, kit, tmp_path)
+    print(path.read_text())
+    assert names == ["nmos_w1_l0p15_f1", "nmos_w3_l0p35_f2_sds", "nmos_w3_l0p35_f3"]
+    assert "viasrc +1 viadrn 100" in next(line for line in path.read_text().splitlines() if "_sds" in line)
+    del kit["magic"]["unit_options_outer_source"]
+    with pytest.raises(LayoutError, match="no unit_options_outer_source"):
+        write_jobs(units, kit, tmp_path)

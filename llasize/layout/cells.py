@@ -26,7 +26,12 @@ def write_jobs(units, kit, folder):
         drawn.add(unit.magic_name)
         device = device_entry(kit, unit.type, unit.vt)
         fingers = 1 if unit.split else unit.fingers
-        parameters = f"w {unit.finger_w:g} l {unit.l:g} nf {fingers} m 1 {magic['draw_options']} {magic.get('unit_options', '')}"
+        options = magic.get("unit_options", "")
+        if unit.outer_source:
+            if "unit_options_outer_source" not in magic:
+                raise LayoutError(f"unit {unit.name} has its sources at both ends, and the kit file gives no unit_options_outer_source")
+            options = magic["unit_options_outer_source"]
+        parameters = f"w {unit.finger_w:g} l {unit.l:g} nf {fingers} m 1 {magic['draw_options']} {options}"
         lines.append(f"    {{{unit.magic_name} {device['magic_draw']} {device['magic_defaults']} {{{parameters.strip()}}}}}")
     lines.append("}")
     path = folder / "jobs.tcl"

@@ -35,10 +35,18 @@ class UnitCell:
         return text.replace(".", "p")
 
     @property
+    def outer_source(self):
+        """True when the cell has a source strip at both ends, which an even number of fingers gives."""
+        return not self.split and self.fingers % 2 == 0
+
+    @property
     def magic_name(self):
         """Name of the Magic cell, one finger when the unit is split."""
         fingers = 1 if self.split else self.fingers
-        return f"{self.flavour}_w{self.finger_w:g}_l{self.l:g}_f{fingers}".replace(".", "p")
+        text = f"{self.flavour}_w{self.finger_w:g}_l{self.l:g}_f{fingers}"
+        if self.outer_source:
+            text += "_sds"
+        return text.replace(".", "p")
 
 
 @dataclass

@@ -182,7 +182,7 @@ def read_unit_shapes(drawing, units, files):
             continue
         magic = loaded[unit.magic_name]
         marker = device_entry(drawing.kit, unit.type, unit.vt).get("marker")
-        one = shapes_of_cell(drawing, magic, 1 if unit.split else unit.fingers, unit.type, marker)
+        one = shapes_of_cell(drawing, magic, 1 if unit.split else unit.fingers, unit.type, marker, unit.outer_source)
         if not unit.split:
             shapes[unit.name] = one
             continue
@@ -214,7 +214,7 @@ def read_unit_shapes(drawing, units, files):
     return shapes
 
 
-def shapes_of_cell(drawing, cell, fingers, kind, marker=None):
+def shapes_of_cell(drawing, cell, fingers, kind, marker=None, outer_source=False):
     met1 = [box_of(shape) for shape in cell.shapes(drawing.layer("met1")).each()]
     diff = [box_of(shape) for shape in cell.shapes(drawing.layer("diff")).each()]
     if not diff:
@@ -229,8 +229,10 @@ def shapes_of_cell(drawing, cell, fingers, kind, marker=None):
             f"cell {cell.name}: expected {fingers + 1} source and drain strips and {fingers} gate pads on met1, "
             f"found {len(stripes)} and {len(gates)}; check unit_options in the kit file"
         )
-    # The generator puts a drain at the left. This matters because the kit covers drains and sources differently.
-    roles = ["d" if k % 2 == 0 else "s" for k in range(len(stripes))]
+    # The generator puts its drain at the left, and the kit covers drains and sources differently. A cell drawn
+    # with its sources outside takes the generator's drain strips as sources.
+    outer, inner = ("s", "d") if outer_source else ("d", "s")
+    roles = [outer if k % 2 == 0 else inner for k in range(len(stripes))]
     bbox = box_of(cell.dbbox())
     marks = [box_of(shape) for shape in cell.shapes(drawing.layer(marker)).each()] if marker else []
     if marker and not marks:
