@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from llasize.layout.studies.balance import (STUDY, StudyError, changed_sizing, estimate_netlist, extracted_fingers, judge,
-                                            read_study, series_resistor, shifted_extracted, systematic_figures, worst)
+                                            main, read_study, series_resistor, shifted_extracted, systematic_figures, worst)
 
 PROJECT = Path(__file__).resolve().parent.parent
 SIZING = PROJECT / "designs" / "dtc_sky130" / "sizing.toml"
@@ -164,3 +164,8 @@ def test_systematic_figures_by_common_mode():
 def test_systematic_figures_missing_or_unpaired_fail(log):
     with pytest.raises(StudyError, match="printed"):
         systematic_figures(log)
+
+
+def test_per_ohm_needs_a_resistance_above_zero(capsys):
+    assert main(["--per-ohm", "0"]) == 2
+    assert "above zero" in capsys.readouterr().err

@@ -377,6 +377,41 @@ def report(entries, prepared, results, samples, sigma_vcm):
     return "\n".join(lines)
 
 
+# Offset per ohm of series resistance in one matched terminal
+
+SERIES_TERMINALS = (("M1", "s"), ("M1", "d"), ("M5", "s"), ("M5", "d"), ("M5", "g"), ("M9", "s"), ("M9", "d"), ("M9", "g"),
+                    ("M3", "s"), ("M7", "s"))
+
+
+def per_ohm(root, design, out, corners, ohms, jobs, log=print):
+    """Offset per ohm with a resistor in series with one terminal of the schematic, by corner and vcm at VDD."""
+    spec = load_spec(Path(root) / f"specs/{design}.toml", root)
+    folder = Path(root) / "designs" / design
+    schematic = (folder / f"{read_sizing(folder / 'sizing.toml')[0]['cell']}.spice").read_text()
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    runs = []
+    for corner in corners:
+        base = out / "schematic.spice"
+        base.write_text(schematic)
+        runs.append(((corner, "none"), systematic_run, (root, design, base, out / f"{corner}_none", corner)))
+        for device, terminal in SERIES_TERMINALS:
+            path = out / f"series_{device}_{terminal}.spice"
+            path.write_text(series_resistor(schematic, device, terminal, ohms))
+            runs.append(((corner, f"{device}.{terminal}"), systematic_run, (root, design, path, out / f"{corner}_{device}_{terminal}", corner)))
+    results = run_all(runs, jobs, log)
+    at_vdd = {corner: round(spec.corner(corner).vdd, 4) for corner in corners}
+    results = {key: value if isinstance(value, Exception) else value[at_vdd[key[0]]] for key, value in results.items()}
+    lines = [f"| Terminal | {' | '.join(f'{corner}, vcm at VDD (mV/ohm)' for corner in corners)} |", "|---|" + "---|" * len(corners)]
+    for device, terminal in SERIES_TERMINALS:
+        cells = []
+        for corner in corners:
+            value, base = results[(corner, f"{device}.{terminal}")], results[(corner, "none")]
+            cells.append("failed" if isinstance(value, Exception) or isinstance(base, Exception) else f"{(value - base) / ohms:+.4f}")
+        lines.append(f"| {device} {terminal} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m llasize.layout.studies.balance", description="Draw, extract and measure a list of comparator sizings, each in a folder of its own.")
     parser.add_argument("--study", default=str(STUDY), help="list of sizings (default the study file beside this module)")
@@ -384,12 +419,19 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=80, help="mismatch samples of each netlist for the sigma ratio, 0 for none")
     parser.add_argument("--sigma-vcm", type=float, default=1.8, help="vcm of the sigma ratio in V (default VDD of tt)")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--per-ohm", type=float, metavar="OHMS",
+                        help="instead, put OHMS in series with one terminal of the schematic at a time and print the offset per ohm")
     parser.add_argument("--out", default="build/balance")
     arguments = parser.parse_args(argv)
     root = Path(".").resolve()
     out = Path(arguments.out).resolve()
     try:
         design, entries = read_study(arguments.study)
+        if arguments.per_ohm is not None:
+            if arguments.per_ohm <= 0:
+                raise StudyError("--per-ohm needs a resistance above zero")
+            print(per_ohm(root, design, out / "per_ohm", ("tt", "ss_cold", "ff_hot"), arguments.per_ohm, arguments.jobs))
+            return 0
         if arguments.only:
             wanted = arguments.only.split(",")
             unknown = set(wanted) - {entry["name"] for entry in entries}
