@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from llasize.layout.studies.balance import (STUDY, StudyError, changed_sizing, estimate_netlist, extracted_fingers, judge,
-                                            main, read_study, series_resistor, shifted_extracted, systematic_figures, worst)
+                                            main, parasitic_variant, read_study, series_resistor, shifted_extracted, systematic_figures, worst)
 
 PROJECT = Path(__file__).resolve().parent.parent
 SIZING = PROJECT / "designs" / "dtc_sky130" / "sizing.toml"
@@ -169,3 +169,22 @@ def test_systematic_figures_missing_or_unpaired_fail(log):
 def test_per_ohm_needs_a_resistance_above_zero(capsys):
     assert main(["--per-ohm", "0"]) == 2
     assert "above zero" in capsys.readouterr().err
+
+
+PARASITICS = "R1 dip dip__a 5\nC1 dip__a din__b 1f\nC2 dip tail 2f\nC3 dip vss 3f\n"
+
+
+@pytest.mark.parametrize("variant, expected", [
+    ("extracted", PARASITICS),
+    ("resistors shorted", "R1 dip dip__a 1m\nC1 dip__a din__b 1f\nC2 dip tail 2f\nC3 dip vss 3f\n"),
+    ("couplings grounded", "R1 dip dip__a 5\nC1_p dip__a vss 1f\nC1_n din__b vss 1f\nC2_p dip vss 2f\nC2_n tail vss 2f\nC3 dip vss 3f\n"),
+    ("dip-din coupling grounded", "R1 dip dip__a 5\nC1_p dip__a vss 1f\nC1_n din__b vss 1f\nC2 dip tail 2f\nC3 dip vss 3f\n"),
+    ("both", "R1 dip dip__a 1m\nC1_p dip__a vss 1f\nC1_n din__b vss 1f\nC2_p dip vss 2f\nC2_n tail vss 2f\nC3 dip vss 3f\n"),
+])
+def test_parasitic_variants(variant, expected):
+    assert parasitic_variant(PARASITICS, variant) == expected
+
+
+def test_unknown_parasitic_variant_fails():
+    with pytest.raises(StudyError, match="no parasitic variant"):
+        parasitic_variant(PARASITICS, "capacitors removed")

@@ -16,7 +16,7 @@ from llasize.comparator.render import render
 from llasize.comparator.split import FINE_SETTINGS, PAIRS, shifted_netlist
 from llasize.layout import build_layout
 from llasize.layout.devices import read_sizing
-from llasize.layout.wiring import coupling_imbalances, logical_lines, map_fingers, pairs_of, read_fingers, read_netlist, resistance_report
+from llasize.layout.wiring import coupling_imbalances, logical_lines, map_fingers, net_of, pairs_of, read_fingers, read_netlist, resistance_report
 from llasize.spec import load_spec
 from llasize.spice import SpiceError, parse_figures, run_deck
 
@@ -138,6 +138,65 @@ def series_resistor(text, device, terminal, ohms):
     if found != 1:
         raise StudyError(f"the netlist has {found} instances X{device}")
     return "\n".join(lines) + "\n"
+
+
+# Parasitics removed by group
+
+VARIANTS = ("extracted", "resistors shorted", "couplings grounded", "dip-din coupling grounded", "both")
+SHORTED_OHMS = "1m"
+
+
+def parasitic_variant(text, variant):
+    """The extracted netlist with every resistor shorted, or with capacitors between two signal nets (or between
+    dip and din only) each split into two capacitors to vss, or both."""
+    if variant not in VARIANTS:
+        raise StudyError(f"no parasitic variant '{variant}'")
+    short = variant in ("resistors shorted", "both")
+    ground = {"couplings grounded": "all", "both": "all", "dip-din coupling grounded": "dip-din"}.get(variant)
+    lines = []
+    for line in logical_lines(text):
+        words = line.split()
+        kind = words[0][:1].lower() if words else ""
+        if short and kind == "r" and len(words) == 4:
+            line = " ".join(words[:3] + [SHORTED_OHMS])
+        elif ground and kind == "c" and len(words) == 4:
+            nets = {net_of(words[1]), net_of(words[2])}
+            signal = len(nets) == 2 and not nets & set(RAILS)
+            if signal and (ground == "all" or nets == {"dip", "din"}):
+                lines += [f"{words[0]}_p {words[1]} vss {words[3]}", f"{words[0]}_n {words[2]} vss {words[3]}"]
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def plan_parasitics(root, design, name, paths, types, vcm):
+    """Shift runs of M5 and M9 on each parasitic variant of one sizing's extracted netlist, at tt."""
+    folder = paths["extracted"].parent.parent.parent / "parasitics"
+    folder.mkdir(parents=True, exist_ok=True)
+    fingers = extracted_fingers(paths["extracted"], paths["sizing"])
+    text = paths["extracted"].read_text()
+    runs = []
+    for index, variant in enumerate(VARIANTS):
+        base = parasitic_variant(text, variant)
+        for label, delta, device in [("none", 0.0, None)] + [(device, delta, device) for _, device, delta in PAIRS if device in ("M5", "M9")]:
+            path = folder / f"variant{index}_{label}.spice"
+            path.write_text(base if device is None else shifted_extracted(base, fingers[device], device, delta, types[device]))
+            runs.append(((name, "parasitics", variant, label), offset_run, (root, design, path, folder / f"run{index}_{label}", "tt", vcm, None, FINE_SETTINGS)))
+    return runs
+
+
+def parasitics_report(name, results):
+    lines = [f"== {name}: sensitivity at tt by parasitic variant", "| Netlist | M5/M6 | M9/M10 |", "|---|---|---|"]
+    for variant in VARIANTS:
+        cells = []
+        base = results[(name, "parasitics", variant, "none")]
+        for pair, device, delta in PAIRS:
+            if device not in ("M5", "M9"):
+                continue
+            value = results[(name, "parasitics", variant, device)]
+            cells.append("failed" if isinstance(value, Exception) or isinstance(base, Exception) else f"{(value - base) / (delta * 1e3):+.4f}")
+        lines.append(f"| {variant} | {' | '.join(cells)} |")
+    return "\n".join(lines)
 
 
 # Folders
@@ -419,6 +478,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=80, help="mismatch samples of each netlist for the sigma ratio, 0 for none")
     parser.add_argument("--sigma-vcm", type=float, default=1.8, help="vcm of the sigma ratio in V (default VDD of tt)")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--parasitics", action="store_true",
+                        help="instead, measure the M5/M6 and M9/M10 sensitivities at --sigma-vcm with groups of parasitics removed")
     parser.add_argument("--per-ohm", type=float, metavar="OHMS",
                         help="instead, put OHMS in series with one terminal of the schematic at a time and print the offset per ohm")
     parser.add_argument("--out", default="build/balance")
@@ -452,9 +513,15 @@ def main(argv=None):
         runs = []
         for name, paths in prepared.items():
             types = {device["name"]: device["type"] for device in read_sizing(paths["sizing"])[0]["device"]}
-            runs += plan_runs(root, design, name, paths, arguments.samples, arguments.sigma_vcm, types)
+            if arguments.parasitics:
+                runs += plan_parasitics(root, design, name, paths, types, arguments.sigma_vcm)
+            else:
+                runs += plan_runs(root, design, name, paths, arguments.samples, arguments.sigma_vcm, types)
         print(f"balance: {len(runs)} ngspice runs on {arguments.jobs} workers", flush=True)
         results = run_all(runs, arguments.jobs)
+        if arguments.parasitics:
+            print("\n".join(parasitics_report(name, results) for name in prepared))
+            return 0
     except LlasizeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
