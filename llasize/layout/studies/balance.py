@@ -24,8 +24,8 @@ STUDY = Path(__file__).resolve().parent / "balance.toml"
 SIZES = ("w", "l", "nf", "units")
 RAILS = ("vdd", "vss")
 
-# A sensitivity ratio is judged only on pairs whose term reaches the input, because the others move the offset
-# by less than the search resolves (below 0.003 V/V at tt on the committed sizing).
+# Judge the sensitivity ratio only on the pairs whose terms set the offset. M3/M4 and M7/M8 stay below 0.02 V/V
+# in every sizing of the study, against 0.1 to 1.3 V/V for these.
 JUDGED_PAIRS = ("M1/M2", "M5/M6", "M9/M10")
 SENSITIVITY_TOLERANCE = 0.10
 OFFSET_LIMIT_MV = 0.3

@@ -63,7 +63,7 @@ The layout's studies and reports run the same way.
 |---|---|
 | `python3 -m llasize.layout.wiring --design DESIGN` | wiring capacitance of each net, the imbalance of each differential pair, its largest coupling imbalance to a signal net and the path resistance of every matched terminal against its mirror's, from the netlist that `signoff run` extracted |
 | `python3 -m llasize.layout.wire_fit --kit KIT --block BLOCK` | capacitance per um of each kind of wire, fitted to a spread of extracted floorplans, and each net's part inside the device cells; it overwrites the build and the sign-off folder while it runs |
-| `python3 -m llasize.layout.studies.balance --jobs N` | draws and extracts each sizing of `llasize/layout/studies/balance.toml` in a folder of its own under `build/balance/`, and prints its offset without mismatch at each corner and range end, its decisions at 1 mV, the threshold-shift sensitivity of each matched pair against the wiring estimate, the ratio of the 80-sample offset sigmas at VDD, and its wiring and resistance balance |
+| `python3 -m llasize.layout.studies.balance --jobs N` | draws and extracts each sizing of `llasize/layout/studies/balance.toml` in a folder of its own under `build/balance/`, and prints its offset without mismatch at each corner and range end, its decisions at 1 mV, the threshold-shift sensitivity of each matched pair against the wiring estimate, the ratio of the 80-sample offset sigmas at VDD, and its wiring and resistance balance; `--parasitics` gives the latch sensitivities with groups of parasitics removed, and `--per-ohm 20` the offset per ohm in series with each matched terminal of the schematic |
 | `python3 -m llasize.layout.picture --kit KIT --gds GDS --out PNG` | a picture of a built layout, drawn by KLayout with the kit's layer colours |
 
 A command whose part is not built yet exits with status 3 and names its row in `signoff/pending`. A kit that is not installed on your machine is refused with the list of kits that are.

@@ -1,6 +1,6 @@
 # Design review findings
 
-This table follows the findings of the design review of the architecture (R1 to R12), the cases of the second review of the plan, and the findings of the review of the offset and noise work (R13 to R17 and the review of the offset bench). Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
+This table follows the findings of the design review of the architecture (R1 to R12), the cases of the second review of the plan, and the findings of the review of the offset and noise work (R13 to R17 and the review of the offset bench), and R19 and R20 of the review of the layout balance, characterisation and offset variants with the layout-balance finding. Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
 
 ## Findings R1 to R12
 
@@ -52,3 +52,17 @@ This table follows the findings of the design review of the architecture (R1 to 
 |---|---|---|---|
 | The one-sample accuracy comparison must run at vcm = VDD | It held for the offset bench. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` | covered |
 | With equal sources and no input difference the kickback is zero by symmetry | It held. | The `kickback` bench feeds inp through two parallel arms of two ladder units and inn through one matching unit, with a differential input of ±1 mV in both polarities; `tests/test_kickback.py` holds the bench to a hand calculation on a stand-in with a known 10 fF coupling and its solver to a tighter run at ff_hot | covered |
+
+## Review of the layout balance, characterisation and offset variants
+
+R18, R21 and R22 belong to the characterisation and the offset variants, which are not built yet (`llasize:characterise:sky130`, `llasize:characterise:sg13g2` and the three offset rows in `signoff/pending`).
+
+| Id | Finding | Covered by | State |
+|---|---|---|---|
+| R19 | A sigma ratio over sampled layouts cannot be a pass mark | `python3 -m llasize.layout.studies.balance` judges each sizing by its offset without mismatch at every corner and range end, its decisions at 1 mV and the threshold-shift sensitivity of M1/M2, M5/M6 and M9/M10 against the wiring estimate, and prints the ratio of the 80-sample sigmas at VDD with no pass mark; `tests/test_balance_study.py` holds the judgement to cases just inside and just past ±0.3 mV and ±10% | covered; the sensitivity mark is not met (`llasize:layout-balance`) |
+| R20 | The systematic-offset row is finer than its bench | the `systematic` bench bisects ten times over −30 to +30.6 mV and ramps 11 levels of 0.02 mV, and the row `offset_systematic` holds it between −0.3 and +0.3 mV at each corner's vcm, VDD/2 and VDD; `tests/test_systematic.py` reads a stand-in with a set offset of ±0.29 mV, ±0.31 mV and 0 within 0.02 mV at all three common modes, and one whose offset follows the common mode in both directions | covered |
+
+| Finding | What held | Covered by | State |
+|---|---|---|---|
+| Other sizings drawn by the generator had 0.6 to 0.8 mV of offset without mismatch (probe at main 8c71ed8) | It held. The vdd and vss port labels stood left of the centre line, so the right half reached the port node through 4.1 Ω more vss wiring (M9/M10 and the other vss sources) and 22 to 24 Ω more vdd wiring. With only the vss resistors of the extracted probe sizing kept, its offset at ff_hot with vcm at VDD was 1.04 mV, and with all resistors shorted 0.18 mV. | shared ports are now labelled on the centre line (`tests/test_layout.py::test_ports_are_labelled_symmetrically`); the wiring report gives the path resistance of every matched terminal, and `make check` fails a difference above 0.25 Ω (`tests/test_wiring.py`); the row `offset_systematic` runs at every corner | mended |
+| The threshold-shift sensitivity of the latch pairs after extraction exceeds the wiring estimate's by more than 10% at VDD | It held for the committed sizing and for the probe sizings. About half of the excess is the contact and strap resistance of the device terminals, which the wiring estimate leaves out, and about half is the coupling between dip and din (1.34 fF), which the estimate grounds. | `python3 -m llasize.layout.studies.balance` measures it for every sizing of its list | open (`llasize:layout-balance`) |

@@ -130,6 +130,20 @@ All three rows miss the limit by a factor of 1.5 to 2, and the offset is largest
 
 The figures above belong to the layout at 4637be7. The compact floorplan at 21dedff gave 5.23, 5.01 and 6.35 mV in the same rows, although its Di and latch wiring is within 2% of the old. The kit's mismatch models draw per device instance in the order that ngspice reads the netlist, and a new layout makes Magic write its devices in another order, so the same 40 seeds give other samples. `python3 -m llasize.comparator.sample_order --netlist build/signoff/dtc_sky130/netlists/dtc.spice --jobs 6` at commit f374a3d, on the netlist that `signoff run` extracted at 21dedff, gave 5.233 mV with the devices in their own order, as `signoff run` does, and 6.126 mV with the same devices in reverse order. So a sigma from 40 samples moves by about 15% between layouts with no change in the circuit, close to the standard error of a sigma from 40 samples (11%). The offset without mismatch is 0.334 mV on that netlist.
 
+### Offset without mismatch
+
+The `systematic` bench measures the offset with nominal models, where a layout's own imbalance shows without sampling spread. The row `offset_systematic` holds it between −0.3 and +0.3 mV at every corner, each time at the corner's vcm, at VDD/2 and at VDD. The bench works like the `offset` bench with a finer search:
+
+1. Two decisions at −30 mV and +30.6 mV must go to outn and outp. The upper end lies 2% past the span, so that no bisection point falls on exactly zero input, where a netlist without any imbalance decides neither way.
+2. Ten bisection decisions narrow the flip to 0.06 mV.
+3. A staircase of 11 levels, 0.02 mV apart, runs through the bisection's centre, offset from it by half a step. It must flip exactly once, from outn to outp.
+
+A cycle decides by the sign of v(outp) − v(outn) at the read when the difference exceeds a tenth of VDD. A smaller difference fails the run. The figure `vsys_mv` is printed once for each common mode, and is resolved to ±0.01 mV.
+
+`tests/test_systematic.py` runs the bench on a stand-in with a set offset (`tests/cases/systematic_dtc.spice`). Offsets of ±0.29 mV, ±0.31 mV and 0 are read within 0.02 mV at all three common modes, and an offset that follows the common mode by ±0.4 mV/V is read against the right vcm in both directions. Offsets of ±30.8 mV fail the search, as do a stand-in that never decides, a band of inverted decisions in the staircase and an output difference of 0.098 VDD, while 0.102 VDD decides. The schematic with M9 shifted by 5 mV at ff_hot gives the same figures at the bench's reltol of 1e-5 and 500 ps steps as at reltol 1e-6 and 5 ps steps (−0.834, −0.499 and −0.834 mV).
+
+`signoff run signoff/dtc_sky130.toml` at commit 406e46e gave 0.014 mV at all nine points on the extracted netlist, which is the first level of the staircase above zero. The layout before the mend of the section on balance gave up to 0.78 mV (see there).
+
 ### Split by matched pair
 
 The split puts a known threshold shift on the first device of one pair at a time, with nominal models, and searches the offset on the schematic with a finer copy of the bench (ten bisections, 0.02 mV steps). The offset per volt of shift is the pair's sensitivity. Each term is that sensitivity times the sigma of the pair's drain current difference, referred to the gate, at the bias that the pair has when its term acts, from 40 mismatch samples of the pair (seed 1). The five searches have no sampling spread. `python3 -m llasize.comparator.split` and `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 4637be7 gave, at vcm 1.35 V:
@@ -184,7 +198,7 @@ The `noise` bench is a command bench, `python3 -m llasize.comparator.noise`, whi
 4. `.noise` with the clock high and both Di nodes forced to the value that Di+ has at the kernel's centroid gives the input-referred density of the preamp. Its mean over the band above fclk/2, weighted by the kernel's |H(f)|², sizes the input noise.
 5. The admittance at 10 GHz with the clock low gives the capacitance of Di+ and of lp in reset, and the reset and latch noise are kT/C of those. In a probe on the schematic at ff_hot, `.noise` integrated to 10 THz gave about 3.5 times kT/C at Di in reset, most of it from a floor of the kit's models above 100 GHz that no decision can follow, so the bench takes kT/C.
 6. The S-curve runs in one transient: a noise-off pass over seven levels, which must step cleanly from outn to outp, and then the noisy decisions, the levels taken in turn. The levels lie at the flip ±1.5 times the static case's sigma. The input noise is a PWL source with one sample every 20 ps, random only from the first tile to two tiles past the last tile that moves the flip. Charges of 10 ps go into Di+ and Di− just after each edge and into lp and ln at the time when a latch charge moves the flip most, each with a sigma of sqrt(kT·C). Every source comes from a generator with a fixed seed (20261225), so a rerun gives the same decisions.
-7. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and a cycle that decides neither way each fail the run. So does an S-curve that differs from the static case below by more than a factor of 1.5, after the figures are printed.
+7. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and an S-curve cycle that decides neither way each fail the run. Inside a bisection, a cycle that decides neither way lies on the flip itself, where the latch has not left its balance point by the read, so it counts as outp winning, which moves the flip by less than one step, and the run prints a note and `metastable_count`. A decision at either end of a search span must still go one way. With the balanced layout of commit 406e46e one latch-charge bisection at ss_cold landed on such a point (both outputs below 0.3 mV at the read), which failed the run before this rule. So does an S-curve that differs from the static case below by more than a factor of 1.5, after the figures are printed.
 
 The bench prints, besides the figure:
 
@@ -299,11 +313,11 @@ The stretch row is missed by a factor of 2 to 7, and `llasize:stretch:dtc_sky130
 
 ## Layout
 
-`make layout KIT=sky130 BLOCK=dtc` draws every device with Magic's generators and places and wires them with `llasize/layout/place.py` into `build/dtc_sky130/dtc.gds`. The two halves of the comparator are mirror images about the cell's vertical centre line, with the p-side devices (M1, M3, M5, M7, M9, M11 to M14) on the left and their partners on the right. The input pair is a cross-coupled quad of two rows (A B and B A) with a dummy at each row end, and the preamp tail and the latch tail are common-centroid rows with end dummies on the centre line. Each row has its gate tracks on metal 2 on one side and its source and drain tracks on the other. Nets that join rows run on metal 3 spines, and nets that cross the centre line do so on metal 4 bridges, nested with their partners' bridges in a channel between two rows with a grounded or supplied shield at each end. One p-tap ring surrounds the NMOS devices, and the PMOS devices sit in one n-well inside an n-tap ring on vdd. `make picture` draws the picture below from the built GDS with KLayout and the kit's layer colours.
+`make layout KIT=sky130 BLOCK=dtc` draws every device with Magic's generators and places and wires them with `llasize/layout/place.py` into `build/dtc_sky130/dtc.gds`. The two halves of the comparator are mirror images about the cell's vertical centre line, with the p-side devices (M1, M3, M5, M7, M9, M11 to M14) on the left and their partners on the right. The input pair is a cross-coupled quad of two rows (A B and B A) with a dummy at each row end, and the preamp tail and the latch tail are common-centroid rows with end dummies on the centre line. Each row has its gate tracks on metal 2 on one side and its source and drain tracks on the other. A unit of an even number of fingers is drawn with its sources at both ends and its drains inside, so that the drains of two matched halves never face each other across the centre line. Nets that join rows run on metal 3 spines, and nets that cross the centre line do so on metal 4 bridges, nested with their partners' bridges in a channel between two rows with a grounded or supplied shield at each end. One p-tap ring surrounds the NMOS devices, and the PMOS devices sit in one n-well inside an n-tap ring on vdd. `make picture` draws the picture below from the built GDS with KLayout and the kit's layer colours.
 
 ![Layout of the comparator](dtc_sky130_layout.png)
 
-The mirror matters because each Di node carries only about 10 fF of device capacitance. An imbalance of 1% between Di+ and Di− moves the input offset by about 1 mV at this gm/ID. An earlier layout, with the pair in one ABBA row and the wiring left to its own, gave 1.2 fF more on dip than on din after extraction, and the comparator decided wrongly at 2 mV of overdrive. Equal totals are not enough, because a common-mode swing on one net couples differentially into a pair whose two halves couple to it unequally. `make check` runs the wiring report on the netlist of the last `signoff run` and fails when the wiring of a differential pair differs by more than 0.1 fF, or when the coupling of the p half to any signal net differs by more than 0.01 fF from the coupling of the n half to that net's mirror.
+The mirror matters because each Di node carries only about 10 fF of device capacitance. An imbalance of 1% between Di+ and Di− moves the input offset by about 1 mV at this gm/ID. An earlier layout, with the pair in one ABBA row and the wiring left to its own, gave 1.2 fF more on dip than on din after extraction, and the comparator decided wrongly at 2 mV of overdrive. Equal totals are not enough, because a common-mode swing on one net couples differentially into a pair whose two halves couple to it unequally. `make check` runs the wiring report on the netlist of the last `signoff run` and fails when the wiring of a differential pair differs by more than 0.1 fF, when the coupling of the p half to any signal net differs by more than 0.01 fF from the coupling of the n half to that net's mirror, or when the path resistance of a matched terminal differs from its mirror's by more than 0.25 Ω (see the section on balance).
 
 ### Floorplan
 
@@ -366,6 +380,85 @@ No net reaches half of its wiring at main 4669ffc. The tail and ltop fell by 40%
 - tail. 5.04 fF of its 13.45 fF lies inside the cells, because the source strips of the wide pair sit beside its drain strips, so half of before leaves 1.06 fF for its tracks in three rows and its spine.
 - clkb and ltop. Both can be halved. With the weights of tail, ltop and clkb raised to 1.5, the generator put M20 beside M19 and the latch tail, and M5/M6 into the latch tail's row, which gave clkb 3.07 fF and ltop 3.79 fF. But lp rose to 9.55 fF, so by the sensitivities that floorplan is about 31 ps slower at ss_cold than main 4669ffc, and dip and din couple to clkb with 0.024 fF of imbalance, which the wiring report fails (a copy of the project at commit f374a3d with those three weights, built and extracted with `signoff run --only drc,lvs,pex`). The floorplan kept spends that wiring where it costs least.
 
+### Balance
+
+Any resize of the comparator is drawn by the same generator, so the generator must keep every matched path balanced whatever the sizes. A probe at main 8c71ed8 drew three other sizings of the same circuit. Each passed DRC, LVS and extraction, but each decided wrongly at 1 mV with nominal models, with 0.6 to 0.8 mV of offset without mismatch at tt and vcm 1.8 V. The sizings are listed in `llasize/layout/studies/balance.toml`.
+
+| Sizing | Change from the committed sizing |
+|---|---|
+| pair12_latch1p5 | M1, M2 W 12 µm in 4 fingers; M9, M10 W 1.5 µm, L 0.2 µm |
+| pair12_latch2_m20 | M1, M2 W 12 µm in 4 fingers; M5, M6 W 8 µm; M9, M10 W 2 µm, L 0.3 µm; M20 W 0.42 µm |
+| pair12_latch2 | as pair12_latch2_m20 with M20 as committed |
+
+#### Cause
+
+The vss port was labelled at x = −4.175 µm and the vdd port at x = −3.0 µm, left of the centre line. Every vss source on the right half therefore reached the port node through about 4.1 Ω more rail wiring than its mirror on the left (M9/M10, M7/M8, M12/M16 and M14/M18), and every vdd source through 22 to 24 Ω more (M3/M4, M11/M15 and M13/M17). The ports are ideal sources in every bench, so the port node is the only point at which both halves meet their supply.
+
+This was found by removing groups of parasitics from copies of the netlists extracted at 8c71ed8 and searching each copy with the fine settings of the split (ten bisections, 0.02 mV steps) at ff_hot with vcm at VDD, by scripts kept outside the project. The committed sizing gave 0.78 mV as extracted, 0.02 mV with every resistor shorted, 0.66 mV with every capacitor removed, and 0 with both removed. With only the resistors of vss kept it gave 0.84 mV, and with only those of any other net about 0.02 mV. pair12_latch1p5 gave 1.06 mV as extracted, 0.18 mV with every resistor shorted and 1.04 mV with only the vss resistors kept. Its remaining 0.1 to 0.2 mV came from the Di nets coupling unequally to clkb and vss beside the one-finger M20 in the tail row (−0.0103 fF), which halved when that coupling was grounded.
+
+#### Path resistance
+
+`python3 -m llasize.layout.wiring` now gives, for every mirror pair of the sizing file and each of its drain, gate and source, the resistance from the device's terminal nodes to the point where its net joins the rest of the circuit. A port net joins at its port node. Any other net joins at the terminals of the other devices on it, leaving out the mirror partner's terminal, so that the sources of M1 and M2 are each measured to the drain of the preamp tail. The fingers of the extracted netlist are matched to the sizing file by type, size, gate net and the two other nets, and every finger of a device is tied together, as the device's own terminal. The resistance is the effective resistance of the net's resistor network between the two node sets. `tests/test_wiring.py` holds it to a bridge network worked out by hand (610/21 Ω against 20 Ω, `tests/cases/wiring/bridge.spice`) and to an ngspice run of the same network, and fails a missing or garbled netlist or sizing file, a finger that matches no device or two, and a net that a terminal cannot reach.
+
+The limit follows from the offset per ohm, with a resistor in series with one terminal of one half of the schematic at a time. `python3 -m llasize.layout.studies.balance --per-ohm 20 --jobs 2` at commit 50fd79d measured it with the `systematic` bench at vcm = VDD.
+
+| Terminal | tt (mV/Ω) | ss_cold (mV/Ω) | ff_hot (mV/Ω) |
+|---|---|---|---|
+| M1 source (tail) | +0.110 | +0.086 | +0.124 |
+| M5 source (ltop) | +0.069 | +0.036 | +0.125 |
+| M9 source (vss) | −0.060 | −0.030 | −0.108 |
+| M9 drain (lp) | −0.048 | −0.026 | −0.080 |
+| M5 drain (lp) | +0.007 | +0.002 | +0.017 |
+| M1 drain, M5 gate, M9 gate, M3 source, M7 source | within ±0.002 | within ±0.001 | within ±0.002 |
+
+`make check` fails a difference above 0.25 Ω, which at the largest figure (0.125 mV/Ω) moves the offset by 0.03 mV, a tenth of the ±0.3 mV of the row `offset_systematic`. Before the mend the report gave −4.115 Ω on the vss sources and −22.4 to −24.1 Ω on the vdd sources. After it, no terminal differs by more than 0.12 Ω (M7/M8 gate).
+
+#### Mend
+
+Two changes were made to the generator.
+
+- The shared ports (vdd, vss and clk) are labelled at x = 0 on the lowest metal 2 track that crosses the centre line, and the layout fails if there is none (commit 63961fa). The differential ports keep their mirrored places. `tests/test_layout.py::test_ports_are_labelled_symmetrically` checks the device map.
+- A unit of an even number of fingers is drawn with its sources at both ends (commit 6d762a7). Before, each end of a two-finger unit was a drain, and in the input quad the drains of M1 and M2 faced each other 0.34 µm apart across the centre line over the whole 3 µm finger, which coupled dip to din and raised the Di capacitance. The kit file gives the generator's contact options for such a unit, and `tests/test_layout.py::test_even_finger_unit_has_its_sources_outside` checks the met1 of the drawn cell. The committed sizing has no such unit, so its layout is unchanged.
+
+#### Study
+
+`python3 -m llasize.layout.studies.balance` draws, extracts (with `signoff extract`) and measures each sizing of the study file in a project folder of its own. It prints, for each sizing:
+
+- the offset without mismatch from the `systematic` bench at every corner, at the corner's vcm, VDD/2 and VDD;
+- the decision time at 1 mV from the `decision` bench at every corner, or the error of a wrong or missing decision;
+- the threshold-shift sensitivity of every matched pair at tt with vcm at 1.35 V and 1.8 V, on the extracted netlist and on the wiring estimate (the schematic with each net's extracted wiring as one capacitor to vss), with the same shifts as `llasize.comparator.split`;
+- the offset sigma at tt with vcm at VDD over seeds 1 to 80, on both netlists, and their ratio;
+- the largest capacitance, coupling and path resistance imbalance of the wiring report.
+
+A sizing is called balanced when its offset without mismatch stays within ±0.3 mV everywhere, it decides right at 1 mV at every corner, and the sensitivities of M1/M2, M5/M6 and M9/M10 are within 10% of the estimate's. M3/M4 and M7/M8 are left out of the mark, because their sensitivities stay below 0.02 mV per mV of threshold shift in every sizing, against 0.1 to 1.3 for the judged pairs. Their ratios are printed. The sigma ratio has no pass mark, because each layout lists its devices in another order and so draws other samples, and two independent 80-sample sigmas differ by about 11%.
+
+The figures after the mend are from `python3 -m llasize.layout.studies.balance --samples 80 --jobs 5` at commit 406e46e for the committed sizing, whose layout is the same at 6d762a7 shape for shape (a layer-by-layer XOR in KLayout), and from `python3 -m llasize.layout.studies.balance --samples 80 --jobs 6 --only pair12_latch1p5,pair12_latch2_m20,pair12_latch2` at commit 6d762a7 for the others. The figures before are from the study and the `systematic` bench of commit 50fd79d copied into a checkout of main 8c71ed8, with `--samples 0`.
+
+| Sizing | Offset without mismatch, largest (mV), before → after | Decision at 1 mV after, at vcm / range ends (ns) | M5/M6 sensitivity ratio at 1.35 / 1.8 V | M9/M10 sensitivity ratio at 1.35 / 1.8 V | Offset sigma at VDD, extracted / estimate (mV) | Area (µm²) |
+|---|---|---|---|---|---|---|
+| committed | 0.764 → 0.014 | tt 0.653 / 0.896, ss_cold 1.344 / 1.344, ff_hot 0.559 / 0.737 | 1.083 / 1.141 | 1.037 / 1.124 | 6.13 / 6.01 (1.02) | 356.5 |
+| pair12_latch1p5 | 1.060 → 0.054 | tt 0.642 / 0.873, ss_cold 1.332 / 1.332, ff_hot 0.539 / 0.708 | 1.333 / 1.374 | 1.121 / 1.230 | 6.73 / 4.71 (1.43) | 366.1 |
+| pair12_latch2_m20 | 1.237 → 0.034, none at ss_cold | tt 0.725 / 0.924, ss_cold none, ff_hot 0.595 / 0.750 | 1.121 / 1.765 | 1.044 / 1.721 | 9.69 / 5.47 (1.77) | 450.0 |
+| pair12_latch2 | 1.454 → 0.034 | tt 0.678 / 0.921, ss_cold 1.427 / 1.427, ff_hot 0.556 / 0.748 | 1.081 / 1.158 | 1.020 / 1.172 | 6.29 / 5.37 (1.17) | 450.0 |
+
+Before the mend pair12_latch1p5 and pair12_latch2 decided wrongly at ff_hot, and pair12_latch2_m20 at ff_hot and ss_cold. After it, the offset without mismatch is within ±0.06 mV for every sizing that decides, and every sizing but pair12_latch2_m20 decides right at every corner. The largest path resistance difference is 0.12 Ω (M7/M8 gate) in every sizing, against 24.06 Ω before.
+
+Two marks are not met, and `llasize:layout-balance` in `signoff/pending` holds them.
+
+- The sensitivity of M5/M6 and M9/M10 at vcm 1.8 V is 12% to 77% above the estimate's in every sizing. The estimate leaves out resistance and grounds every coupling. `python3 -m llasize.layout.studies.balance --parasitics --only committed,pair12_latch1p5` at commit 0cbd10c repeats the shifts at tt and vcm 1.8 V on copies of the extracted netlist (see the table below). About half of the excess goes with the resistors shorted and half with the couplings grounded. Most of the resistance is that of the device terminals themselves (one diffusion contact is 185 Ω in the kit's extraction rules, so the source of M9 sits about 119 Ω from the vss port through its contacts, li1 and rail), which degenerates M9/M10 and so raises the latch terms against the preamp. The coupling part is mostly the 0.95 fF between dip and din, where the short spine of one Di net runs 0.30 µm beside the long spine of the other for 2.3 µm on each side of the bridge channel. The spines' extent follows from the mirror, which makes both Di nets reach both bridge heights.
+- pair12_latch2_m20 makes no decision at ss_cold with vcm at VDD after extraction, before and after the mend, while its wiring estimate decides in 1.38 ns. Decision runs on copies of its extracted netlist (scripts outside the project, at commit 6d762a7) decide when the couplings of clkb or of dip and din are grounded, in 3.38 ns and 2.69 ns at the range ends, and fail with the resistors shorted or with only the clk–clkb coupling grounded. Its clkb pull-down of 0.42 µm leaves no margin for the couplings that the estimate grounds.
+
+| Netlist at tt, vcm 1.8 V | committed M5/M6 | committed M9/M10 | pair12_latch1p5 M5/M6 | pair12_latch1p5 M9/M10 |
+|---|---|---|---|---|
+| extracted | 0.442 | 0.156 | 0.498 | 0.186 |
+| resistors shorted | 0.402 | 0.151 | 0.414 | 0.173 |
+| couplings grounded | 0.402 | 0.143 | 0.421 | 0.161 |
+| dip–din coupling grounded | 0.407 | 0.144 | 0.445 | 0.168 |
+| both | 0.372 | 0.141 | 0.352 | 0.150 |
+| wiring estimate | 0.387 | 0.138 | 0.362 | 0.151 |
+
+The sensitivities are magnitudes, in mV of offset per mV of threshold shift.
+
 ### What was tried
 
 Each change below was built and extracted, and none was kept. The first was committed and signed off whole, and the others were made to the code of a copy of the project.
@@ -376,6 +469,7 @@ Each change below was built and extracted, and none was kept. The first was comm
 | Spines 0.45 µm and 0.6 µm apart, in a block 1.5 µm and 2.5 µm wider on each side (layout code of 21dedff) | dip 7.78 fF and 7.48 fF against 8.15, lp 8.07 fF and 8.93 fF against 8.07, area 449 µm² and 521 µm² against 356 |
 | The quad's rows holding M9/M10, M7/M8 or the inverters outside their dummies (layout code of 21dedff, the best of 15 plans by routed cost) | dip 10.0 fF and lp 10.5 fF |
 | Every order of the rows, with the quad's two rows apart (layout code of 21dedff, routed cost only) | the same floorplan as the generator's, at the same routed cost |
+| Drain met1 over the whole strip with a contact at every licon (`viadrn 100` in the kit file, in a copy of the project at commit 69ae6c5 with the balance study added, `python3 -m llasize.layout.studies.balance --samples 0 --only committed,pair12_latch1p5`) | dip rose from 8.05 to 9.61 fF and lp from 8.11 to 8.56 fF on pair12_latch1p5, whose decision at ss_cold slowed from 1.438 to 1.478 ns, and its dip/din coupling imbalance to clkb grew to −0.015 fF. The drain resistance fell (M5 drain 185 to 107 Ω, M9 drain 174 to 134 Ω), but the sensitivity of M5/M6 at vcm 1.8 V rose to 1.37 times the wiring estimate's. On the committed sizing the offset without mismatch rose to 0.08 mV and the M9/M10 sensitivity to 1.15 times the estimate's. |
 
 Larger cuts need a floorplan in which the Di nodes no longer run from the pair past the latch NMOS row to the first PMOS row, for example with the Di reset devices in a second n-well beside the pair. The search over this row-and-spine wiring found none.
 
