@@ -1,6 +1,6 @@
 * Hand-written extracted netlist in Magic's naming, for the path resistance test (sizing in bridge.toml).
 * M1 and M2 have two fingers each on a shared tail, and Mtail drains the tail at tail__t. X3 names its drain and
-* source the other way round, and X5 is a dummy. Path resistance worked out on paper, in ohm:
+* source the other way round, and X5 is a dummy. Path resistance in closed form, in ohm:
 *   M1 source: the tie of tail__s1 and tail__s2 shorts R0. R1, R2 and R3 form a triangle on the tied sources,
 *     tail__x and tail__y (sum 60), whose star has arms 10*20/60 = 10/3, 10*30/60 = 5 and 20*30/60 = 10.
 *     R = 10/3 + (5 + 40) || (10 + 50) = 10/3 + 180/7 = 610/21 = 29.047619 to tail__t

@@ -128,7 +128,7 @@ All three rows miss the limit by a factor of 1.5 to 2, and the offset is largest
 
 ![Offset histogram](dtc_sky130_offset.png)
 
-The figures above belong to the layout at 4637be7. The compact floorplan at 21dedff gave 5.23, 5.01 and 6.35 mV in the same rows, although its Di and latch wiring is within 2% of the old. The kit's mismatch models draw per device instance in the order that ngspice reads the netlist, and a new layout makes Magic write its devices in another order, so the same 40 seeds give other samples. `python3 -m llasize.comparator.sample_order --netlist build/signoff/dtc_sky130/netlists/dtc.spice --jobs 6` at commit f374a3d, on the netlist that `signoff run` extracted at 21dedff, gave 5.233 mV with the devices in their own order, as `signoff run` does, and 6.126 mV with the same devices in reverse order. So a sigma from 40 samples moves by about 15% between layouts with no change in the circuit, close to the standard error of a sigma from 40 samples (11%). The offset without mismatch is 0.334 mV on that netlist.
+The figures above belong to the layout at 4637be7. The compact floorplan at 21dedff gave 5.23, 5.01 and 6.35 mV in the same rows, although its Di and latch wiring is within 2% of the old. The kit's mismatch models draw per device instance in the order that ngspice reads the netlist, and a new layout makes Magic write its devices in another order, so the same 40 seeds give other samples. `python3 -m llasize.comparator.sample_order --netlist build/signoff/dtc_sky130/netlists/dtc.spice --jobs 6` at commit f374a3d, on the netlist that `signoff run` extracted at 21dedff, gave 5.233 mV with the devices in their own order, as `signoff run` does, and 6.126 mV with the same devices in reverse order. So a sigma from 40 samples moves by about 15% between layouts with no change in the circuit, close to the standard error of a sigma from 40 samples (11%). The offset without mismatch is 0.334 mV on that netlist. With the rails balanced (see the section on balance), `signoff run` at commit a95d4dd gave 5.24, 5.03 and 6.36 mV in the three rows.
 
 ### Offset without mismatch
 
@@ -398,7 +398,7 @@ This was found by removing groups of parasitics from copies of the netlists extr
 
 #### Path resistance
 
-`python3 -m llasize.layout.wiring` now gives, for every mirror pair of the sizing file and each of its drain, gate and source, the resistance from the device's terminal nodes to the point where its net joins the rest of the circuit. A port net joins at its port node. Any other net joins at the terminals of the other devices on it, leaving out the mirror partner's terminal, so that the sources of M1 and M2 are each measured to the drain of the preamp tail. The fingers of the extracted netlist are matched to the sizing file by type, size, gate net and the two other nets, and every finger of a device is tied together, as the device's own terminal. The resistance is the effective resistance of the net's resistor network between the two node sets. `tests/test_wiring.py` holds it to a bridge network worked out by hand (610/21 Ω against 20 Ω, `tests/cases/wiring/bridge.spice`) and to an ngspice run of the same network, and fails a missing or garbled netlist or sizing file, a finger that matches no device or two, and a net that a terminal cannot reach.
+`python3 -m llasize.layout.wiring` gives, for every mirror pair of the sizing file and each of its drain, gate and source, the resistance from the device's terminal nodes to the point where its net joins the rest of the circuit. A port net joins at its port node. Any other net joins at the terminals of the other devices on it, leaving out the mirror partner's terminal, so that the sources of M1 and M2 are each measured to the drain of the preamp tail. The fingers of the extracted netlist are matched to the sizing file by type, size, gate net and the two other nets, and every finger of a device is tied together, as the device's own terminal. The resistance is the effective resistance of the net's resistor network between the two node sets. `tests/test_wiring.py` holds it to the closed-form resistance of a bridge network (610/21 Ω against 20 Ω, `tests/cases/wiring/bridge.spice`) and to an ngspice run of the same network, and fails a missing or garbled netlist or sizing file, a finger that matches no device or two, and a net that a terminal cannot reach.
 
 The limit follows from the offset per ohm, with a resistor in series with one terminal of one half of the schematic at a time. `python3 -m llasize.layout.studies.balance --per-ohm 20 --jobs 2` at commit 50fd79d measured it with the `systematic` bench at vcm = VDD.
 
@@ -475,20 +475,20 @@ Larger cuts need a floorplan in which the Di nodes no longer run from the pair p
 
 ## Sign-off
 
-`signoff run signoff/dtc_sky130.toml` at commit 21dedff, whose layout is the one that the generator draws now, ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The decision and supply benches run on the extracted netlist with its resistance and capacitance. The table gives each figure beside, in brackets, the one of commit 460edfa, whose layout is that of main 4669ffc.
+`signoff run signoff/dtc_sky130.toml` at commit a95d4dd ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The decision and supply benches run on the extracted netlist with its resistance and capacitance. The table gives each figure beside, in brackets, the one of commit 21dedff, whose layout had its vdd and vss ports off the centre line (see the section on balance).
 
-| Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) | Noise (mV) |
-|---|---|---|---|---|
-| tt | 0.677 (0.663) | 0.920 (0.914) | 40.87 (41.1) | 0.352 (0.338) |
-| ss_cold | 1.365 (1.372) | 1.365 (1.372) | 37.81 (38.0) | 0.288 (0.276) |
-| ff_hot | 0.609 (0.593) | 0.758 (0.758) | 58.47 (59.2) | 0.427 (0.432) |
+| Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) | Noise (mV) | Offset without mismatch (mV) |
+|---|---|---|---|---|---|
+| tt | 0.653 (0.677) | 0.896 (0.920) | 40.90 (40.87) | 0.368 (0.352) | 0.014 |
+| ss_cold | 1.344 (1.365) | 1.344 (1.365) | 37.75 (37.81) | 0.268 (0.288) | 0.014 |
+| ff_hot | 0.559 (0.609) | 0.737 (0.758) | 58.53 (58.47) | 0.430 (0.427) | 0.014 |
 
 | Figure | Value | Limit |
 |---|---|---|
-| Area | 356.5 µm² (342.8) | 600 µm² |
-| Kickback at ff_hot | 12.26 mV (11.88) | 1.76 mV, stretch |
-| Offset sigma at vcm 1.35 V, VDD/2 and VDD | 5.23, 5.01, 6.35 mV (4.78, 4.54, 6.02) | 3 mV |
+| Area | 356.5 µm² (356.5) | 600 µm² |
+| Kickback at ff_hot | 12.27 mV (12.26) | 1.76 mV, stretch |
+| Offset sigma at vcm 1.35 V, VDD/2 and VDD | 5.24, 5.03, 6.36 mV (5.23, 5.01, 6.35) | 3 mV |
 
-The compact floorplan gained 7 ps at ss_cold and 0.7 µA at ff_hot, the two corners where the rows bind, and lost 14 to 16 ps at tt and ff_hot, where the decision time has more than half of its limit to spare. By the sensitivities of the floorplan section the wiring changes should have given 7 ps and 1.3 µA. The decision time at ss_cold keeps 9% of its limit and the supply current at ff_hot 2.5%, and both still miss their design targets (1.0 ns and 45 µA). The wiring on Di and the latch nodes, which sets both, is fixed by the row-and-spine wiring (see the section on the floorplan). The offset rows moved with the order of the devices in the extracted netlist (see the section on offset).
+The balanced rails made the comparator 21 to 50 ps faster at every corner, because the layout's own offset no longer works against the 1 mV overdrive in the slower polarity. The decision time at ss_cold keeps 10% of its limit and the supply current at ff_hot 2.5%, and both still miss their design targets (1.0 ns and 45 µA). The offset sigmas moved by less than 0.5%, since the offset without mismatch (0.3 to 0.4 mV at tt before) is small beside them.
 
-The noise row is met at every corner (see the section on noise), and the kickback stretch row is missed (see the section on kickback). The three offset rows miss their limit. The offset rows and the kickback figure are listed in `signoff/pending`.
+The noise row and the row `offset_systematic` are met at every corner (see the sections on noise and offset), and the kickback stretch row is missed (see the section on kickback). The three offset rows miss their limit. The offset rows and the kickback figure are listed in `signoff/pending`.
