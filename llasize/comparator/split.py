@@ -24,6 +24,28 @@ PAIRS = (
 FINE_SETTINGS = {"bisections": 10, "fine_step": "0.02m"}
 
 
+def in_series(text, device, terminal, suffix, element):
+    """The cell netlist with one element in series with one terminal of one device.
+
+    The terminal moves to a new node, and element(new node, old node) gives the line that joins the two.
+    """
+    index = {"d": 1, "g": 2, "s": 3}[terminal]
+    pattern = re.compile(rf"^X{re.escape(device)}\s", re.IGNORECASE)
+    lines, found = [], 0
+    for line in joined_lines(text):
+        words = line.split()
+        if pattern.match(line) and len(words) > 5:
+            moved = f"{words[index]}_{suffix}_{device.lower()}"
+            lines.append(" ".join(words[:index] + [moved] + words[index + 1:]))
+            lines.append(element(moved, words[index]))
+            found += 1
+        else:
+            lines.append(line)
+    if found != 1:
+        raise LlasizeError(f"the netlist has {found} instances X{device}")
+    return "\n".join(lines) + "\n"
+
+
 def shifted_netlist(text, device, delta, kind):
     """The cell netlist with the threshold of one device raised by delta volts.
 
@@ -32,21 +54,8 @@ def shifted_netlist(text, device, delta, kind):
     """
     if kind not in ("nmos", "pmos"):
         raise LlasizeError(f"device {device} has type '{kind}', not nmos or pmos")
-    pattern = re.compile(rf"^X{re.escape(device)}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.IGNORECASE)
-    lines, found = [], 0
-    for line in joined_lines(text):
-        match = pattern.match(line)
-        if match:
-            drain, gate, source, bulk, rest = match.groups()
-            moved = f"{gate}_shift_{device.lower()}"
-            lines.append(f"X{device} {drain} {moved} {source} {bulk} {rest}")
-            lines.append(f"vshift_{device.lower()} {moved} {gate} {-delta if kind == 'nmos' else delta:g}")
-            found += 1
-        else:
-            lines.append(line)
-    if found != 1:
-        raise LlasizeError(f"the netlist has {found} instances X{device}, so its threshold cannot be shifted")
-    return "\n".join(lines) + "\n"
+    value = -delta if kind == "nmos" else delta
+    return in_series(text, device, "g", "shift", lambda moved, gate: f"vshift_{device.lower()} {moved} {gate} {value:g}")
 
 
 def offset_at(root, design, netlist, run_dir, corner, params, name):

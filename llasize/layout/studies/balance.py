@@ -13,7 +13,7 @@ from pathlib import Path
 from llasize import LlasizeError
 from llasize.comparator.bench import bench_deck
 from llasize.comparator.render import render
-from llasize.comparator.split import FINE_SETTINGS, PAIRS, shifted_netlist
+from llasize.comparator.split import FINE_SETTINGS, PAIRS, in_series, shifted_netlist
 from llasize.layout import build_layout
 from llasize.layout.devices import read_sizing
 from llasize.layout.wiring import coupling_imbalances, logical_lines, map_fingers, net_of, pairs_of, read_fingers, read_netlist, resistance_report
@@ -123,21 +123,10 @@ def shifted_extracted(text, fingers, device, delta, kind):
 
 def series_resistor(text, device, terminal, ohms):
     """The schematic netlist with a resistor in series with one terminal of one device."""
-    index = {"d": 1, "g": 2, "s": 3}[terminal]
-    pattern = re.compile(rf"^X{re.escape(device)}\s", re.IGNORECASE)
-    lines, found = [], 0
-    for line in logical_lines(text):
-        if pattern.match(line):
-            words = line.split()
-            moved = f"{words[index]}_series_{device.lower()}"
-            lines.append(" ".join(words[:index] + [moved] + words[index + 1:]))
-            lines.append(f"rseries_{device.lower()} {moved} {words[index]} {ohms:g}")
-            found += 1
-        else:
-            lines.append(line)
-    if found != 1:
-        raise StudyError(f"the netlist has {found} instances X{device}")
-    return "\n".join(lines) + "\n"
+    try:
+        return in_series(text, device, terminal, "series", lambda moved, node: f"rseries_{device.lower()} {moved} {node} {ohms:g}")
+    except LlasizeError as error:
+        raise StudyError(str(error)) from None
 
 
 # Parasitics removed by group
