@@ -411,6 +411,8 @@ The limit follows from the offset per ohm, with a resistor in series with one te
 | M5 drain (lp) | +0.007 | +0.002 | +0.017 |
 | M1 drain, M5 gate, M9 gate, M3 source, M7 source | within ±0.002 | within ±0.001 | within ±0.002 |
 
+These figures have no second simulation or hand calculation beside them. They set only the limit below, which keeps a tenth of the row's margin, and the row `offset_systematic` measures the offset that they would predict.
+
 `make check` fails a difference above 0.25 Ω, which at the largest figure (0.125 mV/Ω) moves the offset by 0.03 mV, a tenth of the ±0.3 mV of the row `offset_systematic`. Before the mend the report gave −4.115 Ω on the vss sources and −22.4 to −24.1 Ω on the vdd sources. After it, no terminal differs by more than 0.12 Ω (M7/M8 gate).
 
 #### Mend
