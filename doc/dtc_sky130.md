@@ -394,7 +394,7 @@ Any resize of the comparator is drawn by the same generator, so the generator mu
 
 The vss port was labelled at x = −4.175 µm and the vdd port at x = −3.0 µm, left of the centre line. Every vss source on the right half therefore reached the port node through about 4.1 Ω more rail wiring than its mirror on the left (M9/M10, M7/M8, M12/M16 and M14/M18), and every vdd source through 22 to 24 Ω more (M3/M4, M11/M15 and M13/M17). The ports are ideal sources in every bench, so the port node is the only point at which both halves meet their supply.
 
-This was found by removing groups of parasitics from copies of the netlists extracted at 8c71ed8 and searching each copy with the fine settings of the split (ten bisections, 0.02 mV steps) at ff_hot with vcm at VDD, by scripts kept outside the project. The committed sizing gave 0.78 mV as extracted, 0.02 mV with every resistor shorted, 0.66 mV with every capacitor removed, and 0 with both removed. With only the resistors of vss kept it gave 0.84 mV, and with only those of any other net about 0.02 mV. pair12_latch1p5 gave 1.06 mV as extracted, 0.18 mV with every resistor shorted and 1.04 mV with only the vss resistors kept. Its remaining 0.1 to 0.2 mV came from the Di nets coupling unequally to clkb and vss beside the one-finger M20 in the tail row (−0.0103 fF), which halved when that coupling was grounded.
+This was found by removing groups of parasitics from copies of the netlists extracted at 8c71ed8 and searching each copy with the fine settings of the split (ten bisections, 0.02 mV steps) at ff_hot with vcm at VDD, by scripts kept outside the project. The committed sizing gave 0.78 mV as extracted, 0.02 mV with every resistor shorted, 0.66 mV with every capacitor removed, and 0 with both removed. With only the resistors of vss kept it gave 0.84 mV, and with only those of any other net about 0.02 mV. pair12_latch1p5 gave 1.06 mV as extracted, 0.18 mV with every resistor shorted and 1.04 mV with only the vss resistors kept. Its remaining 0.1 to 0.2 mV came from the Di nets coupling unequally to clkb and vss beside the one-finger M20 in the tail row (−0.0103 fF), which halved when that coupling was grounded. With the second mend below that imbalance is +0.0029 fF.
 
 #### Path resistance
 
@@ -434,7 +434,7 @@ Two changes were made to the generator.
 
 A sizing is called balanced when its offset without mismatch stays within ±0.3 mV everywhere, it decides right at 1 mV at every corner, and the sensitivities of M1/M2, M5/M6 and M9/M10 are within 10% of the estimate's. M3/M4 and M7/M8 are left out of the mark, because their sensitivities stay below 0.02 mV per mV of threshold shift in every sizing, against 0.1 to 1.3 for the judged pairs. Their ratios are printed. The sigma ratio has no pass mark, because each layout lists its devices in another order and so draws other samples, and two independent 80-sample sigmas differ by about 11%.
 
-The figures after the mend are from `python3 -m llasize.layout.studies.balance --samples 80 --jobs 5` at commit 406e46e for the committed sizing, whose layout is the same at 6d762a7 shape for shape (a layer-by-layer XOR in KLayout), and from `python3 -m llasize.layout.studies.balance --samples 80 --jobs 6 --only pair12_latch1p5,pair12_latch2_m20,pair12_latch2` at commit 6d762a7 for the others. The figures before are from the study and the `systematic` bench of commit 50fd79d copied into a checkout of main 8c71ed8, with `--samples 0`.
+The figures after the mend are from `python3 -m llasize.layout.studies.balance --samples 80 --jobs 5` at commit 406e46e for the committed sizing, whose layout is the same at 6d762a7 shape for shape (a layer-by-layer XOR in KLayout), and from `python3 -m llasize.layout.studies.balance --samples 80 --jobs 6 --only pair12_latch1p5,pair12_latch2_m20,pair12_latch2` at commit 6d762a7 for the others. The figures before are from the study, the wiring report and the `systematic` bench of commit 50fd79d copied into a checkout of main 8c71ed8, with `--samples 0`.
 
 | Sizing | Offset without mismatch, largest (mV), before → after | Decision at 1 mV after, at vcm / range ends (ns) | M5/M6 sensitivity ratio at 1.35 / 1.8 V | M9/M10 sensitivity ratio at 1.35 / 1.8 V | Offset sigma at VDD, extracted / estimate (mV) | Area (µm²) |
 |---|---|---|---|---|---|---|
