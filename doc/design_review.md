@@ -66,3 +66,5 @@ R18, R21 and R22 belong to the characterisation and the offset variants, which a
 |---|---|---|---|
 | Other sizings drawn by the generator had 0.6 to 0.8 mV of offset without mismatch (probe at main 8c71ed8) | It held. The vdd and vss port labels stood left of the centre line, so the right half reached the port node through 4.1 Ω more vss wiring (M9/M10 and the other vss sources) and 22 to 24 Ω more vdd wiring. With only the vss resistors of the extracted probe sizing kept, its offset at ff_hot with vcm at VDD was 1.04 mV, and with all resistors shorted 0.18 mV. | shared ports are now labelled on the centre line (`tests/test_layout.py::test_ports_are_labelled_symmetrically`); the wiring report gives the path resistance of every matched terminal, and `make check` fails a difference above 0.25 Ω (`tests/test_wiring.py`); the row `offset_systematic` runs at every corner | mended |
 | The threshold-shift sensitivity of the latch pairs after extraction exceeds the wiring estimate's by more than 10% at VDD | It held for the committed sizing and for the probe sizings. About half of the excess goes with the resistors shorted, most of it the contact resistance of the device terminals, which the wiring estimate leaves out, and about half with the couplings grounded, most of it the 0.95 fF between the dip and din spines, which the estimate grounds. The probe sizing with a 0.42 µm clkb pull-down makes no decision at ss_cold with vcm at VDD after extraction. | `python3 -m llasize.layout.studies.balance` measures it for every sizing of its list, and `--parasitics` splits it by group of parasitics | open (`llasize:layout-balance`) |
+| In a unit of two fingers both ends were drains, so the drains of M1 and M2 faced each other 0.34 µm apart across the centre line of the input quad (found while building the balance study) | It held for every sizing with an even number of fingers per unit, none of them committed. | such a unit is drawn with its sources at both ends (`tests/test_layout.py::test_even_finger_unit_has_its_sources_outside`, `test_outer_source_needs_its_kit_options`) | mended |
+| A noise-bench bisection cycle at ss_cold landed on the balance point of the balanced layout and decided neither way, which failed the noise row (found in `signoff run` at commit 406e46e) | It held for the bench, which failed every cycle without a decision. | a cycle without a decision inside a bisection counts as the flip and is counted in `metastable_count`, while the span ends must still decide (`tests/test_noise.py::test_bisection_takes_a_cycle_without_decision_as_the_flip`, `test_no_decision_at_a_span_end_fails`) | mended |
