@@ -29,7 +29,7 @@ def test_committed_study_reads():
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, "no study file"),
+    (None, "study file .* not found"),
     ('design = "dtc_sky130"\n[[sizing]\nname = "a"\n', "not valid TOML"),
     ('design = "dtc_sky130"\n', "needs a design name"),
     ('[[sizing]]\nname = "a"\n', "needs a design name"),

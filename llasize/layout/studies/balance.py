@@ -6,7 +6,6 @@ import shutil
 import statistics
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,7 +16,7 @@ from llasize.comparator.split import FINE_SETTINGS, PAIRS, in_series, shifted_ne
 from llasize.layout import build_layout
 from llasize.layout.devices import read_sizing
 from llasize.layout.wiring import coupling_imbalances, logical_lines, map_fingers, net_of, pairs_of, read_fingers, read_netlist, resistance_report
-from llasize.spec import load_spec
+from llasize.spec import SpecError, load_spec, read_toml
 from llasize.spice import SpiceError, parse_figures, run_deck
 
 STUDY = Path(__file__).resolve().parent / "balance.toml"
@@ -37,14 +36,10 @@ class StudyError(LlasizeError):
 
 def read_study(path):
     """Design name and the list of sizings, each a name, a note and its changes by device."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no study file {path}")
     try:
-        with path.open("rb") as handle:
-            study = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"study file {path} is not valid TOML ({error})") from None
+        study = read_toml(path, "study file")
+    except SpecError as error:
+        raise StudyError(str(error)) from None
     entries = study.get("sizing")
     if not isinstance(study.get("design"), str) or not isinstance(entries, list) or not entries:
         raise StudyError(f"study file {path} needs a design name and [[sizing]] entries")
@@ -438,10 +433,10 @@ def per_ohm(root, design, out, corners, ohms, jobs, log=print):
     schematic = (folder / f"{read_sizing(folder / 'sizing.toml')[0]['cell']}.spice").read_text()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    base = out / "schematic.spice"
+    base.write_text(schematic)
     runs = []
     for corner in corners:
-        base = out / "schematic.spice"
-        base.write_text(schematic)
         runs.append(((corner, "none"), systematic_run, (root, design, base, out / f"{corner}_none", corner)))
         for device, terminal in SERIES_TERMINALS:
             path = out / f"series_{device}_{terminal}.spice"
