@@ -166,6 +166,44 @@ def test_offset_term_against_its_shift_search(split_and_terms, pair):
     assert 1 / TERM_FACTOR < first / second < TERM_FACTOR
 
 
+# Latch-side sensitivities of the committed sizing at tt on the schematic with the extracted wiring of the layout of
+# 21dedff added as capacitors, from the offset probe of the SKY130 comparator at main 8c71ed8 (section: Where the
+# offset comes from at VDD)
+PROBE_SENSITIVITIES = {(1.35, "M5/M6"): 0.331, (1.35, "M9/M10"): 0.118, (1.8, "M5/M6"): 0.386, (1.8, "M9/M10"): 0.139}
+PROBE_WIRING = {"dip": 8.15, "din": 8.15, "tail": 8.06}
+
+# The first-order latch terms must come within this factor of the split and of the probe
+LATCH_FACTOR = 1.3
+
+
+@pytest.fixture(scope="module")
+def latch_terms_by_vcm(tmp_path_factory, split_and_terms):
+    run_root = tmp_path_factory.mktemp("latch_terms")
+    shifts = {1.35: split_and_terms[0], 1.8: sensitivities(PROJECT, DESIGN, params={"vcm": 1.8}, run_root=run_root / "shift_1.8")}
+    sizing, spec = PROJECT / "designs" / DESIGN / "sizing.toml", PROJECT / "specs" / f"{DESIGN}.toml"
+    plain, wired = {}, {}
+    for vcm in (1.35, 1.8):
+        plain[vcm] = estimates(sizing, spec, run_root / f"plain_{vcm}", ["tt"], offset=True, vcm=vcm)[0]
+        wired[vcm] = estimates(sizing, spec, run_root / f"wired_{vcm}", ["tt"], offset=True, vcm=vcm, wiring=PROBE_WIRING)[0]
+    return shifts, plain, wired
+
+
+@pytest.mark.parametrize("vcm", [1.35, 1.8])
+@pytest.mark.parametrize("pair", ["M5/M6", "M9/M10"])
+def test_latch_sensitivity_against_the_split_and_the_probe(latch_terms_by_vcm, vcm, pair):
+    shifts, plain, wired = latch_terms_by_vcm
+    own = plain[vcm].terms["offset sensitivity"][pair]
+    split = shifts[vcm][pair]["sensitivity"]
+    with_wiring = wired[vcm].terms["offset sensitivity"][pair]
+    probe = PROBE_SENSITIVITIES[vcm, pair]
+    print(f"{pair} at vcm {vcm:g} V: first order {own:+.4f} against split {split:+.4f} (ratio {own / split:.3f}); "
+          f"with the probe's wiring {with_wiring:+.4f} against the probe's {probe:.3f} (ratio {abs(with_wiring) / probe:.3f}); "
+          f"gain {plain[vcm].terms['latch fire']['preamp gain']:.2f}")
+    assert math.copysign(1, own) == math.copysign(1, split)
+    assert 1 / LATCH_FACTOR < own / split < LATCH_FACTOR
+    assert 1 / LATCH_FACTOR < abs(with_wiring) / probe < LATCH_FACTOR
+
+
 def test_input_pair_shift_moves_the_offset_by_itself(split_and_terms):
     shifts, _ = split_and_terms
     print(f"M1 shifted by {shifts['M1/M2']['shift_mv']:g} mV: offset {shifts['M1/M2']['offset_mv']:.3f} mV")

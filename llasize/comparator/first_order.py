@@ -126,6 +126,8 @@ def node_capacitance(node, devices, values, cload):
             total += values[f"{name}_capbd"] + values[f"{name}_cgdo"]
         if device["s"] == node:
             total += values[f"{name}_capbs"] + values[f"{name}_cgso"]
+        if device["d"] == node and device["s"] == node and device["g"] != node:
+            total += values[f"{name}_cgg"] - values[f"{name}_cgdo"] - values[f"{name}_cgso"]
     if node in PORT_LOADS:
         total += cload
     return total
@@ -243,12 +245,149 @@ def channel_noise_factor(kit, corner, devices, tail_voltage, run_dir, frequency=
     return values["pair_density"] ** 2 * values["pair_gm"] / (4 * kt)
 
 
+# Nets held by the clock phase of evaluation, and nets that the preamp gain model leaves out
+EVALUATION_LEVELS = {"clk": "vdd", "clkb": "0"}
+LATCH_SIDE = {"dip", "din", "lp", "ln", "ltop", "xp", "xn", "outp", "outn"}
+INTEGRATION_STEP_S = 0.5e-12
+FIRE_LOOP_GAIN = 2.0
+PAIR_CUTOFF_A = 1e-7
+INTEGRATION_LIMIT_S = 5e-9
+
+
+def tail_network(devices):
+    """Devices and nets behind the pair's tail: every device reached from the tail through drains and sources,
+    with the devices that drive their gates (a bias), leaving out the pair, the latch side and the clocks."""
+    fixed = {"vdd", "vss"} | set(EVALUATION_LEVELS)
+    nets, chosen = {"tail"}, []
+    changed = True
+    while changed:
+        changed = False
+        gates = {devices[name]["g"] for name in chosen} - fixed
+        for name, device in devices.items():
+            terminals = {device["d"], device["g"], device["s"]}
+            if name in ("M1", "M2") or name in chosen or terminals & LATCH_SIDE:
+                continue
+            if device["d"] in nets | gates or device["s"] in nets:
+                chosen.append(name)
+                nets |= terminals - fixed
+                changed = True
+    return chosen, sorted(nets)
+
+
+def network_lines(kit, devices, chosen, clock):
+    """Instance lines of the tail network with the clock nets tied for one phase."""
+    levels = dict(EVALUATION_LEVELS) if clock == "evaluation" else {"clk": "0", "clkb": "vdd"}
+    rename = lambda net: {"vss": "0", **levels}.get(net, net)
+    return [instance(kit, f"n{name}", devices[name], *(rename(devices[name][t]) for t in ("d", "g", "s", "b"))) for name in chosen]
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file, with every second column (the scale) dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise LlasizeError(f"first order: {path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LlasizeError(f"first order: {path} line {number} is not numeric") from None
+        if len(values) != 2 * columns:
+            raise LlasizeError(f"first order: {path} line {number} has {len(values)} columns, {2 * columns} expected")
+        rows.append(values[1::2])
+    if not rows:
+        raise LlasizeError(f"first order: {path} holds no data")
+    return rows
+
+
+def preamp_tables(kit, corner, devices, vcm, run_dir, step=0.01):
+    """Pair current and gm against drain and tail voltage, the tail network's current against the tail voltage,
+    and the tail network's reset voltages."""
+    vdd = corner.vdd
+    run_dir = Path(run_dir)
+    chosen, nets = tail_network(devices)
+    top = vdd + 0.2
+    lines = ["Preamp tables", corner_models(kit, corner).rstrip(), f"vvdd vdd 0 {vdd:g}", f"vd d 0 {vdd:g}", f"vs s 0 0",
+             f"vg g 0 {vcm:g}", f"vt tail 0 0"]
+    lines.append(instance(kit, "pair", devices["M1"], "d", "g", "s", "0"))
+    lines += network_lines(kit, devices, chosen, "evaluation")
+    pair_id, pair_gm, pair_gds = (probe(kit, "pair", devices["M1"], quantity) for quantity in ("id", "gm", "gds"))
+    lines += [".control", f"save v(s) v(d) v(tail) i(vt) {pair_id} {pair_gm} {pair_gds}", f"dc vs 0 {vcm:g} {step:g} vd 0 {top:g} {step:g}", f"wrdata pair.txt v(s) v(d) {pair_id} {pair_gm} {pair_gds}",
+              f"dc vt 0 {top:g} {step:g}", "let itail = 0 - i(vt)", "wrdata tail.txt v(tail) itail", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", run_dir, kit, name="tables")
+    pair = read_table(run_dir / "pair.txt", 5)
+    tail = read_table(run_dir / "tail.txt", 2)
+
+    # Check the sweep order, the tail voltage running fastest
+    count_s, count_d = round(vcm / step) + 1, round(top / step) + 1
+    if len(pair) != count_s * count_d or abs(pair[1][0] - step) > step / 100 or abs(pair[count_s][1] - step) > step / 100:
+        raise LlasizeError(f"first order: the pair table of {run_dir} is not a {count_s} by {count_d} sweep")
+
+    # Reset state of the network's inner nodes, with the tail node left out because the pair holds it
+    reset = {}
+    inner = [net for net in nets if net != "tail"]
+    if inner:
+        lines = ["Tail network in reset", corner_models(kit, corner).rstrip(), f"vvdd vdd 0 {vdd:g}", "vt tail 0 0"]
+        lines += network_lines(kit, devices, chosen, "reset")
+        lines += [".control", "op"] + [f'echo "reset_{net} = $&v({net})"' for net in inner] + [".endc", ".end"]
+        reset = run_deck("\n".join(lines) + "\n", run_dir, kit, expect=[f"reset_{net}" for net in inner], name="reset")
+        reset = {net: reset[f"reset_{net}"] for net in inner}
+    return {"pair": pair, "tail": tail, "step": step, "count_s": count_s, "count_d": count_d, "vcm": vcm,
+            "chosen": chosen, "nets": nets, "reset": reset}
+
+
+def grid_value(tables, vs, vd, column):
+    """Bilinear value of a pair table column (2 current, 3 gm, 4 gds) at a tail and drain voltage."""
+    rows, count_s, count_d = tables["pair"], tables["count_s"], tables["count_d"]
+    step = tables["step"]
+    i = min(max(vs / step, 0.0), count_s - 1.000001)
+    j = min(max(vd / step, 0.0), count_d - 1.000001)
+    i0, j0 = int(i), int(j)
+    fi, fj = i - i0, j - j0
+    at = lambda a, b: rows[b * count_s + a][column]
+    return ((1 - fi) * (1 - fj) * at(i0, j0) + fi * (1 - fj) * at(i0 + 1, j0)
+            + (1 - fi) * fj * at(i0, j0 + 1) + fi * fj * at(i0 + 1, j0 + 1))
+
+
+def tail_current(tables, vt):
+    rows = tables["tail"]
+    step = rows[1][0] - rows[0][0]
+    k = min(max((vt - rows[0][0]) / step, 0.0), len(rows) - 1.000001)
+    k0 = int(k)
+    return rows[k0][1] + (k - k0) * (rows[k0 + 1][1] - rows[k0][1])
+
+
+def integrated_gain(tables, c_di, c_tail, di_start, tail_start, di_fire):
+    """Preamp gain when Di has fallen to the latch's firing point, from a quasi-static integration.
+
+    Each Di node falls at the pair's current over its capacitance, the tail node moves with twice the pair
+    current less the tail network's, and the gain grows by gm over the Di capacitance and decays through the
+    pair's output conductance, which takes the Di difference away once the pair enters triode.
+    """
+    di, tail, gain, time = di_start, tail_start, 0.0, 0.0
+    while di > di_fire:
+        if time > INTEGRATION_LIMIT_S:
+            return None, None
+        current = max(grid_value(tables, tail, di, 2), 0.0)
+        gm = max(grid_value(tables, tail, di, 3), 0.0)
+        gds = max(grid_value(tables, tail, di, 4), 0.0)
+        di -= current * INTEGRATION_STEP_S / c_di
+        tail += (2 * current - tail_current(tables, tail)) * INTEGRATION_STEP_S / c_tail
+        gain += (gm - gds * gain) * INTEGRATION_STEP_S / c_di
+        time += INTEGRATION_STEP_S
+    return gain, time
+
+
 def latch_fire(kit, corner, devices, run_dir):
     """Di at which the balanced latch starts to regenerate, and its small-signal values there.
 
     The latch is held balanced (lp tied to ln) while both Di nodes are swept down from vdd. It fires
     where the cross-coupled transconductance gm5 + gm7 first exceeds the conductance gds5 + gds7 + gds9
-    that loads each latch node.
+    that loads each latch node. It takes over from M9 and M10 further down, where that loop gain reaches
+    FIRE_LOOP_GAIN (di_takeover), so that its growth rate (gm - g)/C equals the node's own rate g/C.
     """
     vdd = corner.vdd
     lines = ["Balanced latch against Di", corner_models(kit, corner).rstrip(), f"vvdd vdd 0 {vdd:g}", f"vdi di 0 {vdd:g}"]
@@ -260,9 +399,9 @@ def latch_fire(kit, corner, devices, run_dir):
     loop = (f"({quantities['M5', 'gm']} + {quantities['M7', 'gm']})"
             f"/({quantities['M5', 'gds']} + {quantities['M7', 'gds']} + {quantities['M9', 'gds']})")
     lines += [".control", "save v(l) v(ltop) v(di) " + " ".join(quantities.values()), f"dc vdi {vdd:g} {vdd / 4:g} -0.002", f"let loop = {loop}"]
-    labels = ["di_fire", "l_fire", "ltop_fire"]
+    labels = ["di_fire", "l_fire", "ltop_fire", "di_takeover"]
     lines += ["meas dc di_fire find v(di) when loop=1 cross=1", "meas dc l_fire find v(l) when loop=1 cross=1",
-              "meas dc ltop_fire find v(ltop) when loop=1 cross=1"]
+              "meas dc ltop_fire find v(ltop) when loop=1 cross=1", f"meas dc di_takeover find v(di) when loop={FIRE_LOOP_GAIN:g} cross=1"]
     for (name, quantity), expression in quantities.items():
         label = f"{name.lower()}_{quantity}_fire"
         lines += [f"let {label}_all = {expression}", f"meas dc {label} find {label}_all when loop=1 cross=1"]
@@ -297,22 +436,52 @@ def current_mismatch(kit, corner, first, second, bias, run_dir, samples=40, seed
     return math.sqrt(sum((value - mean) ** 2 for value in differences) / (samples - 1))
 
 
-def offset_terms(kit, corner, devices, result, run_root):
+def tail_start(tables, devices, values, vdd, wiring):
+    """Tail voltage at the clock edge and the capacitance of the tail network, with its wiring.
+
+    During reset the pair holds the tail node where its current with the drain at vdd falls to PAIR_CUTOFF_A,
+    and the network's inner nodes sit at their reset voltages. The clock edge joins them, so they share charge.
+    """
+    held = 0.0
+    for k in range(tables["count_s"]):
+        if grid_value(tables, k * tables["step"], vdd, 2) > PAIR_CUTOFF_A:
+            held = k * tables["step"]
+    capacitance = {net: node_capacitance(net, devices, values, 0.0) + wiring.get(net, 0.0) * 1e-15 for net in tables["nets"]}
+    total = sum(capacitance.values())
+    charge = capacitance["tail"] * held + sum(capacitance[net] * level for net, level in tables["reset"].items())
+    return charge / total, total
+
+
+def preamp_gain_at_fire(kit, corner, devices, result, fire, run_root, wiring=None):
+    """Preamp gain when the latch fires, and the time from the clock edge, at the corner's vcm."""
+    wiring = wiring or {}
+    vdd = corner.vdd
+    tables = preamp_tables(kit, corner, devices, corner.params["vcm"], Path(run_root) / "tables")
+    c_di = result.terms["capacitance_ff"]["dip"] * 1e-15 + wiring.get("dip", 0.0) * 1e-15
+    start, c_tail = tail_start(tables, devices, result.operating, vdd, wiring)
+    di_start = vdd + result.terms["preamp"]["reset kick on Di V"]
+    gain, time = integrated_gain(tables, c_di, c_tail, di_start, start, fire["di_takeover"])
+    if gain is None:
+        raise LlasizeError(f"first order: Di does not fall to the latch's takeover point {fire['di_takeover']:.3f} V within "
+                           f"{INTEGRATION_LIMIT_S * 1e9:g} ns at {corner.name}, vcm {corner.params['vcm']:g} V")
+    if gain <= 0:
+        raise LlasizeError(f"first order: the preamp gain when the latch fires is {gain:.3g} at {corner.name}")
+    return gain, time, {"tail start V": start, "tail network fF": c_tail * 1e15, "Di fF": c_di * 1e15,
+                        "tail network": " ".join(tables["chosen"])}
+
+
+def offset_terms(kit, corner, devices, result, run_root, wiring=None):
     """Input-referred offset of every matched pair at one corner, with its sensitivity and sigma.
 
     Each sensitivity is the input offset per volt of threshold shift on the first device of the pair,
-    referred through the preamp gain when the latch fires.
+    referred through the preamp gain when the latch fires. wiring adds a capacitance in fF to named nets.
     """
     run_root = Path(run_root)
     vdd = corner.vdd
     vcm = corner.params["vcm"]
     preamp = result.terms["preamp"]
     fire = latch_fire(kit, corner, devices, run_root / "latch")
-
-    # Preamp gain from the Di peak after the reset kick down to the firing point
-    gm_id = preamp["pair gm/ID 1/V"]
-    swing = vdd + preamp["reset kick on Di V"] - fire["di_fire"]
-    gain = gm_id * swing
+    gain, time, preamp_state = preamp_gain_at_fire(kit, corner, devices, result, fire, run_root, wiring)
     gm9 = fire["m9_gm_fire"]
 
     # Reset devices move the start of integration by their threshold over the clock slope
@@ -343,15 +512,16 @@ def offset_terms(kit, corner, devices, result, run_root):
         label = first.lower()
         sigma[pair] = current_mismatch(kit, corner, devices[first], devices[second], bias, run_root / f"{label}_mismatch", name=label)
 
-    result.terms["latch fire"] = {"Di V": di, "latch node V": node, "latch tail node V": ltop, "preamp gain": gain,
-                                  "gm5/gm9": fire["m5_gm_fire"] / gm9, "gm7/gm9": fire["m7_gm_fire"] / gm9}
+    result.terms["latch fire"] = {"Di V": di, "Di at takeover V": fire["di_takeover"], "latch node V": node, "latch tail node V": ltop, "preamp gain": gain,
+                                  "time ps": time * 1e12, "gm5/gm9": fire["m5_gm_fire"] / gm9, "gm7/gm9": fire["m7_gm_fire"] / gm9}
+    result.terms["preamp state"] = preamp_state
     result.terms["offset sensitivity"] = sensitivity
     result.terms["pair mismatch mv"] = sigma
     result.terms["offset_mv"] = {pair: abs(sensitivity[pair]) * sigma[pair] for pair in sensitivity}
     result.figures["offset_sigma_mv"] = math.sqrt(sum(term**2 for term in result.terms["offset_mv"].values()))
 
 
-def estimates(sizing_path, spec_path, run_root, corners=None, offset=False, vcm=None):
+def estimates(sizing_path, spec_path, run_root, corners=None, offset=False, vcm=None, wiring=None):
     spec = load_spec(spec_path)
     kit = load_kit(spec.kit)
     devices = read_devices(sizing_path)
@@ -366,7 +536,7 @@ def estimates(sizing_path, spec_path, run_root, corners=None, offset=False, vcm=
         run_dir = Path(run_root) / f"{corner.name}_vcm{corner.params['vcm']:g}"
         result = estimate(kit, corner, devices, run_dir)
         if offset and corner.process == "tt":
-            offset_terms(kit, corner, devices, result, run_dir)
+            offset_terms(kit, corner, devices, result, run_dir, wiring)
         results.append(result)
     return results
 
@@ -384,7 +554,7 @@ def report(results):
         lines.append("")
         lines.append(f"Terms at {result.corner}:")
         for group, terms in result.terms.items():
-            text = ", ".join(f"{name} {value:.3g}" for name, value in terms.items())
+            text = ", ".join(f"{name} {value:.3g}" if isinstance(value, (int, float)) else f"{name} {value}" for name, value in terms.items())
             lines.append(f"- {group}: {text}")
     return "\n".join(lines)
 

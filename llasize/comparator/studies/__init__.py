@@ -1,0 +1,1 @@
+# Study commands of the comparator, run outside CI by hand
