@@ -170,3 +170,18 @@ def test_tail_network_of_each_preamp_form(root):
             print(f"{entry['name']}: {chosen} on {nets}")
             assert sorted(chosen) == sorted(expected[entry["name"]][0])
             assert nets == expected[entry["name"]][1]
+
+
+def test_latch_that_its_input_devices_cannot_hold_fails(root, tmp_path):
+    from llasize.comparator.first_order import latch_fire
+    from llasize.kits import load_kit
+    from llasize.spec import load_spec
+
+    # M9 and M10 at W 0.42, L 1 cannot hold the latch nodes low against the latch tail with Di at vdd
+    devices = read_devices(root / "designs/dtc_sky130/sizing.toml")
+    for name in ("M9", "M10"):
+        devices[name] = dict(devices[name], w=0.42, l=1.0)
+    corner = load_spec(root / SPEC, root).corner("tt")
+    with pytest.raises(LlasizeError, match="do not hold the latch in reset") as caught:
+        latch_fire(load_kit("sky130"), corner, devices, tmp_path)
+    print(caught.value)

@@ -398,16 +398,26 @@ def latch_fire(kit, corner, devices, run_dir):
     quantities = {(name, quantity): probe(kit, name, devices[name], quantity) for name in ("M5", "M7", "M9") for quantity in ("gm", "gds", "id")}
     loop = (f"({quantities['M5', 'gm']} + {quantities['M7', 'gm']})"
             f"/({quantities['M5', 'gds']} + {quantities['M7', 'gds']} + {quantities['M9', 'gds']})")
-    lines += [".control", "save v(l) v(ltop) v(di) " + " ".join(quantities.values()), f"dc vdi {vdd:g} {vdd / 4:g} -0.002", f"let loop = {loop}"]
+    lines += [".control", "save v(l) v(ltop) v(di) " + " ".join(quantities.values()), f"dc vdi {vdd:g} 0 -0.002", f"let loop = {loop}"]
     labels = ["di_fire", "l_fire", "ltop_fire", "di_takeover"]
+
+    # Measure only a latch that M9 and M10 hold with Di at vdd
+    lines += ["let loop_start = loop[0]", 'echo "loop_start = $&loop_start"', "if loop_start < 1"]
     lines += ["meas dc di_fire find v(di) when loop=1 cross=1", "meas dc l_fire find v(l) when loop=1 cross=1",
               "meas dc ltop_fire find v(ltop) when loop=1 cross=1", f"meas dc di_takeover find v(di) when loop={FIRE_LOOP_GAIN:g} cross=1"]
     for (name, quantity), expression in quantities.items():
         label = f"{name.lower()}_{quantity}_fire"
         lines += [f"let {label}_all = {expression}", f"meas dc {label} find {label}_all when loop=1 cross=1"]
         labels.append(label)
-    lines += [".endc", ".end"]
-    return run_deck("\n".join(lines) + "\n", run_dir, kit, expect=labels, name=f"latch_{corner.name}")
+    lines += ["end", ".endc", ".end"]
+    values = run_deck("\n".join(lines) + "\n", run_dir, kit, expect=["loop_start"], name=f"latch_{corner.name}")
+    if values["loop_start"] >= 1:
+        raise LlasizeError(f"first order: the latch's loop gain is {values['loop_start']:.3g} with Di at vdd at {corner.name}, "
+                           "so M9 and M10 do not hold the latch in reset")
+    missing = [label for label in labels if label not in values]
+    if missing:
+        raise LlasizeError(f"first order: the latch deck of {corner.name} printed no {', '.join(missing)}")
+    return values
 
 
 def current_mismatch(kit, corner, first, second, bias, run_dir, samples=40, seed=1, name="pair"):
@@ -466,8 +476,9 @@ def preamp_gain_at_fire(kit, corner, devices, result, fire, run_root, wiring=Non
                            f"{INTEGRATION_LIMIT_S * 1e9:g} ns at {corner.name}, vcm {corner.params['vcm']:g} V")
     if gain <= 0:
         raise LlasizeError(f"first order: the preamp gain when the latch fires is {gain:.3g} at {corner.name}")
+    pair_current = c_di * (di_start - fire["di_takeover"]) / time
     return gain, time, {"tail start V": start, "tail network fF": c_tail * 1e15, "Di fF": c_di * 1e15,
-                        "tail network": " ".join(tables["chosen"])}
+                        "mean pair current uA": pair_current * 1e6, "tail network": " ".join(tables["chosen"])}
 
 
 def offset_terms(kit, corner, devices, result, run_root, wiring=None):
@@ -484,9 +495,9 @@ def offset_terms(kit, corner, devices, result, run_root, wiring=None):
     gain, time, preamp_state = preamp_gain_at_fire(kit, corner, devices, result, fire, run_root, wiring)
     gm9 = fire["m9_gm_fire"]
 
-    # Reset devices move the start of integration by their threshold over the clock slope
-    pair_current = preamp["tail current uA"] * 0.5e-6
-    c_di = result.terms["capacitance_ff"]["dip"] * 1e-15
+    # Reset devices move the start of integration by their threshold over the clock slope, at the pair's mean current
+    pair_current = preamp_state["mean pair current uA"] * 1e-6
+    c_di = preamp_state["Di fF"] * 1e-15
     start_shift = pair_current * CLOCK_EDGE_S / (vdd * c_di)
 
     sensitivity = {

@@ -38,8 +38,8 @@ PIN_NAME = re.compile(r"\bname=(\w+)")
 ABSOLUTE_PATH = re.compile(r"(?:^|[\s='\"])(/[\w.+-]+(?:/[\w.+-]+)+)", re.MULTILINE)
 
 
-def render(sizing_path, out_dir, root):
-    """Write the schematic, symbol, netlist and testbenches of one sizing file into out_dir."""
+def render(sizing_path, out_dir, root, benches=True):
+    """Write the schematic, symbol, netlist and, unless benches is false, the testbenches of one sizing file into out_dir."""
     root = Path(root).resolve()
     out_dir = Path(out_dir).resolve()
     sizing_path = Path(sizing_path)
@@ -58,10 +58,12 @@ def render(sizing_path, out_dir, root):
     (out_dir / f"{cell}.sym").write_text(cell_symbol(cell, cell_note))
 
     # Draw one testbench for each deck body
-    benches = out_dir / "benches"
-    benches.mkdir(exist_ok=True)
     titles = {}
-    for deck in sorted(BENCH_FOLDER.glob("*.spice")):
+    decks = sorted(BENCH_FOLDER.glob("*.spice")) if benches else []
+    benches = out_dir / "benches"
+    if decks:
+        benches.mkdir(exist_ok=True)
+    for deck in decks:
         title, body = split_deck(deck)
         body = kit_lines(body, kit, deck)
         titles[deck.stem] = title

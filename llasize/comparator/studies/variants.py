@@ -114,7 +114,7 @@ def folder_of(study_path, name):
 
 
 def write_variants(root, study_path, names=None, log=print):
-    """Write each variant's sizing file and render its views beside it."""
+    """Write each variant's sizing file and render its cell views beside it. The benches are the design's own."""
     root = Path(root).resolve()
     study = read_study(study_path)
     base = read_sizing(root / study["base"])
@@ -129,7 +129,7 @@ def write_variants(root, study_path, names=None, log=print):
         path.write_text(sizing_text(variant_sizing(base, entry), source))
         read_sizing(path)
         log(f"variants: rendering {entry['name']}")
-        render(path, folder, root)
+        render(path, folder, root, benches=False)
         written.append(entry["name"])
     return written
 

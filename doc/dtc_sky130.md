@@ -116,13 +116,13 @@ The bench uses reltol 1e-5 with KLU and a largest step of 500 ps, the cheapest s
 
 ### Figures
 
-`signoff run signoff/dtc_sky130.toml` at commit 4637be7 measured the offset on the extracted netlist at tt, over 40 mismatch samples (seeds 1 to 40). `signoff sim signoff/dtc_sky130.toml offset --schematic` at the same commit gave the schematic column. The own rows `offset_sigma_vdd_half` and `offset_sigma_vdd` hold the ends of the input range to the same 3 mV.
+`signoff run signoff/dtc_sky130.toml` at commit 4637be7 measured the offset on the extracted netlist at tt, over 40 mismatch samples (seeds 1 to 40). `signoff sim signoff/dtc_sky130.toml offset --schematic` at the same commit gave the schematic column, and `python3 -m llasize.comparator.first_order --corner tt --offset --vcm VCM` at commit 759e50f the first-order column. The own rows `offset_sigma_vdd_half` and `offset_sigma_vdd` hold the ends of the input range to the same 3 mV.
 
 | Row | vcm (V) | Sigma, extracted (mV) | Sigma, schematic (mV) | Mean, extracted (mV) | First order (mV) | Limit (mV) |
 |---|---|---|---|---|---|---|
-| offset_sigma | 1.35 | 4.78 | 4.51 | 1.11 | 6.33 | 3 |
-| offset_sigma_vdd_half | 0.9 | 4.54 | 4.25 | 1.02 | 5.37 | 3 |
-| offset_sigma_vdd | 1.8 | 6.02 | 5.44 | 1.20 | 6.72 | 3 |
+| offset_sigma | 1.35 | 4.78 | 4.51 | 1.11 | 4.98 | 3 |
+| offset_sigma_vdd_half | 0.9 | 4.54 | 4.25 | 1.02 | 4.37 | 3 |
+| offset_sigma_vdd | 1.8 | 6.02 | 5.44 | 1.20 | 5.27 | 3 |
 
 All three rows miss the limit by a factor of 1.5 to 2, and the offset is largest at VDD. `python3 -m llasize.comparator.offset_report build/signoff/dtc_sky130/spec/offset --png doc/dtc_sky130_offset.png` wrote the sigma, mean and extremes and the histogram of the 40 offsets at vcm 1.35 V.
 
@@ -146,28 +146,37 @@ A cycle decides by the sign of v(outp) − v(outn) at the read when the differen
 
 ### Split by matched pair
 
-The split puts a known threshold shift on the first device of one pair at a time, with nominal models, and searches the offset on the schematic with a finer copy of the bench (ten bisections, 0.02 mV steps). The offset per volt of shift is the pair's sensitivity. Each term is that sensitivity times the sigma of the pair's drain current difference, referred to the gate, at the bias that the pair has when its term acts, from 40 mismatch samples of the pair (seed 1). The five searches have no sampling spread. `python3 -m llasize.comparator.split` and `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 4637be7 gave, at vcm 1.35 V:
+The split puts a known threshold shift on the first device of one pair at a time, with nominal models, and searches the offset on the schematic with a finer copy of the bench (ten bisections, 0.02 mV steps). The offset per volt of shift is the pair's sensitivity. Each term is that sensitivity times the sigma of the pair's drain current difference, referred to the gate, at the bias that the pair has when its term acts, from 40 mismatch samples of the pair (seed 1). The five searches have no sampling spread. `python3 -m llasize.comparator.split` at commit 4637be7 and `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 759e50f gave, at vcm 1.35 V:
 
 | Pair | Shift (mV) | Sensitivity, shift search | Sensitivity, first order | Pair sigma (mV) | Term, shift search (mV) | Term, first order (mV) |
 |---|---|---|---|---|---|---|
 | M1/M2, input pair | 5 | +1.000 | +1 | 2.11 | 2.11 | 2.11 |
-| M3/M4, Di reset | 50 | −0.0024 | −0.0135 | 28.8 | 0.07 | 0.39 |
-| M5/M6, latch PMOS | 20 | +0.305 | +0.390 | 8.62 | 2.63 | 3.36 |
-| M7/M8, latch NMOS | 50 | −0.0020 | −2.4e-7 | 25.4 | 0.05 | 0.00 |
-| M9/M10, latch input | 50 | −0.107 | −0.159 | 30.8 | 3.28 | 4.91 |
-| All, root sum of squares | | | | | 4.71 | 6.33 |
+| M3/M4, Di reset | 50 | −0.0024 | −0.0067 | 28.8 | 0.07 | 0.19 |
+| M5/M6, latch PMOS | 20 | +0.305 | +0.295 | 8.62 | 2.63 | 2.54 |
+| M7/M8, latch NMOS | 50 | −0.0020 | −1.8e-7 | 25.4 | 0.05 | 0.00 |
+| M9/M10, latch input | 50 | −0.107 | −0.121 | 30.8 | 3.28 | 3.71 |
+| All, root sum of squares | | | | | 4.71 | 4.98 |
 
-The shift search's sum (4.71 mV) lies near the 40-sample schematic figure (4.51 mV). The latch side sets the offset. M9/M10 and M5/M6 together give 4.2 mV, against 2.1 mV from the input pair, so the preamp gain when the latch fires is the lever. At vcm 0.9 V the shift search gives sensitivities of −0.101 for M9 and +0.270 for M5, and at 1.8 V −0.132 and +0.372.
+The shift search's sum (4.71 mV) lies near the 40-sample schematic figure (4.51 mV). The latch side sets the offset. M9/M10 and M5/M6 together give 4.2 mV, against 2.1 mV from the input pair, so the preamp gain when the latch fires is the lever.
 
 The first-order model refers each pair to the input as follows.
 
 - The input pair has a sensitivity of 1. Its sigma is taken with drains at vdd and the source at the tail voltage of the start of evaluation.
-- The latch fires where the balanced latch, swept against a common Di voltage in a DC run, first has a cross-coupled transconductance gm5 + gm7 above the conductance gds5 + gds7 + gds9 on each latch node. At tt this is at Di = 1.45 V. The preamp gain there is (gm/ID) of the pair times the fall of Di from its peak after the reset kick, 6.3 at vcm 1.35 V.
+- The latch fires where the balanced latch, swept against a common Di voltage in a DC run, first has a cross-coupled transconductance gm5 + gm7 above the conductance gds5 + gds7 + gds9 on each latch node. At tt this is at Di = 1.45 V, and gm5/gm9 and gm7/gm9 are taken there.
+- The latch takes over from M9 and M10 further down, where the same loop gain reaches 2 (Di = 1.32 V at tt), because from there the latch grows as fast as its node would decay on its own load. The factor of 2 was chosen from the shift searches of the committed sizing at the three vcm in the table below, so those searches do not test it. The variant study of the section on design variants compares the model with sizings and topologies that it was not chosen on.
+- The preamp gain at the takeover comes from a quasi-static integration from the clock edge. Each Di node falls at the pair's current over its capacitance, the tail node moves with twice the pair current less the current of the tail network, and the gain grows by gm over the Di capacitance and decays by the pair's gds times the gain, so the Di difference shrinks once the pair enters triode. The pair's current, gm and gds come from a DC sweep of one input device over its drain and tail voltage at the row's vcm, and the tail network's current from a DC sweep of the tail node. The tail network is every device that the tail reaches through drains and sources, with the devices that drive their gates, and the clock at its evaluation level, so a switched tail, a biased current tail and a tail capacitor are each modelled from their own devices. The tail node starts where the pair holds it during reset (0.1 µA with its drain at vdd), sharing charge with the reset voltages of the network's other nodes. A tail capacitor behind a switch is lumped onto the tail node, so the switch's own resistance is left out.
 - M9/M10 compare Di directly, so their sensitivity is −1/gain. The latch PMOS and NMOS are scaled by gm5/gm9 and gm7/gm9 at the firing point.
-- The Di reset devices shift the start of integration by their threshold difference over the clock slope (20 ps edge).
+- The Di reset devices shift the start of integration by their threshold difference over the clock slope (20 ps edge), at the pair's mean current over the integration.
 - The latch-side sigmas are taken at the firing bias, where M9 is in triode.
+- A latch whose loop gain is already above one with Di at vdd is reported as not held in reset by M9 and M10, since it would fire with no input.
 
-The model's gain is low by a factor of 1.3 to 1.5 against the shift search, so its M9/M10 and M5/M6 terms are high by that factor. `tests/test_offset.py` holds each term to its shift search within a factor of 1.6, with the same sign, so a factor of 2 fails. The terms of M3/M4 (six times high) and M7/M8 (far too low) miss, and both stay in as listed misses in `tests/misses.md`. Both terms are below 0.1 mV in the shift search.
+| vcm (V) | Gain, first order | Gain from the M9 shift search (1/sensitivity) | Gain from the offset probe at main 8c71ed8 | M5/M6, first order / shift search / probe | M9/M10, first order / shift search / probe |
+|---|---|---|---|---|---|
+| 0.9 | 9.76 | 9.9 | | 0.251 / 0.270 / | −0.102 / −0.101 / |
+| 1.35 | 8.30 | 9.4 | 8.5 | 0.295 / 0.305 / 0.331 | −0.121 / −0.107 / 0.118 |
+| 1.8 | 7.77 | 7.6 | 7.2 | 0.315 / 0.372 / 0.386 | −0.129 / −0.132 / 0.139 |
+
+The probe's sensitivities were taken on the schematic with the extracted wiring added as capacitors. Given the same wiring on Di and the tail, the model gives 0.83 to 1.03 times the probe's figures (`pytest tests/test_offset.py -k latch_sensitivity -s` at commit 759e50f). `tests/test_offset.py` holds the M5/M6 and M9/M10 sensitivities at vcm 1.35 V and 1.8 V to the shift search and to the probe within a factor of 1.3, and every term at 1.35 V to its shift search within a factor of 1.6, with the same sign, so a factor of 2 fails. The terms of M3/M4 (2.8 times high) and M7/M8 (far too low) miss, and both stay in as listed misses in `tests/misses.md`. Both terms are below 0.1 mV in the shift search.
 
 ### Cost
 

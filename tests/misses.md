@@ -5,8 +5,8 @@ These test cases fail and stay in. They are marked `xfail` so that they are run 
 | Test | What it shows | Last result |
 |---|---|---|
 | `tests/test_benches.py::test_decision_time_against_hand_calculation` | The first-order decision time of `llasize/comparator/first_order.py` is compared with the `decision` bench at tt, and must agree within 0.75 to 1.33. The hand figure is too low, because it leaves out the time the tail node takes to fall at the start of evaluation, treats Di as falling at the full tail current, and takes the latch gm at mid-rail with its tail at vdd. | simulated 0.408 ns, hand 0.282 ns, ratio 1.45 (commit 84da9e6) |
-| `tests/test_offset.py::test_offset_term_against_its_shift_search[M3/M4]` | The first-order offset term of the Di reset devices takes their threshold difference as a shift of the moment they let go of Di, times the pair current over the Di capacitance. The shift search of the schematic gives a sensitivity about six times smaller. The model leaves out how far the tail current has risen while the clock edge turns the reset devices off, and the cause was not traced further. The term is 0.4 mV in the first-order model and 0.07 mV in the shift search. | first order -0.0135, shift search -0.0023 (`python3 -m llasize.comparator.split` and `python3 -m llasize.comparator.first_order --corner tt --offset`, commit 4637be7) |
-| `tests/test_offset.py::test_offset_term_against_its_shift_search[M7/M8]` | The first-order term of the latch NMOS takes its transconductance at the balanced firing point, where M7 and M8 are still off, so the term is about 1e-4 of the shift search. The latch NMOS act only after the latch nodes have split, later than the first-order model looks. The term is 0.05 mV in the shift search. | first order -2.4e-07, shift search -0.0019 (`python3 -m llasize.comparator.split` and `python3 -m llasize.comparator.first_order --corner tt --offset`, commit 4637be7) |
+| `tests/test_offset.py::test_offset_term_against_its_shift_search[M3/M4]` | The first-order offset term of the Di reset devices takes their threshold difference as a shift of the moment they let go of Di, times the pair's mean current over the integration over the Di capacitance. The shift search of the schematic gives a sensitivity about 2.8 times smaller. The model leaves out how far the tail current has risen while the clock edge turns the reset devices off, and the cause was not traced further. The term is 0.19 mV in the first-order model and 0.07 mV in the shift search. | first order -0.0067, shift search -0.0023 (`python3 -m llasize.comparator.split` at commit 4637be7, `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 759e50f) |
+| `tests/test_offset.py::test_offset_term_against_its_shift_search[M7/M8]` | The first-order term of the latch NMOS takes its transconductance at the balanced firing point, where M7 and M8 are still off, so the term is about 1e-4 of the shift search. The latch NMOS act only after the latch nodes have split, later than the first-order model looks. The term is 0.05 mV in the shift search. | first order -1.8e-07, shift search -0.0019 (`python3 -m llasize.comparator.split` at commit 4637be7, `python3 -m llasize.comparator.first_order --corner tt --offset` at commit 759e50f) |
 | `tests/test_noise.py::test_first_order_noise_against_the_bench[gain-ss_cold]` | The first-order preamp gain is (gm/ID) of the pair at the start of evaluation times the fall of Di from its kicked peak to mid-rail. At ss_cold the pair starts in weak inversion with its tail device in triode, and the gain that the noise bench measures (a charge on Di+ at the clock edge against the input that cancels it) is 1.56 times lower. The cause was not traced further. | first order 19.59, bench 12.59, ratio 1.556 (schematic, `pytest tests/test_noise.py -k first_order -s`, commit 93809b4) |
 | `tests/test_noise.py::test_first_order_noise_against_the_bench[reset-ss_cold]` | The Di reset term follows from the gain above, so it is low by the same factor. | first order 38.8 uV, bench 61.0 uV, ratio 0.637 (commit 93809b4) |
 | `tests/test_noise.py::test_first_order_noise_against_the_bench[latch-tt]` and `[latch-ss_cold]` | The first-order latch term divides the latch kT/C by the preamp gain. The bench puts the charge on lp at the moment it moves the decision most, when M9 and M10 still conduct and drain part of it, so the latch node's own gain is 2.1 times (tt) and 3.2 times (ss_cold) the preamp gain. The first-order term is therefore high, on the safe side. | tt: first order 63.6 uV, bench 41.9 uV, ratio 1.519; ss_cold: 44.4 uV against 21.3 uV, ratio 2.088 (commit 93809b4) |
