@@ -185,3 +185,39 @@ def test_latch_that_its_input_devices_cannot_hold_fails(root, tmp_path):
     with pytest.raises(LlasizeError, match="do not hold the latch in reset") as caught:
         latch_fire(load_kit("sky130"), corner, devices, tmp_path)
     print(caught.value)
+
+
+def test_switched_node_shares_the_pair_charge_with_the_tail():
+    from llasize.comparator.first_order import integrated_gain
+
+    # A 1 mS switch joins the tail (10 fF) to a 100 fF node, and the pair's 20 uA ends on the two of them
+    tables = uniform_tables(10e-6, 200e-6, 0.0)
+    step, count = 0.02, round(2.0 / 0.02) + 1
+    tables |= {"network_step": step, "count_n": count, "switched": "ct",
+               "tail": [[i * step, j * step, 1e-3 * (i - j) * step, -1e-3 * (i - j) * step] for j in range(count) for i in range(count)]}
+    final = {}
+    gain, time = integrated_gain(tables, 10e-15, 10e-15, 1.8, 0.5, 1.3, c_switched=100e-15, switched_start=0.0, final=final)
+    charge = 10e-15 * final["tail"] + 100e-15 * final["switched"]
+    print(f"gain {gain:.3f}, time {time * 1e12:.1f} ps, tail {final['tail']:.4f} V, switched {final['switched']:.4f} V")
+    assert gain == pytest.approx(10.0, rel=0.01)
+    assert charge == pytest.approx(10e-15 * 0.5 + 20e-6 * time, rel=0.01)
+    assert final["tail"] - final["switched"] == pytest.approx(20e-6 / 1e-3 * 100 / 110, rel=0.05)
+
+
+def test_switched_node_of_each_preamp_form(root):
+    from llasize.comparator.first_order import switched_node, tail_network
+    from llasize.comparator.studies.variants import read_study, variant_sizing
+    from llasize.sizing import read_sizing
+
+    study = read_study(root / "designs/dtc_sky130/variants/study.toml")
+    base = read_sizing(root / study["base"])
+    expected = {"committed": None, "bias_tail": "tsw", "cap_tail": "ct", "cap_tail41": "ct"}
+    for entry in study["variant"]:
+        if entry["name"] in expected:
+            devices = {device["name"]: device for device in variant_sizing(base, entry)["device"]}
+            found = switched_node(devices, tail_network(devices)[0])
+            print(f"{entry['name']}: {found}")
+            assert found == expected[entry["name"]]
+    devices = {"Ma": {"d": "tail", "g": "clk", "s": "x", "b": "vss"}, "Mb": {"d": "tail", "g": "clk", "s": "y", "b": "vss"}}
+    with pytest.raises(LlasizeError, match="the model takes one"):
+        switched_node(devices, ["Ma", "Mb"])

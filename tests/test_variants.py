@@ -155,3 +155,26 @@ def test_committed_variant_views_equal_the_ones_written_again(root, tmp_path):
                 print(f"{name}: {path.relative_to(committed)}")
                 assert other.is_file() and filecmp.cmp(path, other, shallow=False), f"{path} differs from the one written again"
         assert (committed / "sizing.toml").read_text().splitlines()[1:] == (written / "sizing.toml").read_text().splitlines()[1:]
+
+
+CHOSEN = "cap_tail41"
+
+
+def test_offset_solver_of_the_chosen_variant_against_a_tighter_run(root, tmp_path):
+    from llasize.comparator.bench import bench_deck
+    from llasize.spice import run_deck
+
+    # Run the chosen variant's wiring estimate at vcm = VDD, where its offset is largest
+    study = variants.read_study(root / STUDY)
+    entry = next(entry for entry in study["variant"] if entry["name"] == CHOSEN)
+    text = (root / "designs/dtc_sky130/variants" / CHOSEN / "dtc.spice").read_text()
+    netlist = tmp_path / "estimate.spice"
+    netlist.write_text(variants.estimate_netlist(text, variants.wiring_of(study, entry, text)))
+    results = {}
+    for label, settings, options in (("chosen", None, ".options reltol=1e-5 klu"), ("tight", {"max_step": "5p"}, ".options reltol=1e-6 klu")):
+        deck, kit = bench_deck(root, "dtc_sky130", "offset", netlist=netlist, params={"vcm": 1.8}, settings=settings, seed=3)
+        assert deck.count(".options reltol=1e-5 klu") == 1, "the bench no longer has the solver options of this comparison"
+        deck = deck.replace(".options reltol=1e-5 klu", options)
+        results[label] = run_deck(deck, tmp_path / label, kit, expect=["vos_mv"], name="offset")["vos_mv"]
+        print(f"{CHOSEN} {label}: vos_mv = {results[label]:.4f} at vcm 1.8 V, sample seed 3")
+    assert abs(results["chosen"] - results["tight"]) < 0.1

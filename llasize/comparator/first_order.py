@@ -303,23 +303,48 @@ def read_table(path, columns):
     return rows
 
 
-def preamp_tables(kit, corner, devices, vcm, run_dir, step=0.01):
-    """Pair current and gm against drain and tail voltage, the tail network's current against the tail voltage,
-    and the tail network's reset voltages."""
+def switched_node(devices, chosen):
+    """The network net that a device channel joins to the tail (the far side of a tail switch), or None."""
+    far = set()
+    for name in chosen:
+        device = devices[name]
+        ends = {device["d"], device["s"]}
+        if "tail" in ends and len(ends) == 2:
+            far |= ends - {"tail", "vss", "vdd"}
+    if len(far) > 1:
+        raise LlasizeError(f"first order: the tail reaches {', '.join(sorted(far))} through device channels, and the model takes one")
+    return far.pop() if far else None
+
+
+def preamp_tables(kit, corner, devices, vcm, run_dir, step=0.01, network_step=0.02):
+    """Pair current and gm against drain and tail voltage, the tail network's current against the tail voltage
+    (and the switched node's, where a switch joins the tail to it), and the tail network's reset voltages."""
     vdd = corner.vdd
     run_dir = Path(run_dir)
     chosen, nets = tail_network(devices)
+    switched = switched_node(devices, chosen)
     top = vdd + 0.2
     lines = ["Preamp tables", corner_models(kit, corner).rstrip(), f"vvdd vdd 0 {vdd:g}", f"vd d 0 {vdd:g}", f"vs s 0 0",
              f"vg g 0 {vcm:g}", f"vt tail 0 0"]
+    if switched:
+        lines.append(f"vi {switched} 0 0")
     lines.append(instance(kit, "pair", devices["M1"], "d", "g", "s", "0"))
     lines += network_lines(kit, devices, chosen, "evaluation")
     pair_id, pair_gm, pair_gds = (probe(kit, "pair", devices["M1"], quantity) for quantity in ("id", "gm", "gds"))
-    lines += [".control", f"save v(s) v(d) v(tail) i(vt) {pair_id} {pair_gm} {pair_gds}", f"dc vs 0 {vcm:g} {step:g} vd 0 {top:g} {step:g}", f"wrdata pair.txt v(s) v(d) {pair_id} {pair_gm} {pair_gds}",
-              f"dc vt 0 {top:g} {step:g}", "let itail = 0 - i(vt)", "wrdata tail.txt v(tail) itail", ".endc", ".end"]
+    lines += [".control", f"save v(s) v(d) {pair_id} {pair_gm} {pair_gds}", f"dc vs 0 {vcm:g} {step:g} vd 0 {top:g} {step:g}",
+              f"wrdata pair.txt v(s) v(d) {pair_id} {pair_gm} {pair_gds}"]
+    if switched:
+        lines += [f"save v(tail) v({switched}) i(vt) i(vi)", f"dc vt 0 {top:g} {network_step:g} vi 0 {top:g} {network_step:g}",
+                  "let itail = 0 - i(vt)", "let iswitched = 0 - i(vi)", f"wrdata tail.txt v(tail) v({switched}) itail iswitched"]
+    else:
+        lines += ["save v(tail) i(vt)", f"dc vt 0 {top:g} {step:g}", "let itail = 0 - i(vt)", "wrdata tail.txt v(tail) itail"]
+    lines += [".endc", ".end"]
     run_deck("\n".join(lines) + "\n", run_dir, kit, name="tables")
     pair = read_table(run_dir / "pair.txt", 5)
-    tail = read_table(run_dir / "tail.txt", 2)
+    tail = read_table(run_dir / "tail.txt", 4 if switched else 2)
+    count_n = round(top / network_step) + 1
+    if switched and (len(tail) != count_n * count_n or abs(tail[1][0] - network_step) > network_step / 100):
+        raise LlasizeError(f"first order: the tail network table of {run_dir} is not a {count_n} by {count_n} sweep")
 
     # Check the sweep order, the tail voltage running fastest
     count_s, count_d = round(vcm / step) + 1, round(top / step) + 1
@@ -336,7 +361,7 @@ def preamp_tables(kit, corner, devices, vcm, run_dir, step=0.01):
         reset = run_deck("\n".join(lines) + "\n", run_dir, kit, expect=[f"reset_{net}" for net in inner], name="reset")
         reset = {net: reset[f"reset_{net}"] for net in inner}
     return {"pair": pair, "tail": tail, "step": step, "count_s": count_s, "count_d": count_d, "vcm": vcm,
-            "chosen": chosen, "nets": nets, "reset": reset}
+            "chosen": chosen, "nets": nets, "reset": reset, "switched": switched, "network_step": network_step, "count_n": count_n}
 
 
 def grid_value(tables, vs, vd, column):
@@ -352,6 +377,19 @@ def grid_value(tables, vs, vd, column):
             + (1 - fi) * fj * at(i0, j0 + 1) + fi * fj * at(i0 + 1, j0 + 1))
 
 
+def network_currents(tables, vt, vi):
+    """Currents that the tail network draws from the tail and from the switched node, bilinear in both voltages."""
+    rows, count, step = tables["tail"], tables["count_n"], tables["network_step"]
+    i = min(max(vt / step, 0.0), count - 1.000001)
+    j = min(max(vi / step, 0.0), count - 1.000001)
+    i0, j0 = int(i), int(j)
+    fi, fj = i - i0, j - j0
+    at = lambda a, b, column: rows[b * count + a][column]
+    value = lambda column: ((1 - fi) * (1 - fj) * at(i0, j0, column) + fi * (1 - fj) * at(i0 + 1, j0, column)
+                            + (1 - fi) * fj * at(i0, j0 + 1, column) + fi * fj * at(i0 + 1, j0 + 1, column))
+    return value(2), value(3)
+
+
 def tail_current(tables, vt):
     rows = tables["tail"]
     step = rows[1][0] - rows[0][0]
@@ -360,14 +398,16 @@ def tail_current(tables, vt):
     return rows[k0][1] + (k - k0) * (rows[k0 + 1][1] - rows[k0][1])
 
 
-def integrated_gain(tables, c_di, c_tail, di_start, tail_start, di_fire):
+def integrated_gain(tables, c_di, c_tail, di_start, tail_start, di_fire, c_switched=None, switched_start=None, final=None):
     """Preamp gain when Di has fallen to the latch's firing point, from a quasi-static integration.
 
     Each Di node falls at the pair's current over its capacitance, the tail node moves with twice the pair
     current less the tail network's, and the gain grows by gm over the Di capacitance and decays through the
-    pair's output conductance, which takes the Di difference away once the pair enters triode.
+    pair's output conductance, which takes the Di difference away once the pair enters triode. Where a switch
+    joins the tail to a node of its own (a tail capacitor, a current source), that node is a second state.
+    final, when given, receives the voltages at the end.
     """
-    di, tail, gain, time = di_start, tail_start, 0.0, 0.0
+    di, tail, gain, time, switched = di_start, tail_start, 0.0, 0.0, switched_start
     while di > di_fire:
         if time > INTEGRATION_LIMIT_S:
             return None, None
@@ -375,9 +415,16 @@ def integrated_gain(tables, c_di, c_tail, di_start, tail_start, di_fire):
         gm = max(grid_value(tables, tail, di, 3), 0.0)
         gds = max(grid_value(tables, tail, di, 4), 0.0)
         di -= current * INTEGRATION_STEP_S / c_di
-        tail += (2 * current - tail_current(tables, tail)) * INTEGRATION_STEP_S / c_tail
+        if c_switched is None:
+            tail += (2 * current - tail_current(tables, tail)) * INTEGRATION_STEP_S / c_tail
+        else:
+            from_tail, from_switched = network_currents(tables, tail, switched)
+            tail += (2 * current - from_tail) * INTEGRATION_STEP_S / c_tail
+            switched -= from_switched * INTEGRATION_STEP_S / c_switched
         gain += (gm - gds * gain) * INTEGRATION_STEP_S / c_di
         time += INTEGRATION_STEP_S
+    if final is not None:
+        final.update({"di": di, "tail": tail, "switched": switched})
     return gain, time
 
 
@@ -447,19 +494,23 @@ def current_mismatch(kit, corner, first, second, bias, run_dir, samples=40, seed
 
 
 def tail_start(tables, devices, values, vdd, wiring):
-    """Tail voltage at the clock edge and the capacitance of the tail network, with its wiring.
+    """Voltages at the clock edge and capacitances, with their wiring, of the tail and of the switched node.
 
     During reset the pair holds the tail node where its current with the drain at vdd falls to PAIR_CUTOFF_A,
-    and the network's inner nodes sit at their reset voltages. The clock edge joins them, so they share charge.
+    and the network's inner nodes sit at their reset voltages. Without a switched node the clock edge joins them,
+    so they share charge on one lumped node.
     """
     held = 0.0
     for k in range(tables["count_s"]):
         if grid_value(tables, k * tables["step"], vdd, 2) > PAIR_CUTOFF_A:
             held = k * tables["step"]
     capacitance = {net: node_capacitance(net, devices, values, 0.0) + wiring.get(net, 0.0) * 1e-15 for net in tables["nets"]}
+    switched = tables["switched"]
+    if switched:
+        return {"tail": held, switched: tables["reset"][switched]}, {"tail": capacitance["tail"], switched: capacitance[switched]}
     total = sum(capacitance.values())
     charge = capacitance["tail"] * held + sum(capacitance[net] * level for net, level in tables["reset"].items())
-    return charge / total, total
+    return {"tail": charge / total}, {"tail": total}
 
 
 def preamp_gain_at_fire(kit, corner, devices, result, fire, run_root, wiring=None):
@@ -468,17 +519,22 @@ def preamp_gain_at_fire(kit, corner, devices, result, fire, run_root, wiring=Non
     vdd = corner.vdd
     tables = preamp_tables(kit, corner, devices, corner.params["vcm"], Path(run_root) / "tables")
     c_di = result.terms["capacitance_ff"]["dip"] * 1e-15 + wiring.get("dip", 0.0) * 1e-15
-    start, c_tail = tail_start(tables, devices, result.operating, vdd, wiring)
+    starts, capacitances = tail_start(tables, devices, result.operating, vdd, wiring)
+    switched = tables["switched"]
     di_start = vdd + result.terms["preamp"]["reset kick on Di V"]
-    gain, time = integrated_gain(tables, c_di, c_tail, di_start, start, fire["di_takeover"])
+    gain, time = integrated_gain(tables, c_di, capacitances["tail"], di_start, starts["tail"], fire["di_takeover"],
+                                 capacitances.get(switched), starts.get(switched))
     if gain is None:
         raise LlasizeError(f"first order: Di does not fall to the latch's takeover point {fire['di_takeover']:.3f} V within "
                            f"{INTEGRATION_LIMIT_S * 1e9:g} ns at {corner.name}, vcm {corner.params['vcm']:g} V")
     if gain <= 0:
         raise LlasizeError(f"first order: the preamp gain when the latch fires is {gain:.3g} at {corner.name}")
     pair_current = c_di * (di_start - fire["di_takeover"]) / time
-    return gain, time, {"tail start V": start, "tail network fF": c_tail * 1e15, "Di fF": c_di * 1e15,
-                        "mean pair current uA": pair_current * 1e6, "tail network": " ".join(tables["chosen"])}
+    state = {"tail start V": starts["tail"], "tail fF": capacitances["tail"] * 1e15, "Di fF": c_di * 1e15,
+             "mean pair current uA": pair_current * 1e6, "tail network": " ".join(tables["chosen"])}
+    if switched:
+        state |= {"switched node": switched, f"{switched} start V": starts[switched], f"{switched} fF": capacitances[switched] * 1e15}
+    return gain, time, state
 
 
 def offset_terms(kit, corner, devices, result, run_root, wiring=None):

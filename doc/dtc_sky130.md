@@ -164,7 +164,7 @@ The first-order model refers each pair to the input as follows.
 - The input pair has a sensitivity of 1. Its sigma is taken with drains at vdd and the source at the tail voltage of the start of evaluation.
 - The latch fires where the balanced latch, swept against a common Di voltage in a DC run, first has a cross-coupled transconductance gm5 + gm7 above the conductance gds5 + gds7 + gds9 on each latch node. At tt this is at Di = 1.45 V, and gm5/gm9 and gm7/gm9 are taken there.
 - The latch takes over from M9 and M10 further down, where the same loop gain reaches 2 (Di = 1.32 V at tt), because from there the latch grows as fast as its node would decay on its own load. The factor of 2 was chosen from the shift searches of the committed sizing at the three vcm in the table below, so those searches do not test it. The variant study of the section on design variants compares the model with sizings and topologies that it was not chosen on.
-- The preamp gain at the takeover comes from a quasi-static integration from the clock edge. Each Di node falls at the pair's current over its capacitance, the tail node moves with twice the pair current less the current of the tail network, and the gain grows by gm over the Di capacitance and decays by the pair's gds times the gain, so the Di difference shrinks once the pair enters triode. The pair's current, gm and gds come from a DC sweep of one input device over its drain and tail voltage at the row's vcm, and the tail network's current from a DC sweep of the tail node. The tail network is every device that the tail reaches through drains and sources, with the devices that drive their gates, and the clock at its evaluation level, so a switched tail, a biased current tail and a tail capacitor are each modelled from their own devices. The tail node starts where the pair holds it during reset (0.1 µA with its drain at vdd), sharing charge with the reset voltages of the network's other nodes. A tail capacitor behind a switch is lumped onto the tail node, so the switch's own resistance is left out.
+- The preamp gain at the takeover comes from a quasi-static integration from the clock edge. Each Di node falls at the pair's current over its capacitance, the tail node moves with twice the pair current less the current of the tail network, and the gain grows by gm over the Di capacitance and decays by the pair's gds times the gain, so the Di difference shrinks once the pair enters triode. The pair's current, gm and gds come from a DC sweep of one input device over its drain and tail voltage at the row's vcm, and the tail network's current from a DC sweep of the tail node. The tail network is every device that the tail reaches through drains and sources, with the devices that drive their gates, and the clock at its evaluation level, so a switched tail, a biased current tail and a tail capacitor are each modelled from their own devices. Where one device channel joins the tail to a node of its own (the switch of a tail capacitor or of a current source), that node is a second state, with the network's currents from a DC sweep over both voltages. The tail node starts where the pair holds it during reset (0.1 µA with its drain at vdd), and the switched node at its reset voltage. A network without such a node is lumped onto the tail node, sharing charge with the reset voltages of its other nodes.
 - M9/M10 compare Di directly, so their sensitivity is −1/gain. The latch PMOS and NMOS are scaled by gm5/gm9 and gm7/gm9 at the firing point.
 - The Di reset devices shift the start of integration by their threshold difference over the clock slope (20 ps edge), at the pair's mean current over the integration.
 - The latch-side sigmas are taken at the firing bias, where M9 is in triode.
