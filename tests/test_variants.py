@@ -178,3 +178,29 @@ def test_offset_solver_of_the_chosen_variant_against_a_tighter_run(root, tmp_pat
         results[label] = run_deck(deck, tmp_path / label, kit, expect=["vos_mv"], name="offset")["vos_mv"]
         print(f"{CHOSEN} {label}: vos_mv = {results[label]:.4f} at vcm 1.8 V, sample seed 3")
     assert abs(results["chosen"] - results["tight"]) < 0.1
+
+
+def test_record_names_the_change_and_the_failed_rows(tmp_path):
+    study = {"variant": [{"name": "v", "about": "M9 at W 2", "aim": "M9/M10 term", "expected": "3 mV"}]}
+    results = {("decision", "tt"): {"error": "wrong decision"}, ("supply", "tt"): 40.0, ("offset", 1.8, 1): 1.0, ("offset", 1.8, 2): 3.0}
+    summary = variants.summarise({"decision_factor": {"tt": 1.1}}, "v", {("v",) + key: value for key, value in results.items()}, ["tt"], [1.8], [1, 2])
+    table = variants.record(study, {"v": summary}, ["tt"], [1.8])
+    print(table)
+    assert "| v | M9 at W 2 | M9/M10 term | 3 mV | 1.41 | failed | 40.0 |" in table
+
+
+def test_results_file_reads_back_and_a_garbled_one_fails(tmp_path):
+    import json
+
+    summary = summary_of({("decision", "tt"): [0.5, 0.6], ("supply", "tt"): 40.0, ("offset", 1.8, 1): 1.0, ("offset", 1.8, 2): -1.0, ("offset", 1.8, 3): 0.0})
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps({"seeds": [1, 2, 3], "variants": {"v": summary | {"area_um2": 1.0}}}, default=str))
+    seeds, vcms, corners, summaries = variants.read_results(path)
+    print(seeds, vcms, corners)
+    assert (seeds, vcms, corners) == ([1, 2, 3], [1.8], ["tt"])
+    assert summaries["v"]["offset"][1.8]["sigma_mv"] == pytest.approx(1.0)
+    for text in ("{", '{"seeds": [1]}', '{"seeds": [1], "variants": {}}'):
+        path.write_text(text)
+        with pytest.raises(LlasizeError, match="not a results file") as caught:
+            variants.read_results(path)
+        print(caught.value)

@@ -346,6 +346,40 @@ def report(study, summaries, areas, corners, vcms, seeds):
     return "\n".join(lines)
 
 
+def record(study, summaries, corners, vcms):
+    """One row per variant: its change, the term it aimed at, what was expected, and the measured rows."""
+    entries = {entry["name"]: entry for entry in study["variant"]}
+    head = ["Variant", "Change", "Aimed at", "Expected"] + [f"Offset {vcm:g} V (mV)" for vcm in vcms]
+    head += ["Decision, corrected, " + " / ".join(corners) + " (ns)", "Current, " + " / ".join(corners) + " (uA)"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for name, summary in summaries.items():
+        entry = entries.get(name, {})
+        cells = [name, entry.get("about", "not written"), entry.get("aim", "not written"), entry.get("expected", "not written")]
+        for vcm in vcms:
+            value = summary["offset"].get(vcm)
+            cells.append("failed" if value is None else f"{value['sigma_mv']:.2f}")
+        decisions = [summary["decision_corrected_ns"].get(corner) if summary["decision_ns"].get(corner) is not None else None for corner in corners]
+        cells.append(" / ".join("failed" if value is None else f"{value:.3f}" for value in decisions))
+        cells.append(" / ".join(number(summary["supply_ua"].get(corner), 1) for corner in corners))
+        lines.append("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
+    return "\n".join(lines)
+
+
+def read_results(path):
+    """Seeds, vcm, corners and summaries of a run written with --out."""
+    try:
+        data = json.loads(Path(path).read_text())
+        summaries = {}
+        for name, summary in data["variants"].items():
+            summary["offset"] = {float(vcm): value for vcm, value in summary["offset"].items()}
+            summary["first_order"] = {float(vcm): value for vcm, value in summary.get("first_order", {}).items()}
+            summaries[name] = summary
+        first = next(iter(summaries.values()))
+        return data["seeds"], sorted(first["offset"], key=list(first["offset"]).index), list(first["supply_ua"]), summaries
+    except (OSError, ValueError, KeyError, StopIteration, AttributeError, TypeError) as error:
+        raise StudyError(f"{path} is not a results file of this study ({error})") from None
+
+
 def seed_range(text):
     match = re.fullmatch(r"(\d+)-(\d+)", text)
     if not match or int(match.group(1)) > int(match.group(2)):
@@ -367,6 +401,8 @@ def main(argv=None):
     parser.add_argument("--no-first-order", action="store_true", help="leave out the first-order prediction")
     parser.add_argument("--run-dir", default="build/variants")
     parser.add_argument("--out", help="also write the figures as JSON here")
+    parser.add_argument("--results", help="print the tables of a results file written with --out, without running")
+    parser.add_argument("--record", action="store_true", help="also print each variant's change, aim and expectation beside its rows")
     arguments = parser.parse_args(argv)
     root = Path.cwd()
     names = arguments.only.split(",") if arguments.only else None
@@ -377,6 +413,14 @@ def main(argv=None):
             raise StudyError(f"no variant {', '.join(sorted(set(names) - known))} in {arguments.study}")
         if arguments.render:
             write_variants(root, arguments.study, names)
+            return 0
+        if arguments.results:
+            seeds, vcms, corners, summaries = read_results(arguments.results)
+            areas = {name: summary["area_um2"] for name, summary in summaries.items()}
+            print(report(study, summaries, areas, corners, vcms, seeds))
+            if arguments.record:
+                print()
+                print(record(study, summaries, corners, vcms))
             return 0
         vcms = [float(value) for value in arguments.vcm.split(",")] if arguments.vcm else list(OFFSET_VCM)
         corners = arguments.corners.split(",")
@@ -402,6 +446,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(report(study, summaries, areas, corners, vcms, arguments.seeds))
+    if arguments.record:
+        print()
+        print(record(study, summaries, corners, vcms))
     if arguments.out:
         data = {name: summary | {"area_um2": areas[name]} for name, summary in summaries.items()}
         Path(arguments.out).write_text(json.dumps({"seeds": arguments.seeds, "variants": data}, indent=1, default=str) + "\n")
