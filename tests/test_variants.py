@@ -204,3 +204,13 @@ def test_results_file_reads_back_and_a_garbled_one_fails(tmp_path):
         with pytest.raises(LlasizeError, match="not a results file") as caught:
             variants.read_results(path)
         print(caught.value)
+
+
+def test_first_order_table_names_a_failed_prediction():
+    results = {("v", "first_order", 1.8): {"gain": 8.0, "sigma_mv": 3.21, "time_ps": 100.0, "terms_mv": {}},
+               ("w", "first_order", 1.8): {"error": "the latch's loop gain is 1.03 with Di at vdd"}}
+    table = variants.first_order_table(results, [1.8])
+    print(table)
+    assert "| v | 8.00 | 3.21 |" in table
+    assert "| w | failed | failed |" in table
+    assert "- w at vcm 1.8: the latch's loop gain is 1.03 with Di at vdd" in table

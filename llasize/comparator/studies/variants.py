@@ -221,6 +221,8 @@ def plan(root, design, name, netlist, folder, corners, seeds, vcms, noise_corner
     if sizing is not None:
         for vcm in vcms:
             runs.append(((name, "first_order", vcm), first_order_run, (root, design, sizing, folder / f"first_order_{vcm:g}", vcm, wiring)))
+    if not seeds:
+        return runs
     for corner in corners:
         runs.append(((name, "decision", corner), decision_run, (root, design, netlist, folder / f"decision_{corner}", corner)))
         runs.append(((name, "supply", corner), supply_run, (root, design, netlist, folder / f"supply_{corner}", corner)))
@@ -303,6 +305,25 @@ def summarise(study, name, results, corners, vcms, seeds):
         else:
             summary["offset"][vcm] = {"sigma_mv": sigma(values), "mean_mv": statistics.fmean(values), "values": values}
     return summary
+
+
+def first_order_table(results, vcms):
+    """Gain when the latch takes over and the predicted offset sigma of each variant, by vcm."""
+    names = list(dict.fromkeys(key[0] for key in results))
+    lines = ["| Variant | " + " | ".join(f"Gain {vcm:g} V | Predicted {vcm:g} V (mV)" for vcm in vcms) + " |", "|" + "---|" * (1 + 2 * len(vcms))]
+    for name in names:
+        cells = [name]
+        for vcm in vcms:
+            value = results.get((name, "first_order", vcm))
+            if value is None or failed(value):
+                cells += ["failed", "failed"]
+            else:
+                cells += [f"{value['gain']:.2f}", f"{value['sigma_mv']:.2f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    for key, value in results.items():
+        if failed(value):
+            lines.append(f"- {key[0]} at vcm {key[2]:g}: {value['error']}")
+    return "\n".join(lines)
 
 
 def number(value, digits=2):
@@ -399,6 +420,7 @@ def main(argv=None):
     parser.add_argument("--noise-decisions", type=int, default=150)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--no-first-order", action="store_true", help="leave out the first-order prediction")
+    parser.add_argument("--first-order-only", action="store_true", help="run the first-order prediction alone")
     parser.add_argument("--run-dir", default="build/variants")
     parser.add_argument("--out", help="also write the figures as JSON here")
     parser.add_argument("--results", help="print the tables of a results file written with --out, without running")
@@ -438,9 +460,13 @@ def main(argv=None):
             netlist.write_text(estimate_netlist(text, wiring_of(study, entry, text), sizing["cell"]))
             areas[entry["name"]] = gate_area(sizing)
             wiring = wiring_of(study, entry, text)
-            runs += plan(root, study["design"], entry["name"], netlist, run_folder, corners, arguments.seeds, vcms,
+            seeds = [] if arguments.first_order_only else arguments.seeds
+            runs += plan(root, study["design"], entry["name"], netlist, run_folder, corners, seeds, vcms,
                          noise_corner, arguments.noise_decisions, None if arguments.no_first_order else folder / "sizing.toml", wiring)
         results = run_all(runs, arguments.jobs)
+        if arguments.first_order_only:
+            print(first_order_table(results, vcms))
+            return 1 if any(failed(value) for value in results.values()) else 0
         summaries = {name: summarise(study, name, results, corners, vcms, arguments.seeds) for name in areas}
     except LlasizeError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -48,7 +48,7 @@ The comparator's studies run as Python modules from the project root. Each print
 
 | Module | What it does |
 |---|---|
-| `python3 -m llasize.comparator.first_order` | first-order supply current, decision time, noise and, with `--offset`, offset of every corner |
+| `python3 -m llasize.comparator.first_order` | first-order supply current, decision time, noise and, with `--offset`, offset of every matched pair at the typical corner, with the preamp gain where the latch takes over |
 | `python3 -m llasize.comparator.split` | offset sensitivity of each matched pair, from a known threshold shift on the schematic |
 | `python3 -m llasize.comparator.cost` | processor seconds per offset sample |
 | `python3 -m llasize.comparator.offset_report` | table and histogram of the offset samples of a sign-off run |
@@ -56,6 +56,7 @@ The comparator's studies run as Python modules from the project root. Each print
 | `python3 -m llasize.comparator.noise_report` | table and S-curves of the noise runs of a sign-off run |
 | `python3 -m llasize.comparator.wiring_sensitivity` | decision time at ss_cold and supply current at ff_hot per fF added on each internal net |
 | `python3 -m llasize.comparator.sample_order --netlist NETLIST` | offset without mismatch, and offset sigma over the sign-off seeds with the netlist's devices in their own order and reversed |
+| `python3 -m llasize.comparator.studies.variants` | measures the design variants of `designs/dtc_sky130/variants/study.toml` on their schematics with the committed layout's wiring added as capacitors: offset sigma at vcm 1.35 V, VDD/2 and VDD, decision time and supply current at every corner, noise at ff_hot, the sum of W·L and the first-order offset beside them; `--render` writes each variant's sizing file and cell views into a folder of its name there, `--record` adds each variant's change, aim and expectation, and `--results FILE` prints the tables of an earlier run |
 
 The layout's studies and reports run the same way.
 

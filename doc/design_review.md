@@ -1,6 +1,6 @@
 # Design review findings
 
-This table follows the findings of the design review of the architecture (R1 to R12), the cases of the second review of the plan, and the findings of the review of the offset and noise work (R13 to R17 and the review of the offset bench), and R19 and R20 of the review of the layout balance, characterisation and offset variants with the layout-balance finding. Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
+This table follows the findings of the design review of the architecture (R1 to R12), the cases of the second review of the plan, and the findings of the review of the offset and noise work (R13 to R17 and the review of the offset bench), and R19 to R22 of the review of the layout balance, characterisation and offset variants with the layout-balance finding. Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
 
 ## Findings R1 to R12
 
@@ -41,7 +41,7 @@ This table follows the findings of the design review of the architecture (R1 to 
 
 | Finding | What held | Covered by | State |
 |---|---|---|---|
-| The first-order offset was low by a factor of two | It held. The estimate of 2.86 mV left out M5 to M8 and referred M9/M10 through the integration gain to mid-rail (14.6), 1.6 times the gain of 9.4 that the shift search of M9 gives. | `llasize/comparator/first_order.py` now has a term for every matched pair, referred through the gain at the firing point of the balanced latch; `tests/test_offset.py` holds each term to a search with a known threshold shift on one device of its pair, within a factor of 1.6 and with the same sign; the M3/M4 and M7/M8 terms miss and are listed in `tests/misses.md` | mended, two small terms listed |
+| The first-order offset was low by a factor of two | It held. The estimate of 2.86 mV left out M5 to M8 and referred M9/M10 through the integration gain to mid-rail (14.6), 1.6 times the gain of 9.4 that the shift search of M9 gives. | `llasize/comparator/first_order.py` now has a term for every matched pair, referred through the preamp gain where the balanced latch takes over, from a quasi-static integration of the preamp; `tests/test_offset.py` holds each term to a search with a known threshold shift on one device of its pair, within a factor of 1.6 and with the same sign, and the M5/M6 and M9/M10 sensitivities at vcm 1.35 V and 1.8 V to the search and to the offset probe at main 8c71ed8 within a factor of 1.3; the M3/M4 and M7/M8 terms miss and are listed in `tests/misses.md` | mended, two small terms listed |
 | The default reltol gives wrong decisions and double flips | It held. A one-sample run (seed 3) on the extracted netlist at vcm = VDD flipped three times in the staircase at reltol 1e-3 with 500 ps steps. At the chosen reltol 1e-5 with 500 ps steps it agreed with runs at reltol 1e-6 and 5 ps steps. No run of the sign-off offset rows flipped twice at the chosen settings. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` and `test_default_reltol_flips_more_than_once_at_vcm_vdd`; the solver table of the datasheet | covered |
 | The bisection from a DC operating point disagreed with the ramp (found while building the bench) | With the clock low at the start, the tail node began every bisection decision fully charged, and the bisection's flip differed from the staircase's by up to 0.9 mV, close to the ±1 mV edge of the staircase. | the bench starts each run with the clock high, so that every decision follows a whole reset phase; it prints `vsearch_mv` beside `vos_mv`, and they differ by at most 0.30 mV over the 120 runs of the sign-off rows at commit 4637be7 | mended |
 | Five layout faults of a random draw at review survived `signoff run` | It held for the layout, which DRC, LVS and extraction cannot judge for centroids, end dummies and ring closure. | the five faults are in the reason of `llasize:layout-check`, the check that must catch them | listed |
@@ -55,12 +55,14 @@ This table follows the findings of the design review of the architecture (R1 to 
 
 ## Review of the layout balance, characterisation and offset variants
 
-R18, R21 and R22 belong to the characterisation and the offset variants, which are not built yet (`llasize:characterise:sky130`, `llasize:characterise:sg13g2` and the three offset rows in `signoff/pending`).
+R18 belongs to the characterisation, which is not built yet (`llasize:characterise:sky130`, `llasize:characterise:sg13g2`).
 
 | Id | Finding | Covered by | State |
 |---|---|---|---|
 | R19 | A sigma ratio over sampled layouts cannot be a pass mark | `python3 -m llasize.layout.studies.balance` judges each sizing by its offset without mismatch at every corner and range end, its decisions at 1 mV and the threshold-shift sensitivity of M1/M2, M5/M6 and M9/M10 against the wiring estimate, and prints the ratio of the 80-sample sigmas at VDD with no pass mark; `tests/test_balance_study.py` holds the judgement to cases just inside and just past ±0.3 mV and ±10% | covered; the sensitivity mark is not met (`llasize:layout-balance`) |
 | R20 | The systematic-offset row is finer than its bench | the `systematic` bench bisects ten times over −30 to +30.6 mV and ramps 11 levels of 0.02 mV, and the row `offset_systematic` holds it between −0.3 and +0.3 mV at each corner's vcm, VDD/2 and VDD; `tests/test_systematic.py` reads a stand-in with a set offset of ±0.29 mV, ±0.31 mV and 0 within 0.02 mV at all three common modes, and one whose offset follows the common mode in both directions | covered |
+| R21 | An offset aim of 2.5 mV on the estimate lets sampling decide | the variant study (`python3 -m llasize.comparator.studies.variants`) measures each finalist over seeds 1 to 40 at vcm 1.35 V, VDD/2 and VDD on the wiring estimate, and the chosen variant again over seeds 41 to 80, against an aim of 2.0 mV at all three; the datasheet's section on design variants gives the table. No variant reaches the aim: the chosen cap_tail41 gives 2.93, 2.64 and 3.75 mV over seeds 1 to 80, and seeds 1 to 16 alone read a low-threshold sizing at 2.46 mV that 40 seeds put at 5.97 mV | covered; the aim is missed and the three offset rows stay in `signoff/pending` |
+| R22 | A variant could trade away a row that passes | the committed design stays, because the layout generator cannot draw the chosen variant yet (no floorplan within 10 minutes for its 24 devices); a trial `signoff run` of the low-threshold variant trim, drawn by the generator in a copy of the project at commit 759e50f, lost `decision_time_range` (1.666 ns at ss_cold) and `offset_systematic` (−0.97 mV at ff_hot), both met today, so such a variant never became the design; CI signs off the committed design | covered by the order of the work; the sign-off run of the chosen variant comes with the next issue |
 
 | Finding | What held | Covered by | State |
 |---|---|---|---|
