@@ -484,6 +484,184 @@ Each change below was built and extracted, and none was kept. The first was comm
 
 Larger cuts need a floorplan in which the Di nodes no longer run from the pair past the latch NMOS row to the first PMOS row, for example with the Di reset devices in a second n-well beside the pair. The search over this row-and-spine wiring found none.
 
+## Design variants
+
+The committed comparator misses its three offset rows after extraction, and the latch side (M5/M6 and M9/M10) gives most of the offset at every vcm. Both latch terms are divided by the preamp gain when the latch takes over, and that gain falls as vcm rises, because the input pair leaves saturation once Di falls below vcm − VT. A study of design variants within the double-tail family looked for more gain ahead of the latch, or a smaller latch-side mismatch, at no cost in decision time, supply current or noise.
+
+### Study
+
+The variants are kept in `designs/dtc_sky130/variants/study.toml`. Each one changes, removes or adds devices of the committed sizing file, and says what it changes, the term it aims at and what was expected of it. `python3 -m llasize.comparator.studies.variants --render` writes each variant's sizing file and cell views (schematic, symbol and netlist) into a folder of its own name beside the study file. `python3 -m llasize.comparator.studies.variants --only NAMES` then runs each variant's schematic netlist with the wiring of the committed layout added as one capacitor per net, as the offset probe at main 8c71ed8 did. The wiring comes from the balance study at commit 406e46e (dip and din 8.15 fF, lp and ln 8.07 fF, tail 8.06 fF, clkb 15.0 fF), and a variant gives a stand-in for every net that it adds (3 fF for ct). It measures, with the project's own benches:
+
+- the offset sigma at tt over 40 samples at vcm 1.35 V, 0.9 V and 1.8 V (`--seeds`, `--vcm`),
+- the decision time at each corner's vcm and range ends, with any wrong decision a failure, raw and times the probe's extracted-to-estimate factor (1.119 at tt, 1.114 at ss_cold, 1.088 at ff_hot),
+- the supply current at every corner and the noise at ff_hot (150 decisions a level),
+- the sum of W·L, and the first-order offset of each vcm with its gain.
+
+A failed sample fails its sigma. The screen below used seeds 1 to 16 at vcm 1.8 V only, and the finalists all 40 samples at the three vcm. Seeds 1 to 16 read the committed sizing high (7.65 mV against 5.60 mV over 40) and the low-threshold sizings low, because the kit draws the mismatch of a low-threshold device from other random numbers. The sizing `trim` screened at 2.46 mV and measured 5.97 mV over 40 samples. A figure from the screen is therefore only a ranking within one family, and only the 40-sample figures decide.
+
+The chosen variant's offset bench agrees with a run at reltol 1e-6 and 5 ps steps to the printed digit at vcm 1.8 V (−3.1469 mV with seed 3, `tests/test_variants.py`). `tests/test_variants.py` also renders every variant again and compares its views with the committed ones.
+
+### Finalists
+
+The finalists were measured over seeds 1 to 40 at the three vcm. Each offset is given with the first-order prediction in brackets, and the decision time is corrected by the extracted-to-estimate factor. `python3 -m llasize.comparator.studies.variants --only cap_tail41,reg_p16_t2w6,strong_m9` ran at commit 7819ac7, and the other rows with the same command on copies of the study file at commits 759e50f to 37ba57b, whose benches and variants are those of 7819ac7 (the study file holds the same entries now). `--first-order-only` at commit 7819ac7 gave the predictions of the rows that were not run there.
+
+| Variant | Change from the committed sizing | Offset 1.35 / 0.9 / 1.8 V (mV) | Decision tt / ss_cold / ff_hot (ns) | Current tt / ss_cold / ff_hot (µA) | Noise ff_hot (mV) | Sum of W·L (µm²) |
+|---|---|---|---|---|---|---|
+| committed | none | 4.84 / 4.81 / 5.60 (5.01 / 4.38 / 5.32) | 0.920 / 1.365 / 0.758 | 40.9 / 36.8 / 59.3 | 0.427 | 18.2 |
+| cap_tail41 | tail capacitor of 80 µm² behind a short switch, M9/M10 W 2, Mtail2 W 8, M11/M15 W 0.42 | 2.82 / 2.58 / 3.50 (3.06 / 2.70 / 3.21) | 0.799 / 1.381 / 0.592 | 38.9 / 45.0 / 56.0 | 0.301 | 98.7 |
+| cap_tail44 | cap_tail41 with another switch size | 2.76 / 2.57 / 3.42 (3.00 / 2.68 / 3.16) | 0.853 / 1.436 / 0.649 | 39.9 / 46.4 / 58.0 | 0.265 | 98.7 |
+| reg_p16_t2w6 | M9/M10 W 2 L 0.3, Mtail1 W 1.2, Mtail2 W 6, pair W 16, lighter latch and clock loads | 3.21 / 2.93 / 3.64 (3.36 / 3.01 / 3.55) | 0.936 / 1.457 / 0.756 | 41.8 / 42.1 / 58.5 | 0.427 | 17.5 |
+| reg_t2w8 | M9/M10 W 2 L 0.3, Mtail2 W 8 | 3.08 / 2.91 / 3.42 (3.28 / 2.98 / 3.44) | 0.988 / 1.544 / 0.787 | 47.8 / 49.7 / 67.3 | 0.429 | 19.7 |
+| strong_m9 | M9/M10 W 3 L 0.3 | 2.43 / 2.31 / 2.83 (2.46 / 2.35 / 2.55) | 1.237 / 1.924 / 1.004 | 47.9 / 48.5 / 69.6 | 0.372 | 19.7 |
+| bias_lvt | biased current tail behind the switch, low-threshold pair, M9/M10 W 2 L 0.3 | 3.99 / 3.92 / 4.67 (4.04 / 3.97 / 4.17) | 1.107 / 1.529 / 0.891 | 53.2 / 43.1 / 83.1 | 0.508 | 25.1 |
+| trim | low-threshold pair of W 17, M9/M10 W 2 L 0.3, two fingers on M5 to M10, lighter loads | 4.24 / 4.05 / 5.97 (4.32 / 4.18 / 4.45) | 0.931 / 1.278 / 0.787 | 37.9 / 30.6 / 57.7 | 0.397 | 17.1 |
+
+Every family kept a finalist. The biased tail raised the gain most (11.1 at vcm 1.8 V in the first-order model, against 7.7 for the committed tail), but after the decision its slow tail lets Di fall for nanoseconds while M9 or M10 still draws the latch current, so it needs 83 µA at ff_hot. Every later latch release that was tried (a slower clock inverter, a delayed or Di-gated latch tail, low-threshold M9/M10) cost offset, because at vcm 1.8 V the Di difference peaks 200 to 250 ps after the clock edge, when the pair leaves saturation, and the latch must take over then. strong_m9, from the model, takes over at Di = 1.07 V near that peak and has the lowest offset, but needs 1.924 ns at ss_cold and 69.6 µA at ff_hot.
+
+The first-order model of the section on offset predicts every finalist within a factor of 1.3 at every vcm but one, trim at vcm 1.8 V (4.45 against 5.97 mV, a factor of 1.34). It refers the latch terms through the integrated preamp gain, and it does not know the decision time or supply current of a variant, which the benches alone give.
+
+### Choice
+
+cap_tail41 is chosen. Its preamp tail Mtail1 is a short switch (W 0.84 µm, L 0.15 µm) from the tail to a node ct, where an NMOS capacitor Mct (W 40 µm, L 2 µm, gate on vdd, channel on ct, about 0.7 pF) integrates the pair current, and Mrst (W 1 µm, gate clkb) empties ct during reset. M9 and M10 are W 2 µm, Mtail2 W 8 µm, and the first output inverters' PMOS W 0.42 µm. Every row except the offset keeps margin on the estimate: decision time 1.381 ns at ss_cold (8% below 1.5 ns), supply current 56.0 µA at ff_hot (7% below 60 µA), noise 0.301 mV at ff_hot.
+
+Seeds 41 to 80 gave 3.03, 2.70 and 3.98 mV (`python3 -m llasize.comparator.studies.variants --only cap_tail41 --seeds 41-80 --corners tt --noise-corner none` at commit a391301), so the 80-sample sigma is 2.93, 2.64 and 3.75 mV at vcm 1.35 V, 0.9 V and 1.8 V. It misses the aim of 2.0 mV at all three vcm, by 0.9, 0.6 and 1.8 mV, and at vcm 1.8 V it misses the 3 mV limit on the estimate itself. With the 1.1 to 1.25 times that extraction has added to the committed sizing, it would land near 3.2 to 3.7, 2.9 to 3.3 and 4.1 to 4.7 mV, so all three offset rows would still be missed.
+
+The gain is the limit. The tail capacitor ends the integration, but the charge it takes grows with vcm − VT, about eight times from vcm 0.81 V at ss_cold to 1.98 V at ff_hot. A capacitor small enough to leave the pair in weak inversion at 1.8 V starves the pair at ss_cold, and one large enough for ss_cold acts almost as the committed tail. A threshold-shift probe outside the project put the gain of the capacitor alone at most 10% above the committed tail's. What the capacitor does buy is current: cap_tail29 needs 56.9 µA at ff_hot, against 60.8 µA for the same sizes with the tail device to vss and no capacitor (ref29_nocap), and that current paid for wider M9/M10 and a stronger Mtail2, which gave most of the offset's fall from 5.60 to 3.50 mV at 1.8 V. Every further step tried (a larger pair, longer M5/M6, a weaker switch) crossed 60 µA at ff_hot or 1.5 ns at ss_cold.
+
+The committed design stays. The layout generator drew the unit cells of cap_tail41 and then found no floorplan for its 24 devices within 10 minutes, when the run was stopped, so the chosen variant cannot be drawn yet. A variant that keeps the committed devices can be drawn, and a trial showed what extraction does to one. The low-threshold sizing `trim`, drawn by the generator and signed off whole in a copy of the project at commit 759e50f, gave 1.666 ns at ss_cold (the estimate's corrected figure was 1.278 ns) and −0.97 mV of offset without mismatch at ff_hot, against the −0.3 to 0.3 mV row. The offset without mismatch at tt fell to 0.014 mV at every vcm with every resistor of its extracted netlist shorted. Its decision time at ss_cold was 1.269 ns with the couplings between signal nets grounded, and 1.114 ns with the couplings grounded and the resistors shorted (the run with the resistors shorted alone stopped without finishing its transient). So the new unit structure (two fingers on M5 to M10) was not balanced in resistance, and its couplings slowed the decision. The trial's offset sigmas were 3.95, 3.65 and 6.68 mV, against a screen figure of 2.46 mV at vcm 1.8 V. It ran in a folder beside the project, where `signoff run` found no lock to compare. Its input pair of W 17 µm in six fingers lands off the 5 nm grid (2.84 µm a finger), which the wiring report cannot match to the sizing. `decision_time_range` and `offset_systematic` pass today, so such a variant must not become the design.
+
+The next step needs from the layout generator a place for the tail capacitor and its switch and reset devices, with the new net ct, path resistance balanced for every unit structure that a variant uses, and finger widths on the grid. The variant then needs a `signoff run` in which every row that passes today still passes.
+
+### What was tried
+
+Each row is one attempt of the study file, with the figures of the screen (offset at vcm 1.8 V over seeds 1 to 16; decision time, corrected, and supply current at tt, ss_cold and ff_hot). `python3 -m llasize.comparator.studies.variants --seeds 1-16 --vcm 1.8 --noise-corner none --no-first-order --jobs 4` ran every variant at commit 547f83c (tail-capacitor and own attempts at 63136b9, the same benches and variants), and `--results FILE --record` at commit 6477bb0 printed the table. The three sizings of the offset probe at main 8c71ed8 that were carried through layout are in the balance study of the section on balance (pair12_latch1p5, pair12_latch2_m20 and pair12_latch2).
+
+| Variant | Change | Aimed at | Expected | Offset 1.8 V (mV) | Decision, corrected, tt / ss_cold / ff_hot (ns) | Current, tt / ss_cold / ff_hot (uA) |
+|---|---|---|---|---|---|---|
+| committed | the committed sizing, unchanged | not written | the probe's figures: 4.84, 4.81 and 5.60 mV, 1.365 ns at ss_cold and 59.3 uA at ff_hot | 7.65 | 0.920 / 1.365 / 0.758 | 40.9 / 36.8 / 59.3 |
+| bias_tail | preamp tail as a current source held by a bias inside the block, behind the clocked switch Mtail1 | a pair current that does not follow vcm, so gm/ID and the gain when the latch fires stay high at VDD | a gain near 10 at every vcm, the current set by the bias rather than by vcm | 6.73 | 1.059 / 1.597 / 0.842 | 49.1 / 42.3 / 71.8 |
+| cap_tail | dynamic-bias preamp: the clocked switch Mtail1 charges a tail capacitor, emptied during reset | an integration that ends by itself with the pair in weak inversion, where gm/ID is highest | the integration ends with the pair in weak inversion and the charge per cycle is bounded | failed | 0.776 / 2.265 / 0.536 | 28.5 / 43.9 / 44.7 |
+| lvt_latch | low-threshold latch input devices M9 and M10 | a later latch release: Di falls further before M9 and M10 let the latch go | Di falls further before M9 and M10 let go, so more gain when the latch fires | 8.82 | 0.947 / 1.479 / 0.744 | 41.3 / 37.9 / 58.8 |
+| late_latch | latch tail turned on by clkb through two more inverters | a later latch release: Di falls further before the latch tail turns on | more gain when the latch fires and less latch tail current through M9 and M10 | failed | failed / failed / 0.781 | 41.1 / 30.9 / 58.3 |
+| strong_m9 | M9 and M10 at W 3, L 0.3 | a later takeover by the latch, near the gain's peak where the pair leaves saturation, and six times the gate area of M9 and M10 | first order: gain 9.9 and 2.55 mV at vcm 1.8 V, with the takeover at Di 1.07 V; slower and more current | 3.34 | 1.237 / 1.924 / 1.004 | 47.9 / 48.5 / 69.6 |
+| strong_m9_w2 | M9 and M10 at W 2, L 0.3 | part of the later takeover of strong_m9 for less decision time and current | between the committed sizing and strong_m9 | 4.23 | 1.088 / 1.690 / 0.877 | 44.6 / 43.2 / 63.7 |
+| strong_m9_pair24 | M9 and M10 at W 3, L 0.3, input pair at W 24 | the later takeover of strong_m9, with more pair current at ss_cold's low vcm for the decision time | faster at ss_cold from the wider pair | 3.02 | 1.305 / 1.997 / 1.065 | 53.4 / 51.5 / 79.7 |
+| strong_m9_late | M9 and M10 at W 3, L 0.3, with the latch tail turned on by clkb through two more inverters | the later takeover of strong_m9, with less latch tail current through M9 and M10 while Di falls | strong_m9's offset with less current | 4.01 | 1.237 / 2.107 / 1.004 | 45.2 / 46.0 / 67.1 |
+| cap_tail2 | cap_tail with a pair of 2.7 times the gate area at the same length, twelve fingers a side | a lower pair term and a pair in weaker inversion, higher gm/ID at vcm 1.8 V and more current at ss_cold | pair term 1.5 mV, higher gain in weaker inversion | 7.04 | 1.311 / 3.511 / 0.787 | 34.5 / 78.5 / 87.6 |
+| cap_tail3 | cap_tail with a tail capacitor of a fifth of the gate area, 2 um2 | a tail that rises towards vcm - VT before the latch fires at vcm 1.8 V, for the pair's gm/ID (probe of the gain, not a candidate at ss_cold) | tail near vcm - VT when the latch fires, gain well above 7.2 | 7.32 | 23.509 / 46.819 / 22.579 | 136.9 / 94.0 / 153.1 |
+| cap_tail4 | cap_tail with a low-VT input pair | more pair current at vcm 0.81 V and ss_cold, where the tail capacitor starves the pair in weak inversion | exponentially more pair current at vcm 0.81 V | failed | 0.649 / 2.620 / 0.464 | 29.0 / 24.8 / 48.1 |
+| cap_tail5 | cap_tail2 with twice the tail capacitor, 40 um2 | a smaller rise of ct at vcm 0.81 V and ss_cold, and a lower final Di, so that M9/M10 turn off after the decision | smaller ct rise, Di below VT of M9 after the decision | failed | 0.810 / 1.621 / 0.583 | 38.6 / 41.4 / 64.9 |
+| cap_tail6 | cap_tail5 with a wider reset of ct and M9/M10 of four times the gate area at the same W/L | the M9/M10 term, and no memory of the last decision in ct | M9 term halved | 5.05 | 0.947 / 2.314 / 0.639 | 40.5 / 52.4 / 67.7 |
+| cap_tail7 | cap_tail6 with M5/M6 of four times the gate area at the same W/L | the M5/M6 term | M5 term halved | 4.91 | 1.118 / 2.754 / 0.747 | 41.9 / 49.2 / 69.4 |
+| cap_tail8 | committed tail with a tail capacitor driven by clkb, an NMOS of 2 um2 with its channel on tail | a kick of the tail below vss at the clock edge at low vcm, where the capacitor is inverted, and none at vcm near VDD, where it is not | tail kicked below vss at low vcm only | 7.35 | 0.746 / 1.101 / 0.618 | 39.2 / 32.0 / 58.9 |
+| cap_tail9 | cap_tail8 with a kick capacitor of 20 um2 | a kick large enough against the pair's gate-source capacitance on tail | a kick large against the pair's Cgs | failed | failed / failed / 0.563 | 42.2 / 33.4 / 59.0 |
+| cap_tail10 | cap_tail with a tail capacitor of 40 um2 and a reset of W 1 | the ss_cold decision at vcm 0.81 V against the current at ff_hot, first point of a scan of the capacitor | faster Di fall at vcm 0.81 V | failed | 0.648 / failed / 0.444 | 31.3 / 29.5 / 44.9 |
+| cap_tail11 | cap_tail with a tail capacitor of 80 um2 and a reset of W 2 | the ss_cold decision at vcm 0.81 V against the current at ff_hot, second point of the scan | as cap_tail10 | failed | 0.679 / failed / 0.436 | 33.8 / 28.1 / 48.4 |
+| cap_tail12 | cap_tail10 with the committed tail device as the switch (W 1, L 0.5) | a switch that limits the pair current at vcm near VDD, where the strong switch lets Di collapse before the latch fires | the switch limits the pair current near VDD | 7.36 | 1.066 / 1.774 / 0.852 | 36.5 / 40.3 / 53.6 |
+| cap_tail13 | cap_tail12 with a switch of half the strength (W 0.84, L 1) | a lower pair current at vcm near VDD, for a slower Di fall and a pair nearer weak inversion when the latch fires | slower Di fall, pair nearer weak inversion | 6.94 | 1.634 / 2.627 / 1.324 | 45.1 / 54.7 / 68.9 |
+| cap_tail14 | cap_tail12 with M9/M10 of twice the length (W 1, L 0.3) | the M9/M10 term by area, and a release of lp/ln after a smaller Di fall, for the ss_cold decision | earlier release of lp/ln | failed | 0.989 / 1.663 / 0.769 | 35.9 / 38.3 / 50.5 |
+| cap_tail15 | cap_tail12 with M9/M10 at W 2, L 0.3 and M5/M6 at W 8, L 0.3 | both latch terms by four times the gate area at the same W/L, and the cost in decision time at ss_cold | both terms halved | 3.93 | 1.533 / 2.912 / 1.132 | 40.5 / 48.1 / 58.2 |
+| cap_tail16 | cap_tail12 with a PMOS tail capacitor, gate on ct, channel and well at vdd | the same capacitor to vdd in the other device type | as cap_tail12 | 7.27 | 1.142 / 2.006 / 0.896 | 35.8 / 44.4 / 53.3 |
+| cap_tail17 | cap_tail12 with the tail capacitor to vss, an NMOS with its gate on ct and its channel at vss | a capacitor that is small until ct passes VT, so the charge at low vcm is set by the switch and not by the capacitor | small capacitor until ct passes VT | 6.92 | 2.108 / 45.471 / 1.157 | 36.2 / 94.1 / 58.2 |
+| cap_tail18 | cap_tail12 with a tail capacitor of 80 um2 | the ss_cold decision at vcm 0.81 V, by a smaller rise of ct | smaller ct rise | 7.47 | 0.986 / 1.544 / 0.802 | 38.2 / 38.1 / 55.5 |
+| cap_tail19 | cap_tail18 with M9/M10 of twice the length (W 1, L 0.3) | the M9/M10 term by area, and the earlier release of lp/ln seen in cap_tail14 | as cap_tail14 | failed | 0.933 / 1.493 / 0.736 | 37.7 / 36.8 / 53.0 |
+| cap_tail20 | cap_tail18 with M5/M6 of twice the length (W 4, L 0.3) | the M5/M6 term, by area and a lower gm of M5/M6 against M9/M10 | lower gm of M5/M6 | 6.90 | 1.278 / 2.211 / 0.988 | 36.7 / 33.5 / 53.3 |
+| cap_tail21 | cap_tail18 with M5/M6 at W 8, L 0.3 | the M5/M6 term by four times the area at the same W/L | term halved | 7.09 | 1.159 / 2.083 / 0.909 | 39.1 / 36.6 / 56.2 |
+| cap_tail22 | cap_tail18 with M9/M10 of twice the width (W 2, L 0.15) | the M5/M6 term by a higher gm of M9/M10, and the M9/M10 term by area | M5 sensitivity down | 4.21 | 1.199 / 1.932 / 0.968 | 41.6 / 45.6 / 63.9 |
+| cap_tail23 | cap_tail18 with half the latch tail (Mtail2 W 2) | the M5/M6 term by a lower overdrive of M5/M6 | lower overdrive of M5/M6 | 7.59 | 1.146 / 1.807 / 0.920 | 35.7 / 32.8 / 52.4 |
+| cap_tail24 | cap_tail18 with M9/M10 at W 2, L 0.15 and M5/M6 at W 4, L 0.3 | both latch terms, with M9/M10 stronger against M5/M6 | not written | 5.36 | 1.439 / 2.315 / 1.118 | 38.9 / 37.8 / 59.8 |
+| cap_tail25 | cap_tail22 with twice the latch tail (Mtail2 W 8) | the ss_cold decision, by a faster latch | faster latch | 3.83 | 1.100 / 1.773 / 0.889 | 45.6 / 54.7 / 69.1 |
+| cap_tail26 | cap_tail22 with a pair of twice the width (W 36, L 0.35) | the ss_cold decision by more pair current at vcm 0.81 V, and the pair term by area | more pair current at vcm 0.81 V | 3.32 | 1.507 / 2.411 / 1.223 | 53.4 / 55.2 / 91.6 |
+| cap_tail27 | cap_tail22 with a switch of twice the width (W 2, L 0.5) | the ss_cold decision, by a lower drop across the switch at vcm 0.81 V | lower switch drop at vcm 0.81 V | 5.93 | 0.866 / 1.439 / 0.690 | 36.6 / 37.7 / 53.9 |
+| cap_tail28 | cap_tail22 with a tail capacitor of 160 um2 | the ss_cold decision, by a smaller rise of ct at vcm 0.81 V | smaller ct rise at vcm 0.81 V | failed | 1.151 / 1.789 / 0.943 | 42.7 / 44.2 / 65.1 |
+| cap_tail29 | cap_tail27 with twice the latch tail (Mtail2 W 8) | both latch terms by a faster latch, within the current that the stronger switch saved at ff_hot | faster latch within the current saved | 5.14 | 0.796 / 1.315 / 0.638 | 38.7 / 43.5 / 56.9 |
+| cap_tail30 | cap_tail29 with a switch of W 1.5 | the gain at vcm 1.8 V that the switch of W 2 lost, at some ss_cold decision time | not written | 4.47 | 0.898 / 1.468 / 0.726 | 40.9 / 47.3 / 60.9 |
+| cap_tail31 | cap_tail29 with M9/M10 of W 3 | the M5/M6 term by a higher gm of M9/M10, and the M9/M10 term by area | not written | 4.31 | 0.879 / 1.496 / 0.704 | 40.6 / 49.2 / 61.6 |
+| cap_tail32 | cap_tail29 with a tail capacitor of 40 um2 | less charge per cycle at ff_hot, paid from the ss_cold slack | less charge per cycle | 4.97 | 0.913 / 1.761 / 0.708 | 37.0 / 52.8 / 55.5 |
+| cap_tail33 | cap_tail29 with a tail capacitor of 60 um2 | the middle point between cap_tail29 and cap_tail32 | not written | 5.10 | 0.829 / 1.435 / 0.659 | 38.0 / 45.9 / 56.2 |
+| cap_tail34 | cap_tail29 with a pair of W 24 (L 0.35) | the pair term by area, paid from the ss_cold slack | pair term 2.1 mV | 4.55 | 0.844 / 1.390 / 0.682 | 42.3 / 46.5 / 64.1 |
+| cap_tail35 | cap_tail29 with M5/M6 of twice the length (W 4, L 0.3) | the M5/M6 term, paid from the ss_cold slack | not written | 6.09 | 1.045 / 3.011 / 0.780 | 37.3 / 36.3 / 54.6 |
+| cap_tail36 | cap_tail29 with M5/M6 at W 6, L 0.2 | the M5/M6 term by twice the area at nearly the same W/L | not written | 5.45 | 0.818 / 1.406 / 0.648 | 38.9 / 42.1 / 56.4 |
+| cap_tail37 | cap_tail34 with a latch tail of W 6 | the current that the pair of W 24 added at ff_hot | pay for the pair of W 24 | 4.73 | 0.871 / 1.437 / 0.703 | 41.3 / 44.0 / 62.6 |
+| cap_tail38 | cap_tail37 with the PMOS of the first output inverters at W 0.42 | the current at ff_hot, by less crowbar current and less load on lp/ln | less crowbar current in the first inverters | 4.67 | 0.862 / 1.426 / 0.695 | 41.0 / 43.8 / 62.1 |
+| cap_tail39 | cap_tail29 with the PMOS of the first output inverters at W 0.42 | the current at ff_hot, by less crowbar current and less load on lp/ln | not written | 5.10 | 0.787 / 1.305 / 0.630 | 38.4 / 43.4 / 56.5 |
+| ref29_nocap | control of cap_tail29: the same latch and tail device sizes, with the tail device to vss and no tail capacitor | what the tail capacitor itself adds to cap_tail29 | not written | 5.35 | 0.714 / 1.071 / 0.581 | 41.5 / 39.1 / 60.8 |
+| ref29_nocap_w1 | control of cap_tail29 with the committed tail device (W 1, L 0.5) to vss and no tail capacitor | what the tail capacitor itself adds to cap_tail29, at the committed tail strength | not written | 3.91 | 0.997 / 1.494 / 0.824 | 48.0 / 49.8 / 71.9 |
+| cap_tail40 | cap_tail39 with a switch of W 1.75 | some of the gain at vcm 1.8 V that the switch of W 2 gives up, from the ss_cold slack and the current that cap_tail39 saved | use the ss_cold slack of cap_tail39 | 4.75 | 0.831 / 1.369 / 0.669 | 39.3 / 44.9 / 58.2 |
+| cap_tail41 | cap_tail40 with a short switch, W 0.84, L 0.15 | a switch of low resistance at the small currents of vcm 0.81 V that saturates, through velocity saturation, at a lower current near VDD | low resistance at the small currents of vcm 0.81 V, and a saturation current (velocity saturation) that limits the pair near VDD | 4.50 | 0.799 / 1.381 / 0.592 | 38.9 / 45.0 / 56.0 |
+| cap_tail42 | cap_tail40 with a short switch of minimum width, W 0.42, L 0.15 | as cap_tail41, at half the saturation current | as cap_tail41 at half the saturation current | 3.52 | 1.119 / 1.931 / 0.835 | 46.8 / 58.5 / 68.8 |
+| cap_tail43 | cap_tail41 with a short switch of W 0.63 | the middle point between cap_tail41 and cap_tail42 | between cap_tail41 and cap_tail42 | 4.10 | 0.888 / 1.508 / 0.669 | 41.2 / 48.2 / 60.2 |
+| cap_tail44 | cap_tail41 with the switch at W 0.84, L 0.2 | a little less saturation current than cap_tail41, for gain at vcm 1.8 V | a little less saturation current than cap_tail41 | 4.38 | 0.853 / 1.436 / 0.649 | 39.9 / 46.4 / 58.0 |
+| cap_tail45 | cap_tail41 with a pair of W 24 (L 0.35) | the pair term, from the current that the short switch saved | pair term 2.1 mV within the current the short switch saved | 4.02 | 0.853 / 1.475 / 0.635 | 42.8 / 48.4 / 63.2 |
+| cap_tail46 | cap_tail41 with a pair of L 0.5 (W 18) | the pair term by area at the same drain width | pair term 2.0 mV at the same drain width | 4.59 | 0.863 / 1.496 / 0.644 | 42.4 / 48.3 / 63.1 |
+| cap_tail47 | cap_tail45 with a latch tail of W 6 | the current at ff_hot that the pair of W 24 added | pay for the pair of W 24 | 4.17 | 0.880 / 1.523 / 0.654 | 41.7 / 45.7 / 61.8 |
+| m910_big | M9 and M10 at four times the gate area, same W/L | the M9/M10 mismatch term, with the release point kept | about 5.5 mV, slightly slower | 4.23 | 1.088 / 1.690 / 0.877 | 44.6 / 43.2 / 63.7 |
+| tail2_weak | latch tail Mtail2 at half width | a later release (M9/M10 must fall further before the weaker latch tail wins) and less crowbar current | some gain, less current | 7.79 | 1.057 / 1.583 / 0.860 | 38.5 / 32.4 / 56.3 |
+| m910_w4 | M9 and M10 four times as wide at minimum length | the M9/M10 mismatch term and, through a larger gm9, the M5/M6 term | lower than m910_big | 4.00 | 1.245 / 1.870 / 1.032 | 48.1 / 48.3 / 77.1 |
+| lvt_pair | low-threshold input pair | more pair current at low vcm, where the decision is slowest (ss_cold, vcm 0.81 V), to pay for a larger M9/M10 | faster, offset unchanged | 4.95 | 0.765 / 1.036 / 0.650 | 40.3 / 31.7 / 61.0 |
+| lvt_m910 | low-threshold input pair with M9 and M10 at four times the gate area | the M9/M10 term, with the lvt pair paying for the slower low-vcm decision | about 3 mV | 2.38 | 0.878 / 1.199 / 0.744 | 43.7 / 35.8 / 65.7 |
+| lvt_m910_t1long | lvt_m910 with a longer clocked tail Mtail1 | less pair current at high vcm, so a higher gm/ID and more gain at vcm 1.8 V | lower offset, slower | 2.25 | 1.087 / 1.443 / 0.951 | 47.7 / 40.1 / 73.8 |
+| lvt_m910_slowclkb | lvt_m910 with a weak clock inverter pull-down M20, so clkb falls slowly | a latch tail that turns on slowly: less crowbar current through M9/M10 while Di falls | less current, same offset | 11.33 | 0.953 / 2.054 / 0.801 | 38.0 / 29.6 / 58.6 |
+| lvt_m910_m56w2 | lvt_m910 with the latch pmos M5 and M6 at half width | less crowbar current, and a smaller gm5/gm9 for the M5/M6 term | less current, lower offset | 2.75 | 0.986 / 1.381 / 0.832 | 42.2 / 34.1 / 64.4 |
+| lvt_m910_t2w2 | lvt_m910 with the latch tail Mtail2 at half width | less crowbar current through M9/M10 while Di falls | less current | 2.98 | 1.001 / 1.400 / 0.839 | 40.9 / 32.1 / 62.2 |
+| lvt_m910_m20min | lvt_m910 with the clock inverter pull-down M20 at minimum width | a latch tail that turns on a little later than in lvt_m910, far less so than in lvt_m910_slowclkb, for less crowbar current | less current, same offset | 2.52 | 0.880 / 1.201 / 0.746 | 40.3 / 32.4 / 62.2 |
+| lvt_m910_pair12 | lvt_m910 with the input pair at two thirds of its width | less inversion charge of the pair, which the reset draws back from the supply (ff_hot, vcm 1.98 V), at some cost in the pair term | less current, larger pair term | 2.79 | 0.834 / 1.154 / 0.699 | 38.4 / 32.9 / 55.7 |
+| lvt_m910_m20l2 | lvt_m910 with the clock inverter pull-down M20 at minimum width and L 0.2 | a latch tail that turns on later than in lvt_m910_m20min, for less crowbar current | less current than m20min | 2.68 | 0.882 / 1.205 / 0.747 | 39.9 / 32.3 / 61.5 |
+| lvt_m910_t1w2 | lvt_m910 with the clocked tail Mtail1 at twice the width | a faster Di fall at high vcm, so a shorter crowbar, to free supply current for a larger pair | less current, more offset | 3.14 | 0.671 / 1.166 / 0.545 | 40.1 / 31.3 / 58.5 |
+| lvt_m910_outs | lvt_m910 with the second output inverter pmos M13 and M17 at half width | less charge in the output stage, paid from the decision time margin | less current, same offset | 2.38 | 0.926 / 1.278 / 0.781 | 43.2 / 35.4 / 64.5 |
+| bias_lvt | bias_tail with the lvt input pair and M9/M10 at four times the gate area | the pair current source of bias_tail on top of lvt_m910: more gm/ID at vcm 1.8 V for the latch terms, with the lvt pair giving the current source headroom at ss_cold | lower offset, more current | 2.24 | 1.107 / 1.529 / 0.891 | 53.2 / 43.1 / 83.1 |
+| bias_lvt_half | bias_lvt with the bias current halved by a longer Mbp | a lower pair current in weak inversion for gm/ID, and less static bias current in the supply row | lower offset | 2.22 | 1.769 / 2.428 / 1.399 | 59.3 / 54.2 / 101.4 |
+| lvt_m9l6 | lvt input pair with M9 and M10 at W 1, L 0.6 (gate area of lvt_m910, a quarter of its W/L) | an earlier latch commit, near the peak of the Di difference at vcm 1.8 V, with the M9/M10 mismatch of lvt_m910 | lower than lvt_m910 | 7.74 | 0.777 / 1.117 / 0.599 | 40.5 / 31.6 / 57.7 |
+| lvt_m9l4 | lvt input pair with M9 and M10 at W 1.5, L 0.4 | between lvt_m910 and lvt_m9l6 in latch commit time | between | 2.87 | 0.823 / 1.132 / 0.681 | 42.3 / 34.1 / 61.3 |
+| lean | lvt_m910 with the output pmos M13/M17 at half width and the clock pull-down M20 at minimum width | the supply row of lvt_m910 back under 60 uA at ff_hot, with its offset | 61 uA, 2.5 mV | 2.51 | 0.928 / 1.280 / 0.783 | 39.8 / 31.9 / 61.0 |
+| lean_t2w3 | lean with the latch tail Mtail2 at W 3 | further supply current from the crowbar, at a small cost in latch commit speed | 60 uA | 2.73 | 0.971 / 1.349 / 0.818 | 39.1 / 31.0 / 60.1 |
+| lean_m9w3 | lean with M9 and M10 at W 3, L 0.35 | the M9/M10 and M5/M6 terms (larger area and gm9), to see what a larger M9/M10 costs in supply current | lower offset, more current | 2.27 | 1.044 / 1.429 / 0.890 | 42.9 / 35.6 / 67.2 |
+| lean_pair15 | lean with the input pair at W 15 | supply current from the inversion charge of the pair, at a small cost in the pair term | less current | 2.76 | 0.906 / 1.373 / 0.759 | 37.1 / 30.5 / 56.0 |
+| di_tail | latch tail as two pmos in parallel with their gates at dip and din, in place of Mtail2 and the clock inverter | a latch tail that turns on by itself once Di has fallen by about one pmos threshold, at every vcm, so no crowbar before that and no clkb charge | less current, later release | failed | 1.417 / failed / 1.096 | 34.2 / 23.9 / 56.2 |
+| di_tail_w4 | di_tail with each Di-gated latch tail pmos at W 4 | a faster latch commit than di_tail once the tail turns on | as di_tail, faster | failed | 1.270 / failed / 0.958 | 35.3 / 24.7 / 60.8 |
+| di_tail_mix | lean with Mtail2 at W 1, helped by two Di-gated latch tail pmos of W 2 | a small latch tail current from the clock edge, so the latch sees the Di peak, and a larger one once Di has fallen, for less crowbar charge | less current, same offset | 6.88 | 1.139 / 1.684 / 0.912 | 38.4 / 28.9 / 62.8 |
+| di_tail_mix2 | di_tail_mix with Mtail2 at W 2 | as di_tail_mix, with more latch tail current at the Di peak | as di_tail_mix | 3.33 | 1.048 / 1.499 / 0.859 | 39.6 / 30.7 / 64.9 |
+| lean_small | lean with the first output inverters M11/M12 and M15/M16 at W 0.5 and the clock inverter pmos M19 at W 1 | less load on lp/ln and clkb, for supply current and a faster latch commit | less current, faster commit | 2.44 | 0.962 / 1.327 / 0.806 | 39.3 / 31.6 / 60.0 |
+| lean_small_p17 | lean_small with the input pair at W 17 | the supply row under 60 uA at ff_hot with the least loss in the pair term | under 60 uA | 2.48 | 0.954 / 1.320 / 0.799 | 38.4 / 31.1 / 58.3 |
+| trim | lean_small_p17 with two fingers on M5-M10 (half the drain area on lp/ln) and the output nmos M14/M18 at W 0.5 | less capacitance on lp/ln and xp/xn, for supply current and a faster latch commit | less current | 2.46 | 0.931 / 1.278 / 0.787 | 37.9 / 30.6 / 57.7 |
+| trim_p18 | trim with the input pair at W 18 | the pair term of lvt_m910, if trim leaves room in the supply row | within 60 uA | 2.41 | 0.939 / 1.285 / 0.795 | 38.8 / 31.0 / 59.3 |
+| reg_t1w2 | m910_big (regular input pair) with the clocked tail Mtail1 at W 2 | the ss_cold decision time of m910_big (vcm 0.81 V, tail in deep triode) without the lvt pair, whose own mismatch proved large on 40 seeds | faster, some gain lost | 6.10 | 0.788 / 1.216 / 0.629 | 40.3 / 35.8 / 57.3 |
+| reg_t1w2_trim | reg_t1w2 with the load trims of trim (output inverters, M19, M20, two fingers on M5-M10) | the supply row of reg_t1w2 | as reg_t1w2, less current | 12.64 | 0.852 / failed / 0.682 | 36.4 / 31.0 / 52.1 |
+| reg_pair27 | m910_big with the regular input pair at W 27, L 0.25 (gate area about that of the committed pair) | twice the W/L of the pair: more weak-inversion current at ss_cold (vcm 0.81 V) and more gm/ID at vcm 1.8 V, for the same inversion charge | faster, lower offset | 3.77 | 1.155 / 1.787 / 0.928 | 48.4 / 46.6 / 69.0 |
+| reg_pair36 | m910_big with the regular input pair at W 36, L 0.2 | as reg_pair27, further | as reg_pair27 | 3.96 | 1.180 / 1.808 / 0.956 | 52.5 / 48.9 / 75.1 |
+| reg_t2w8 | m910_big with the latch tail Mtail2 at W 8 | an earlier release at ss_cold (the latch tail overcomes M9/M10 at a higher Di) for the decision time, and an earlier commit near the Di peak at vcm 1.8 V | faster, offset kept | 4.20 | 0.988 / 1.544 / 0.787 | 47.8 / 49.7 / 67.3 |
+| reg_t1w15 | m910_big with the clocked tail Mtail1 at W 1.5 | between m910_big and reg_t1w2: the ss_cold decision time under 1.5 ns with less loss of gain at vcm 1.8 V | between m910_big and reg_t1w2 | 5.06 | 0.887 / 1.373 / 0.716 | 41.6 / 38.3 / 59.3 |
+| reg_t1w12_lite | m910_big with Mtail1 at W 1.2 and lighter loads on lp/ln and the outputs (M11/M12/M15/M16 W 0.5, two fingers on M5-M10, M14/M18 W 0.5, M19 W 1) | the ss_cold decision time and the supply row of m910_big at the least loss of gain; the clock pull-down M20 is kept, since a later latch tail cost offset | about 3.6 mV, 1.5 ns | 4.38 | 1.008 / 1.558 / 0.817 | 42.0 / 39.8 / 59.7 |
+| reg_t1w15_lite | reg_t1w15 with the lighter loads of reg_t1w12_lite | margin in the supply row and the decision time of reg_t1w15 | about 4 mV | 4.84 | 0.907 / 1.390 / 0.735 | 40.6 / 37.2 / 57.5 |
+| reg_t1w13_lite | reg_t1w12_lite with Mtail1 at W 1.3 | the ss_cold decision time just under 1.5 ns with the most gain left at vcm 1.8 V | 3.7 mV | 4.55 | 0.969 / 1.493 / 0.786 | 41.4 / 38.8 / 58.8 |
+| reg_t1w12_t2w6 | reg_t1w12_lite with the latch tail Mtail2 at W 6 | the ss_cold decision time of reg_t1w12_lite through an earlier release, as in reg_t2w8, keeping its offset | faster, offset kept | 4.28 | 0.952 / 1.474 / 0.771 | 43.6 / 43.1 / 61.5 |
+| reg_p16_t2w6 | reg_t1w12_t2w6 with the input pair at W 16 | the supply row of reg_t1w12_t2w6 from the inversion charge of the pair, at a small cost in the pair term | under 60 uA, 3.6 mV | 4.50 | 0.936 / 1.457 / 0.756 | 41.8 / 42.1 / 58.5 |
+| reg_p16_t1w13_t2w6 | reg_p16_t2w6 with Mtail1 at W 1.3 | margin in the ss_cold decision time and the supply row over reg_p16_t2w6 | 3.7 mV | 4.60 | 0.901 / 1.397 / 0.728 | 41.1 / 40.9 / 57.6 |
+
+The failures of the screen:
+
+- cap_tail, offset at vcm 1.8: 3 of 16 samples failed
+- late_latch, decision at tt: wrong decision in 2 cycles
+- late_latch, decision at ss_cold: no decision in the cycle with vcm at VDD
+- late_latch, offset at vcm 1.8: 14 of 16 samples failed
+- cap_tail4, offset at vcm 1.8: 4 of 16 samples failed
+- cap_tail5, offset at vcm 1.8: 1 of 16 samples failed
+- cap_tail9, decision at tt: wrong decision in 2 cycles
+- cap_tail9, decision at ss_cold: no decision in the cycle with vcm at VDD
+- cap_tail9, offset at vcm 1.8: 10 of 16 samples failed
+- cap_tail10, decision at ss_cold: no decision in the cycle with vcm at VDD
+- cap_tail10, offset at vcm 1.8: 7 of 16 samples failed
+- cap_tail11, decision at ss_cold: no decision in the cycle with vcm at VDD
+- cap_tail11, offset at vcm 1.8: 9 of 16 samples failed
+- cap_tail14, offset at vcm 1.8: 2 of 16 samples failed
+- cap_tail19, offset at vcm 1.8: 2 of 16 samples failed
+- cap_tail28, offset at vcm 1.8: 1 of 16 samples failed
+- di_tail, decision at ss_cold: wrong decision in 4 cycles
+- di_tail, offset at vcm 1.8: 13 of 16 samples failed
+- di_tail_w4, decision at ss_cold: wrong decision in 4 cycles
+- di_tail_w4, offset at vcm 1.8: 11 of 16 samples failed
+- reg_t1w2_trim, decision at ss_cold: no decision in the cycle with vcm at VDD
+
 ## Sign-off
 
 `signoff run signoff/dtc_sky130.toml` at commit a95d4dd ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The decision and supply benches run on the extracted netlist with its resistance and capacitance. The table gives each figure beside, in brackets, the one of commit 21dedff, whose layout had its vdd and vss ports off the centre line (see the section on balance).
