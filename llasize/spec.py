@@ -1,5 +1,6 @@
 """Sizing specification."""
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -76,6 +77,18 @@ def read_toml(path, what):
             return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
+
+
+def read_study_file(path, entries, kinds):
+    """A study file with a list of named entries under the key entries, and each key of kinds of its given type."""
+    study = read_toml(path, "study file")
+    for key, kind in kinds.items():
+        if not isinstance(study.get(key), kind) or not study[key]:
+            raise SpecError(f"study file {path} needs '{key}' ({'[[' + key + ']] entries' if kind is list else 'a ' + kind.__name__})")
+    names = [entry.get("name") if isinstance(entry, dict) else None for entry in study[entries]]
+    if not all(isinstance(name, str) and re.fullmatch(r"[\w.-]+", name) for name in names) or len(set(names)) != len(names):
+        raise SpecError(f"study file {path}: every {entries} needs its own name of letters, digits, '.', '-' or '_'")
+    return study
 
 
 def require(table, keys, path, where=""):

@@ -149,3 +149,25 @@ def run_deck(deck_text, run_dir, kit=None, expect=(), name="deck"):
     if problems:
         raise SpiceError(f"ngspice run {deck_path}: " + "; ".join(problems) + f" (log {log_path})")
     return figures
+
+
+def read_wrdata(path, columns, what):
+    """Rows of a wrdata file as floats, each with at least columns values; a missing, short, garbled or empty file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{what}: {path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SpiceError(f"{what}: {path} line {number} is not numeric: '{line.strip()}'") from None
+        if len(values) < columns:
+            raise SpiceError(f"{what}: {path} line {number} has {len(values)} columns, {columns} expected")
+        rows.append(values)
+    if not rows:
+        raise SpiceError(f"{what}: {path} holds no data")
+    return rows

@@ -31,8 +31,8 @@ def test_committed_study_reads():
 @pytest.mark.parametrize("text, message", [
     (None, "study file .* not found"),
     ('design = "dtc_sky130"\n[[sizing]\nname = "a"\n', "not valid TOML"),
-    ('design = "dtc_sky130"\n', "needs a design name"),
-    ('[[sizing]]\nname = "a"\n', "needs a design name"),
+    ('design = "dtc_sky130"\n', "needs 'sizing'"),
+    ('[[sizing]]\nname = "a"\n', "needs 'design'"),
     ('design = "dtc_sky130"\n[[sizing]]\nname = "a"\n[[sizing]]\nname = "a"\n', "its own name"),
     ('design = "dtc_sky130"\n[[sizing]]\nname = "a b"\n', "its own name"),
 ])

@@ -126,7 +126,7 @@ def test_sigma_of_one_sample_fails():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("design = 'dtc_sky130'\n", "needs 'base'"),
+    ("design = 'dtc_sky130'\n", "needs .base."),
     ("design = 'd'\nbase = 'b'\n[wiring]\ndip = -1.0\n[[variant]]\nname = 'v'\n", "not a capacitance"),
     ("design = 'd'\nbase = 'b'\n[wiring]\ndip = 1.0\n[[variant]]\nname = 'v'\n[[variant]]\nname = 'v'\n", "its own name"),
     ("design = [", "not valid TOML"),

@@ -11,7 +11,7 @@ from llasize import LlasizeError
 from llasize.kits import device_entry, load_kit
 from llasize.sizing import read_sizing
 from llasize.spec import load_spec
-from llasize.spice import corner_models, run_deck
+from llasize.spice import corner_models, read_wrdata, run_deck
 
 # Nodes that swing once per cycle, with the swing as a fraction of the rail or a formula below
 SWITCHED = ("dip", "din", "lp", "xp", "outp", "clkb")
@@ -283,24 +283,11 @@ def network_lines(kit, devices, chosen, clock):
 
 def read_table(path, columns):
     """Rows of a wrdata file, with every second column (the scale) dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise LlasizeError(f"first order: {path} was not written")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LlasizeError(f"first order: {path} line {number} is not numeric") from None
-        if len(values) != 2 * columns:
-            raise LlasizeError(f"first order: {path} line {number} has {len(values)} columns, {2 * columns} expected")
-        rows.append(values[1::2])
-    if not rows:
-        raise LlasizeError(f"first order: {path} holds no data")
-    return rows
+    rows = read_wrdata(path, 2 * columns, "first order")
+    for number, row in enumerate(rows, 1):
+        if len(row) != 2 * columns:
+            raise LlasizeError(f"first order: {path} row {number} has {len(row)} columns, {2 * columns} expected")
+    return [row[1::2] for row in rows]
 
 
 def switched_node(devices, chosen):

@@ -14,7 +14,7 @@ from llasize.comparator import probit
 from llasize.comparator.bench import deck_header
 from llasize.kits import load_kit
 from llasize.spec import load_spec
-from llasize.spice import run_deck
+from llasize.spice import read_wrdata, run_deck
 
 BOLTZMANN = 1.380649e-23
 
@@ -404,24 +404,7 @@ def capacitance_deck(corner, frequency=1e10):
 
 def read_columns(path, columns=2):
     """Rows of a wrdata file as floats; a short or garbled row fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise LlasizeError(f"noise bench: {path} was not written")
-    rows = []
-    for number_, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LlasizeError(f"noise bench: {path} line {number_} is not numeric: '{line.strip()}'")
-        if len(values) < columns:
-            raise LlasizeError(f"noise bench: {path} line {number_} has {len(values)} columns, {columns} expected")
-        rows.append(values)
-    if not rows:
-        raise LlasizeError(f"noise bench: {path} holds no data")
-    return rows
+    return read_wrdata(path, columns, "noise bench")
 
 
 @dataclass

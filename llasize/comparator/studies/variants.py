@@ -1,24 +1,22 @@
-# Design variants of the comparator, measured on their schematics with the wiring of the committed layout
+# Design variants of the comparator
 
 import argparse
 import copy
 import json
-import math
 import re
 import statistics
 import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.comparator.bench import bench_deck
 from llasize.comparator.first_order import estimates
 from llasize.comparator.render import render
+from llasize.layout.studies.balance import run_all as run_parallel
 from llasize.sizing import DEVICE_KEYS, TERMINALS, read_sizing
-from llasize.spec import SpecError, load_spec, read_toml
-from llasize.spice import SpiceError, run_deck
+from llasize.spec import SpecError, read_study_file
+from llasize.spice import run_deck
 
 STUDY = Path("designs/dtc_sky130/variants/study.toml")
 GENERATOR = "python3 -m llasize.comparator.studies.variants --render"
@@ -36,15 +34,9 @@ class StudyError(LlasizeError):
 def read_study(path):
     """Design, wiring estimate, correction factors and the list of variants of a study file."""
     try:
-        study = read_toml(path, "study file")
+        study = read_study_file(path, "variant", {"design": str, "base": str, "wiring": dict, "variant": list})
     except SpecError as error:
         raise StudyError(str(error)) from None
-    for key, kind in (("design", str), ("base", str), ("wiring", dict), ("variant", list)):
-        if not isinstance(study.get(key), kind) or not study[key]:
-            raise StudyError(f"study file {path} needs '{key}'")
-    names = [entry.get("name") for entry in study["variant"]]
-    if not all(isinstance(name, str) and re.fullmatch(r"[\w-]+", name) for name in names) or len(set(names)) != len(names):
-        raise StudyError(f"study file {path}: every variant needs its own name of letters, digits, '-' or '_'")
     for net, value in study["wiring"].items():
         if not isinstance(value, (int, float)) or value < 0:
             raise StudyError(f"study file {path}: wiring of {net} is {value!r}, not a capacitance in fF")
@@ -235,24 +227,11 @@ def plan(root, design, name, netlist, folder, corners, seeds, vcms, noise_corner
 
 
 def run_all(runs, jobs, log=print):
-    """Results by key, the error text of a failed run in place of its figure."""
-    done = {}
-
-    def one(run):
-        key, function, arguments = run
-        try:
-            return key, function(*arguments)
-        except LlasizeError as error:
-            return key, {"error": str(error).splitlines()[0]}
-
-    # The noise runs are the longest, so they start first
+    """Results by key, the first line of a failed run's error in place of its figure. The noise runs are the
+    longest, so they start first."""
     ordered = sorted(runs, key=lambda run: run[0][1] != "noise")
-    with ThreadPoolExecutor(max(1, jobs)) as pool:
-        for count, (key, value) in enumerate(pool.map(one, ordered), 1):
-            done[key] = value
-            if count % 40 == 0 or count == len(runs):
-                log(f"variants: {count} of {len(runs)} runs done")
-    return done
+    done = run_parallel(ordered, jobs, log, "variants")
+    return {key: {"error": str(value).splitlines()[0]} if isinstance(value, LlasizeError) else value for key, value in done.items()}
 
 
 def failed(value):

@@ -16,7 +16,7 @@ from llasize.comparator.split import FINE_SETTINGS, PAIRS, in_series, shifted_ne
 from llasize.layout import build_layout
 from llasize.layout.devices import read_sizing
 from llasize.layout.wiring import coupling_imbalances, logical_lines, map_fingers, net_of, pairs_of, read_fingers, read_netlist, resistance_report
-from llasize.spec import SpecError, load_spec, read_toml
+from llasize.spec import SpecError, load_spec, read_study_file
 from llasize.spice import SpiceError, parse_figures, run_deck
 
 STUDY = Path(__file__).resolve().parent / "balance.toml"
@@ -37,16 +37,10 @@ class StudyError(LlasizeError):
 def read_study(path):
     """Design name and the list of sizings, each a name, a note and its changes by device."""
     try:
-        study = read_toml(path, "study file")
+        study = read_study_file(path, "sizing", {"design": str, "sizing": list})
     except SpecError as error:
         raise StudyError(str(error)) from None
-    entries = study.get("sizing")
-    if not isinstance(study.get("design"), str) or not isinstance(entries, list) or not entries:
-        raise StudyError(f"study file {path} needs a design name and [[sizing]] entries")
-    names = [entry.get("name") for entry in entries]
-    if not all(isinstance(name, str) and re.fullmatch(r"[\w.-]+", name) for name in names) or len(set(names)) != len(names):
-        raise StudyError(f"study file {path}: every sizing needs its own name of letters, digits, '.', '-' or '_'")
-    return study["design"], entries
+    return study["design"], study["sizing"]
 
 
 def changed_sizing(text, changes, where="sizing"):
@@ -313,8 +307,8 @@ def plan_runs(root, design, name, paths, samples, sigma_vcm, types):
     return runs
 
 
-def run_all(runs, jobs, log=print):
-    """Results by key, an error text in place of a failed run's figure."""
+def run_all(runs, jobs, log=print, name="balance"):
+    """Results by key, the error in place of a failed run's figure; runs are (key, function, arguments)."""
     done = {}
 
     def one(run):
@@ -328,7 +322,7 @@ def run_all(runs, jobs, log=print):
         for count, (key, value) in enumerate(pool.map(one, runs), 1):
             done[key] = value
             if count % 20 == 0 or count == len(runs):
-                log(f"balance: {count} of {len(runs)} runs done")
+                log(f"{name}: {count} of {len(runs)} runs done")
     return done
 
 
