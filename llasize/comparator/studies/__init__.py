@@ -1,1 +1,1 @@
-# Study commands of the comparator, run outside CI by hand
+# Study commands of the comparator
