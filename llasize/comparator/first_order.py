@@ -351,30 +351,26 @@ def preamp_tables(kit, corner, devices, vcm, run_dir, step=0.01, network_step=0.
             "chosen": chosen, "nets": nets, "reset": reset, "switched": switched, "network_step": network_step, "count_n": count_n}
 
 
-def grid_value(tables, vs, vd, column):
-    """Bilinear value of a pair table column (2 current, 3 gm, 4 gds) at a tail and drain voltage."""
-    rows, count_s, count_d = tables["pair"], tables["count_s"], tables["count_d"]
-    step = tables["step"]
-    i = min(max(vs / step, 0.0), count_s - 1.000001)
-    j = min(max(vd / step, 0.0), count_d - 1.000001)
+def bilinear(rows, width, height, step, x, y, column):
+    """Bilinear value of one column of a table swept over x (fastest, width points) and y from zero in equal steps."""
+    i = min(max(x / step, 0.0), width - 1.000001)
+    j = min(max(y / step, 0.0), height - 1.000001)
     i0, j0 = int(i), int(j)
     fi, fj = i - i0, j - j0
-    at = lambda a, b: rows[b * count_s + a][column]
+    at = lambda a, b: rows[b * width + a][column]
     return ((1 - fi) * (1 - fj) * at(i0, j0) + fi * (1 - fj) * at(i0 + 1, j0)
             + (1 - fi) * fj * at(i0, j0 + 1) + fi * fj * at(i0 + 1, j0 + 1))
 
 
+def grid_value(tables, vs, vd, column):
+    """Value of a pair table column (2 current, 3 gm, 4 gds) at a tail and drain voltage."""
+    return bilinear(tables["pair"], tables["count_s"], tables["count_d"], tables["step"], vs, vd, column)
+
+
 def network_currents(tables, vt, vi):
-    """Currents that the tail network draws from the tail and from the switched node, bilinear in both voltages."""
-    rows, count, step = tables["tail"], tables["count_n"], tables["network_step"]
-    i = min(max(vt / step, 0.0), count - 1.000001)
-    j = min(max(vi / step, 0.0), count - 1.000001)
-    i0, j0 = int(i), int(j)
-    fi, fj = i - i0, j - j0
-    at = lambda a, b, column: rows[b * count + a][column]
-    value = lambda column: ((1 - fi) * (1 - fj) * at(i0, j0, column) + fi * (1 - fj) * at(i0 + 1, j0, column)
-                            + (1 - fi) * fj * at(i0, j0 + 1, column) + fi * fj * at(i0 + 1, j0 + 1, column))
-    return value(2), value(3)
+    """Currents that the tail network draws from the tail and from the switched node."""
+    count, step = tables["count_n"], tables["network_step"]
+    return tuple(bilinear(tables["tail"], count, count, step, vt, vi, column) for column in (2, 3))
 
 
 def tail_current(tables, vt):
