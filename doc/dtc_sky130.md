@@ -497,7 +497,7 @@ The variants are kept in `designs/dtc_sky130/variants/study.toml`. Each one chan
 - the supply current at every corner and the noise at ff_hot (150 decisions a level),
 - the sum of W·L, and the first-order offset of each vcm with its gain.
 
-A failed sample fails its sigma. The screen below used seeds 1 to 16 at vcm 1.8 V only, and the finalists all 40 samples at the three vcm. Seeds 1 to 16 read the committed sizing high (7.65 mV against 5.60 mV over 40) and the low-threshold sizings low, because the kit draws the mismatch of a low-threshold device from other random numbers. The sizing `trim` screened at 2.46 mV and measured 5.97 mV over 40 samples. A figure from the screen is therefore only a ranking within one family, and only the 40-sample figures decide.
+A failed sample fails its sigma. The screen below used seeds 1 to 16 at vcm 1.8 V only, and the finalists all 40 samples at the three vcm. Seeds 1 to 16 read the committed sizing high (7.65 mV against 5.60 mV over 40) and the low-threshold sizing `trim` low (2.46 mV against 5.97 mV over 40). The cause of the second was not traced. A figure from the screen is therefore only a ranking within one family, and only the 40-sample figures decide.
 
 The chosen variant's offset bench agrees with a run at reltol 1e-6 and 5 ps steps to the printed digit at vcm 1.8 V (−3.1469 mV with seed 3, `tests/test_variants.py`). `tests/test_variants.py` also renders every variant again and compares its views with the committed ones.
 
@@ -528,7 +528,7 @@ Seeds 41 to 80 gave 3.03, 2.70 and 3.98 mV (`python3 -m llasize.comparator.studi
 
 The gain is the limit. The tail capacitor ends the integration, but the charge it takes grows with vcm − VT, about eight times from vcm 0.81 V at ss_cold to 1.98 V at ff_hot. A capacitor small enough to leave the pair in weak inversion at 1.8 V starves the pair at ss_cold, and one large enough for ss_cold acts almost as the committed tail. A threshold-shift probe outside the project put the gain of the capacitor alone at most 10% above the committed tail's. What the capacitor does buy is current: cap_tail29 needs 56.9 µA at ff_hot, against 60.8 µA for the same sizes with the tail device to vss and no capacitor (ref29_nocap), and that current paid for wider M9/M10 and a stronger Mtail2, which gave most of the offset's fall from 5.60 to 3.50 mV at 1.8 V. Every further step tried (a larger pair, longer M5/M6, a weaker switch) crossed 60 µA at ff_hot or 1.5 ns at ss_cold.
 
-The committed design stays. The layout generator drew the unit cells of cap_tail41 and then found no floorplan for its 24 devices within 10 minutes, when the run was stopped, so the chosen variant cannot be drawn yet. A variant that keeps the committed devices can be drawn, and a trial showed what extraction does to one. The low-threshold sizing `trim`, drawn by the generator and signed off whole in a copy of the project at commit 759e50f, gave 1.666 ns at ss_cold (the estimate's corrected figure was 1.278 ns) and −0.97 mV of offset without mismatch at ff_hot, against the −0.3 to 0.3 mV row. The offset without mismatch at tt fell to 0.014 mV at every vcm with every resistor of its extracted netlist shorted. Its decision time at ss_cold was 1.269 ns with the couplings between signal nets grounded, and 1.114 ns with the couplings grounded and the resistors shorted (the run with the resistors shorted alone stopped without finishing its transient). So the new unit structure (two fingers on M5 to M10) was not balanced in resistance, and its couplings slowed the decision. The trial's offset sigmas were 3.95, 3.65 and 6.68 mV, against a screen figure of 2.46 mV at vcm 1.8 V. It ran in a folder beside the project, where `signoff run` found no lock to compare. Its input pair of W 17 µm in six fingers lands off the 5 nm grid (2.84 µm a finger), which the wiring report cannot match to the sizing. `decision_time_range` and `offset_systematic` pass today, so such a variant must not become the design.
+The committed design stays. The layout generator drew the unit cells of cap_tail41 and then found no floorplan for its 24 devices within 10 minutes, when the run was stopped, so the chosen variant cannot be drawn yet. A variant that keeps the committed devices can be drawn, and a trial showed what extraction does to one. The low-threshold sizing `trim`, drawn by the generator and signed off whole in a copy of the project at commit 759e50f, gave 1.666 ns at ss_cold (the estimate's corrected figure was 1.278 ns) and −0.97 mV of offset without mismatch at ff_hot, against the −0.3 to 0.3 mV row. The offset without mismatch at tt fell to 0.014 mV at every vcm with every resistor of its extracted netlist shorted. Its decision time at ss_cold was 1.269 ns with the couplings between signal nets grounded, and 1.114 ns with the couplings grounded and the resistors shorted (the run with the resistors shorted alone stopped without finishing its transient). So the new unit structure (two fingers on M5 to M10) was not balanced in resistance, and its couplings slowed the decision. The trial's offset sigmas were 3.95, 3.65 and 6.68 mV, 0.90 to 1.12 times its 40-sample estimate. It ran in a folder beside the project, where `signoff run` found no lock to compare. Its input pair of W 17 µm in six fingers lands off the 5 nm grid (2.84 µm a finger), which the wiring report cannot match to the sizing. `decision_time_range` and `offset_systematic` pass today, so such a variant must not become the design.
 
 The next step needs from the layout generator a place for the tail capacitor and its switch and reset devices, with the new net ct, path resistance balanced for every unit structure that a variant uses, and finger widths on the grid. The variant then needs a `signoff run` in which every row that passes today still passes.
 
