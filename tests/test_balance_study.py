@@ -78,7 +78,7 @@ def test_estimate_adds_one_capacitor_per_signal_net():
 @pytest.mark.parametrize("schematic, wiring, message", [
     (SCHEMATIC.replace(".ends\n", ""), {"dip": 0.5}, "no .ends"),
     (SCHEMATIC + SCHEMATIC, {"dip": 0.5}, "holds 2 subcircuits"),
-    (SCHEMATIC, {"vdd": 1.0}, "no wiring capacitance"),
+    (SCHEMATIC, {"vdd": 1.0}, "no capacitance to add"),
 ])
 def test_bad_estimate_fails(schematic, wiring, message):
     with pytest.raises(StudyError, match=message):

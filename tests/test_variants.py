@@ -67,8 +67,8 @@ def test_every_net_of_the_variant_needs_a_wiring_capacitance():
     assert text.splitlines()[-1] == ".ends"
 
 
-def test_netlist_without_its_subcircuit_fails():
-    with pytest.raises(LlasizeError, match="one subcircuit dtc"):
+def test_netlist_without_its_subcircuit_end_fails():
+    with pytest.raises(LlasizeError, match="subcircuit dtc has no .ends"):
         variants.estimate_netlist(NETLIST.replace(".ends\n", ""), {"dip": 1.0})
 
 

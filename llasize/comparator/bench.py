@@ -1,16 +1,18 @@
 # Runnable comparator benches
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from llasize import LlasizeError
 from llasize.kits import load_kit
 from llasize.spec import load_spec
-from llasize.spice import corner_models
+from llasize.spice import corner_models, run_deck
 
 SUBCKT_START = re.compile(r"^\.subckt\s+dtc\b", re.IGNORECASE)
 SUBCKT_END = re.compile(r"^\.ends\b", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
+RAILS = ("vdd", "vss")
 
 
 def bench_body(path):
@@ -78,3 +80,44 @@ def bench_deck(root, design, bench, corner_name="tt", netlist=None, params=None,
         body = set_params(body, settings, path)
     header, kit = deck_header(root, design, title, corner_name, netlist, params, seed)
     return "\n".join(header + body) + "\n", kit
+
+
+def offset_run(root, design, netlist, folder, corner="tt", vcm=None, seed=None, settings=None):
+    """Offset of one run of the offset bench on a cell netlist, in mV."""
+    params = {"vcm": vcm} if vcm is not None else None
+    deck, kit = bench_deck(root, design, "offset", corner, netlist=netlist, params=params, settings=settings, seed=seed)
+    return run_deck(deck, folder, kit, expect=["vos_mv"], name="offset")["vos_mv"]
+
+
+def estimate_netlist(schematic, wiring, cell="dtc", ground="vss"):
+    """The schematic netlist with the wiring of every signal net added as one capacitor to ground."""
+    lines = schematic.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(rf"^\.subckt\s+{cell}\b", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise LlasizeError(f"the schematic holds {len(starts)} subcircuits {cell}")
+    ends = [k for k in range(starts[0], len(lines)) if re.match(r"^\.ends\b", lines[k], re.IGNORECASE)]
+    if not ends:
+        raise LlasizeError(f"the schematic's subcircuit {cell} has no .ends")
+    added = [f"Cwire_{net} {net} {ground} {value:.4f}f" for net, value in sorted(wiring.items()) if net not in RAILS]
+    if not added:
+        raise LlasizeError("the wiring gives no capacitance to add")
+    return "\n".join(lines[:ends[0]] + ["* wiring, one capacitor per net"] + added + lines[ends[0]:]) + "\n"
+
+
+def run_parallel(runs, jobs, log=print, name="runs"):
+    """Results by key, the error in place of a failed run's figure; runs are (key, function, arguments)."""
+    done = {}
+
+    def one(run):
+        key, function, arguments = run
+        try:
+            return key, function(*arguments)
+        except LlasizeError as error:
+            return key, error
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        for count, (key, value) in enumerate(pool.map(one, runs), 1):
+            done[key] = value
+            if count % 20 == 0 or count == len(runs):
+                log(f"{name}: {count} of {len(runs)} runs done")
+    return done

@@ -10,17 +10,15 @@ import sys
 from pathlib import Path
 
 from llasize import LlasizeError
-from llasize.comparator.bench import bench_deck
+from llasize.comparator.bench import RAILS, bench_deck, estimate_netlist, offset_run, run_parallel
 from llasize.comparator.first_order import estimates
 from llasize.comparator.render import render
-from llasize.layout.studies.balance import run_all as run_parallel
 from llasize.sizing import DEVICE_KEYS, TERMINALS, read_sizing
 from llasize.spec import SpecError, read_study_file
 from llasize.spice import run_deck
 
 STUDY = Path("designs/dtc_sky130/variants/study.toml")
 GENERATOR = "python3 -m llasize.comparator.studies.variants --render"
-RAILS = ("vdd", "vss")
 DEVICE_FIELDS = ("name", "role", "type", "vt", "w", "l", "nf", "units", "group") + TERMINALS
 OFFSET_VCM = (1.35, 0.9, 1.8)
 
@@ -142,16 +140,6 @@ def wiring_of(study, entry, netlist_text):
     return {net: value for net, value in wiring.items() if net in nets}
 
 
-def estimate_netlist(text, wiring, cell="dtc", ground="vss"):
-    """The schematic netlist with one wiring capacitor per net to ground before .ends."""
-    lines = text.splitlines()
-    ends = [k for k, line in enumerate(lines) if re.match(r"^\.ends\b", line, re.IGNORECASE)]
-    if len(ends) != 1 or not any(re.match(rf"^\.subckt\s+{cell}\b", line, re.IGNORECASE) for line in lines):
-        raise StudyError(f"the netlist does not hold one subcircuit {cell}")
-    added = [f"Cwire_{net} {net} {ground} {value:.4f}f" for net, value in sorted(wiring.items()) if net not in RAILS]
-    return "\n".join(lines[:ends[0]] + ["* wiring estimate, one capacitor per net"] + added + lines[ends[0]:]) + "\n"
-
-
 def gate_area(sizing):
     """Sum of W times L over the devices, in um2."""
     return sum(device["w"] * device["l"] for device in sizing["device"])
@@ -171,11 +159,6 @@ def correct_decision(study, corner, value):
 
 
 # Runs
-
-def offset_run(root, design, netlist, folder, vcm, seed):
-    deck, kit = bench_deck(root, design, "offset", "tt", netlist=netlist, params={"vcm": vcm}, seed=seed)
-    return run_deck(deck, folder, kit, expect=["vos_mv"], name="offset")["vos_mv"]
-
 
 def decision_run(root, design, netlist, folder, corner):
     deck, kit = bench_deck(root, design, "decision", corner, netlist=netlist)
@@ -222,7 +205,7 @@ def plan(root, design, name, netlist, folder, corners, seeds, vcms, noise_corner
         runs.append(((name, "noise", noise_corner), noise_run, (root, design, netlist, folder / f"noise_{noise_corner}", noise_corner, noise_decisions)))
     for vcm in vcms:
         for seed in seeds:
-            runs.append(((name, "offset", vcm, seed), offset_run, (root, design, netlist, folder / f"offset_{vcm:g}_{seed}", vcm, seed)))
+            runs.append(((name, "offset", vcm, seed), offset_run, (root, design, netlist, folder / f"offset_{vcm:g}_{seed}", "tt", vcm, seed)))
     return runs
 
 

@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from llasize import LlasizeError
-from llasize.comparator.bench import bench_deck
+from llasize.comparator import bench
+from llasize.comparator.bench import RAILS, bench_deck, offset_run, run_parallel
 from llasize.comparator.render import render
 from llasize.comparator.split import FINE_SETTINGS, PAIRS, in_series, shifted_netlist
 from llasize.layout import build_layout
@@ -21,7 +22,6 @@ from llasize.spice import SpiceError, parse_figures, run_deck
 
 STUDY = Path(__file__).resolve().parent / "balance.toml"
 SIZES = ("w", "l", "nf", "units")
-RAILS = ("vdd", "vss")
 
 # Judge the sensitivity ratio only on the pairs whose terms set the offset. M3/M4 and M7/M8 stay below 0.02 V/V
 # in every sizing of the study, against 0.1 to 1.3 V/V for these.
@@ -65,17 +65,10 @@ def changed_sizing(text, changes, where="sizing"):
 
 def estimate_netlist(schematic, wiring, cell="dtc", ground="vss"):
     """The schematic netlist with the extracted wiring of every net added as one capacitor to ground."""
-    lines = schematic.splitlines()
-    starts = [k for k, line in enumerate(lines) if re.match(rf"^\.subckt\s+{cell}\b", line, re.IGNORECASE)]
-    if len(starts) != 1:
-        raise StudyError(f"the schematic holds {len(starts)} subcircuits {cell}")
-    ends = [k for k in range(starts[0], len(lines)) if re.match(r"^\.ends\b", lines[k], re.IGNORECASE)]
-    if not ends:
-        raise StudyError(f"the schematic's subcircuit {cell} has no .ends")
-    added = [f"Cwire_{net} {net} {ground} {value:.4f}f" for net, value in sorted(wiring.items()) if net not in RAILS]
-    if not added:
-        raise StudyError("the extracted netlist gives no wiring capacitance to add")
-    return "\n".join(lines[:ends[0]] + ["* extracted wiring, one capacitor per net"] + added + lines[ends[0]:]) + "\n"
+    try:
+        return bench.estimate_netlist(schematic, wiring, cell, ground)
+    except LlasizeError as error:
+        raise StudyError(str(error)) from None
 
 
 def extracted_fingers(path, sizing):
@@ -236,12 +229,6 @@ def balance(extracted, sizing, cell="dtc"):
 
 # Runs
 
-def offset_run(root, design, netlist, folder, corner="tt", vcm=None, seed=None, settings=None):
-    params = {"vcm": vcm} if vcm is not None else None
-    deck, kit = bench_deck(root, design, "offset", corner, netlist=netlist, params=params, settings=settings, seed=seed)
-    return run_deck(deck, folder, kit, expect=["vos_mv"], name="offset")["vos_mv"]
-
-
 def systematic_run(root, design, netlist, folder, corner):
     """Offset without mismatch by common mode, from one run of the systematic bench at one corner."""
     deck, kit = bench_deck(root, design, "systematic", corner, netlist=netlist)
@@ -307,23 +294,9 @@ def plan_runs(root, design, name, paths, samples, sigma_vcm, types):
     return runs
 
 
-def run_all(runs, jobs, log=print, name="balance"):
-    """Results by key, the error in place of a failed run's figure; runs are (key, function, arguments)."""
-    done = {}
-
-    def one(run):
-        key, function, arguments = run
-        try:
-            return key, function(*arguments)
-        except LlasizeError as error:
-            return key, error
-
-    with ThreadPoolExecutor(max(1, jobs)) as pool:
-        for count, (key, value) in enumerate(pool.map(one, runs), 1):
-            done[key] = value
-            if count % 20 == 0 or count == len(runs):
-                log(f"{name}: {count} of {len(runs)} runs done")
-    return done
+def run_all(runs, jobs, log=print):
+    """Results by key, the error in place of a failed run's figure."""
+    return run_parallel(runs, jobs, log, "balance")
 
 
 # Figures
