@@ -358,7 +358,7 @@ def read_results(path):
             summary["first_order"] = {float(vcm): value for vcm, value in summary.get("first_order", {}).items()}
             summaries[name] = summary
         first = next(iter(summaries.values()))
-        return data["seeds"], sorted(first["offset"], key=list(first["offset"]).index), list(first["supply_ua"]), summaries
+        return data["seeds"], list(first["offset"]), list(first["supply_ua"]), summaries
     except (OSError, ValueError, KeyError, StopIteration, AttributeError, TypeError) as error:
         raise StudyError(f"{path} is not a results file of this study ({error})") from None
 
@@ -419,9 +419,9 @@ def main(argv=None):
             run_folder = Path(arguments.run_dir).resolve() / entry["name"]
             run_folder.mkdir(parents=True, exist_ok=True)
             netlist = run_folder / "estimate.spice"
-            netlist.write_text(estimate_netlist(text, wiring_of(study, entry, text), sizing["cell"]))
-            areas[entry["name"]] = gate_area(sizing)
             wiring = wiring_of(study, entry, text)
+            netlist.write_text(estimate_netlist(text, wiring, sizing["cell"]))
+            areas[entry["name"]] = gate_area(sizing)
             seeds = [] if arguments.first_order_only else arguments.seeds
             runs += plan(root, study["design"], entry["name"], netlist, run_folder, corners, seeds, vcms,
                          noise_corner, arguments.noise_decisions, None if arguments.no_first_order else folder / "sizing.toml", wiring)
