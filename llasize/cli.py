@@ -1,6 +1,7 @@
 """llasize command line."""
 
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +22,15 @@ class Pending(Exception):
 
 
 def characterise(args):
-    raise Pending(f"characterisation of {args.kit}", f"llasize:characterise:{args.kit}")
+    from llasize.characterise.command import characterise as run_all, check
+
+    kit = load_kit(args.kit)
+    jobs = args.jobs if args.jobs is not None else (os.cpu_count() or 1)
+    if args.check:
+        check(kit, Path.cwd(), args.out, jobs=min(jobs, 2))
+    else:
+        run_all(kit, Path.cwd(), args.out, jobs=jobs, samples=args.samples)
+    return 0
 
 
 def comparator(args):
@@ -72,6 +81,11 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("characterise", help="characterise the kit's devices into data/KIT/")
+    command.add_argument("--jobs", type=int, help="Dask workers of the local cluster (default: the number of cores)")
+    command.add_argument("--samples", type=int, default=40, help="mismatch pairs per geometry (default 40)")
+    command.add_argument("--out", metavar="DIR", help="output folder (default data/KIT), or with --check the tables to compare")
+    command.add_argument("--check", action="store_true",
+                         help="rerun one gm/ID corner and one mismatch geometry and compare them with the committed tables")
     command.set_defaults(run=characterise)
 
     command = commands.add_parser("comparator", help="size the double-tail comparator or render its views")
