@@ -19,7 +19,7 @@ BLOCK ?= dtc
 
 .DEFAULT_GOAL := all
 
-.PHONY: setup test lock views layout picture all signoff check mc-full clean
+.PHONY: setup test lock views layout picture all signoff check check-characterise characterise mc-full clean
 
 setup:
 	python3 -m venv $(VENV)
@@ -61,6 +61,15 @@ signoff: $(STAMP)
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || failed=1; \
 	done; exit $$failed
+
+# Characterise the devices of KIT into data/KIT/
+characterise: $(STAMP)
+	$(PY) -m llasize characterise --kit $(KIT)
+
+# Rerun one gm/ID corner and one mismatch geometry of each kit and compare them with the committed tables
+check-characterise: $(STAMP)
+	$(PY) -m llasize characterise --kit sky130 --check --jobs 1
+	$(PY) -m llasize characterise --kit sg13g2 --check --jobs 1
 
 # Own checks, on what signoff run wrote; run them after make signoff
 WIRED_NETS = dip,din,lp,ln,tail,clkb,ltop,xp,xn,outp,outn,inp,inn

@@ -17,8 +17,6 @@ COMMANDS = [
 ]
 
 PENDING = [
-    (["characterise", "--kit", "sky130"], "llasize:characterise:sky130"),
-    (["characterise", "--kit", "sg13g2"], "llasize:characterise:sg13g2"),
     (["comparator", "--kit", "sky130", "--spec", "specs/dtc_sky130.toml"], "llasize:sizer"),
     (["ladder", "--kit", "sg13g2", "--bits", "8", "--r", "50k"], "ladder_sg13g2:*"),
     (["sar", "--kit", "sky130"], "llasize:sar-histogram"),
@@ -105,3 +103,8 @@ def test_unknown_threshold_flavour_fails():
         device_entry(kit, "nmos", "nosuch")
     print(caught.value)
     assert "nmos_nosuch" in str(caught.value)
+
+
+def test_characterise_check_runs_from_the_command_line(in_root, capsys):
+    assert main(["characterise", "--kit", "sg13g2", "--check", "--jobs", "1"]) == 0
+    assert "every one as committed" in capsys.readouterr().out

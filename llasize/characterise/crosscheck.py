@@ -74,6 +74,28 @@ def cross_check(plan, data, transistor_key, kind, root, samples=None):
     }
 
 
+def resistor_cross_check(plan, data, model, root, samples=None):
+    """sigma(dR/R) of one resistor geometry outside the fit, from AR and from a direct run on new seeds."""
+    resistor = plan.resistor(model)
+    samples = samples or plan.samples
+    w, l = resistor.cross
+    table = tables.read_table(Path(data) / f"pelgrom_{resistor.short}.csv", tables.RESISTOR_COLUMNS)
+    if "ar_pct_um" not in table["coefficients"]:
+        raise CharacteriseError(f"the Pelgrom table of {resistor.model} has no ar_pct_um")
+    predicted = table["coefficients"]["ar_pct_um"] / math.sqrt(w * l)
+    seed = decks.mismatch_seed(plan, "cross", resistor.model, POSITIONS["wide"])
+    task, info = decks.resistor_task(plan, resistor, resistor.cross, seed, samples, label="cross")
+    result = run_serial([task], Path(root), plan.kit)[task.key]
+    measured = measure.resistor_sigmas(result, info, task.key)["sigma_dr_pct"]
+    return {"model": resistor.model, "w_um": w, "l_um": l, "seed": seed, "samples": samples, "predicted_pct": predicted,
+            "measured_pct": measured, "ratio": measured / predicted}
+
+
+def resistor_report_line(check):
+    return (f"{check['model']} W {check['w_um']:g} L {check['l_um']:g}: predicted {check['predicted_pct']:.3f} % from AR, "
+            f"measured {check['measured_pct']:.3f} % over {check['samples']} pairs with seed {check['seed']}, ratio {check['ratio']:.3f}")
+
+
 def report_line(check):
     return (f"{check['model']} {check['kind']} pair W {check['w_um']:g} L {check['l_um']:g} at {check['current_a'] * 1e6:.3g} uA "
             f"(gm/ID {BIAS_GM_ID:g}): predicted {check['predicted_mv']:.3f} mV from sigma(dVT) {check['sigma_dvt_mv']:.3f} mV "
@@ -84,7 +106,7 @@ def report_line(check):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m llasize.characterise.crosscheck",
-                                     description="sigma(dVGS) of one wide and one narrow pair per transistor, predicted and measured")
+                                     description="sigma(dVGS) of one wide and one narrow pair per transistor and sigma(dR/R) of one resistor geometry each, predicted and measured")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--data", help="table folder (default data/KIT)")
     args = parser.parse_args(argv)
@@ -99,6 +121,11 @@ def main(argv=None):
                 within = abs(check["ratio"] - 1) <= TOLERANCE
                 failed += not within
                 print(("within 20%: " if within else "OFF BY MORE THAN 20%: ") + report_line(check), flush=True)
+        for resistor in plan.resistors:
+            check = resistor_cross_check(plan, data, resistor.model, Path("build", "characterise-cross", args.kit))
+            within = abs(check["ratio"] - 1) <= TOLERANCE
+            failed += not within
+            print(("within 20%: " if within else "OFF BY MORE THAN 20%: ") + resistor_report_line(check), flush=True)
     except LlasizeError as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 2

@@ -57,13 +57,14 @@ def corner_header(plan, title, process, temp, res="typ", mismatch=False, seed=No
     return lines
 
 
-def gmid_task(plan, transistor, corner):
+def gmid_task(plan, transistor, corner, solver=None):
     """gm/ID deck: one device per length and source-body voltage, DC sweep of VGS, then AC at every VGS point."""
     sign = 1 if transistor.polarity == "n" else -1
     vdd = corner.vdd
     points = grid(vdd, plan.vgs_step_v)
     vds = vdd / 2
-    lines = corner_header(plan, f"gm/ID sweep of {transistor.model} at {corner.name}", corner.process, corner.temp, corner.res)
+    lines = corner_header(plan, f"gm/ID sweep of {transistor.model} at {corner.name}", corner.process, corner.temp, corner.res,
+                          solver=solver)
 
     # Place one device per length and source-body voltage
     lines.append("* devices, each with its own gate, drain and body source")
@@ -172,7 +173,7 @@ def pair_task(plan, transistor, geometry, current, seed, samples):
     return task, {"sign": sign, "geometry": geometry, "seed": seed, "samples": samples, "current": current}
 
 
-def resistor_task(plan, resistor, geometry, seed, samples):
+def resistor_task(plan, resistor, geometry, seed, samples, label="fit"):
     """Mismatch deck of one resistor geometry, every pair at 1 V."""
     w, l = geometry
     corner = plan.typical
@@ -187,6 +188,6 @@ def resistor_task(plan, resistor, geometry, seed, samples):
         "* bias", "vtop top 0 1",
         ".control", "set wr_singlescale", "dc vtop 1 1 1", f"wrdata resistor.txt {currents}", ".endc", ".end",
     ]
-    key = task_key("resistor", resistor.short, f"w{w:g}", f"l{l:g}")
+    key = task_key("resistor", label, resistor.short, f"w{w:g}", f"l{l:g}")
     task = Task(key, "\n".join(lines) + "\n", {"resistor.txt": 1 + 2 * samples})
     return task, {"geometry": geometry, "seed": seed, "samples": samples}

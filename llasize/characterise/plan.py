@@ -35,6 +35,7 @@ class Resistor:
     model: str
     geometries: tuple
     instance: str
+    cross: tuple
 
     @property
     def short(self):
@@ -155,10 +156,12 @@ def load_plan(kit, root=".", samples=40):
                 raise CharacteriseError(f"{where} needs one width per model")
             for model, width in zip(models, entry["widths_um"]):
                 geometries = geometry_list([[width, length] for length in entry.get("lengths_um", [])], where)
-                resistors.append(Resistor(model, geometries, entry["instance"]))
+                cross = geometry_list([[width, entry.get("cross_length_um")]], where + " cross_length_um")[0]
+                resistors.append(Resistor(model, geometries, entry["instance"], cross))
         else:
             geometries = geometry_list(entry.get("geometries"), where + " geometries")
-            resistors += [Resistor(model, geometries, entry["instance"]) for model in models]
+            cross = geometry_list([entry.get("cross")], where + " cross")[0]
+            resistors += [Resistor(model, geometries, entry["instance"], cross) for model in models]
     for resistor in resistors:
         if len(resistor.geometries) < MIN_GEOMETRIES:
             raise CharacteriseError(f"kit {name} resistor {resistor.model} has {len(resistor.geometries)} geometries, "

@@ -17,7 +17,8 @@ def pelgrom_panel(axes, rows, sigma_column, line_column, coefficient, label, uni
             axes.plot([inverse_root_area(row["w_um"], row["l_um"]) for row in group], [row[sigma_column] for row in group],
                       marker, label=name)
     top = max(inverse_root_area(row["w_um"], row["l_um"]) for row in rows) * 1.05
-    axes.plot([0, top], [0, coefficient * top], "-", label=f"fit {coefficient:.3g} {unit}")
+    name = f"fit {coefficient:.3g} {unit}" if on else f"fit over every geometry, {coefficient:.3g} {unit} (no line)"
+    axes.plot([0, top], [0, coefficient * top], "-", label=name)
     axes.set_xlabel("1/sqrt(WL) (1/um)")
     axes.set_ylabel(label)
     axes.set_xlim(0, top)

@@ -37,7 +37,7 @@ The following tools must be installed and on your `PATH`:
 
 | Command | What it does |
 |---|---|
-| `llasize characterise --kit KIT` | characterises the kit's devices into `data/<kit>/` |
+| `llasize characterise --kit KIT` | characterises the kit's devices into `data/<kit>/`: gm/ID and on-resistance tables at every locked corner, Pelgrom tables and a plot per device (`--jobs N` Dask workers, default the number of cores; `--samples N` mismatch pairs per geometry, default 40); with `--check` it reruns one gm/ID corner and one mismatch geometry and fails on any value that differs from the committed tables |
 | `llasize comparator --kit KIT --spec FILE` | sizes the comparator and writes its views |
 | `llasize comparator --kit KIT --render SIZING` | renders every view from a given sizing file, without searching |
 | `llasize ladder --kit KIT --bits 8 --r 50k` | sizes the R-2R ladder |
@@ -58,6 +58,8 @@ The comparator's studies run as Python modules from the project root. Each print
 | `python3 -m llasize.comparator.sample_order --netlist NETLIST` | offset without mismatch, and offset sigma over the sign-off seeds with the netlist's devices in their own order and reversed |
 | `python3 -m llasize.comparator.studies.variants` | measures the design variants of `designs/dtc_sky130/variants/study.toml` on their schematics with the committed layout's wiring added as capacitors: offset sigma at vcm 1.35 V, VDD/2 and VDD, decision time and supply current at every corner, noise at ff_hot, the sum of W·L and the first-order offset beside them; `--render` writes each variant's sizing file and cell views into a folder of its name there, `--record` adds each variant's change, aim and expectation, and `--results FILE` prints the tables of an earlier run |
 
+The characterisation decks run on a Dask cluster. By default a local cluster of `--jobs` workers is started for the command, and when `LLASIZE_SCHEDULER` holds the address of a running Dask scheduler the decks are spread over its workers instead, which must see the project folder at the same path. `doc/characterisation.md` gives the coefficients and how they were measured, and `python3 -m llasize.characterise.crosscheck --kit KIT` predicts sigma(dVGS) of one wide and one narrow pair per transistor and sigma(dR/R) of one resistor geometry each from the tables, and measures them directly on seeds that the fit did not use.
+
 The layout's studies and reports run the same way.
 
 | Module | What it does |
@@ -73,6 +75,8 @@ A command whose part is not built yet exits with status 3 and names its row in `
 |---|---|
 | `make setup` | creates `.venv` and installs llasize with its test extras |
 | `make all` | renders the views and builds the layout of `KIT` and `BLOCK` (default `sky130` and `dtc`) |
+| `make characterise` | runs `llasize characterise` for `KIT` |
+| `make check-characterise` | reruns one gm/ID corner and one mismatch geometry of each kit and compares them with `data/` (CI runs it after the unit tests) |
 | `make check` | runs the project's own checks on what the last `signoff run` built: the wiring report of the comparator, which fails on a missing or unreadable netlist, a pair whose wiring differs by more than 0.1 fF, a pair whose coupling to any signal net differs from its mirror's by more than 0.01 fF, or a matched terminal whose path resistance differs from its mirror's by more than 0.25 Ω |
 | `make picture` | draws `doc/BLOCK_KIT_layout.png` from the built layout |
 | `make mc-full` | runs the offset rows of the SKY130 comparator with 300 mismatch samples, outside CI (about four processor hours) |

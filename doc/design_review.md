@@ -1,23 +1,33 @@
 # Design review findings
 
-This table follows the findings of the design review of the architecture (R1 to R12), the cases of the second review of the plan, and the findings of the review of the offset and noise work (R13 to R17 and the review of the offset bench), and R19 to R22 of the review of the layout balance, characterisation and offset variants with the layout-balance finding. Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
+This table follows the findings of the design review of the architecture (R1 to R12), the cases of the second review of the plan, and the findings of the review of the offset and noise work (R13 to R17 and the review of the offset bench), and R18 to R22 of the review of the layout balance, characterisation and offset variants with the layout-balance finding, and the lesser notes of the first review. Each row names the test or run that covers the finding in the project, or says plainly that its part is not built yet and which row of `signoff/pending` holds it.
 
 ## Findings R1 to R12
 
 | Id | Finding | Covered by | State |
 |---|---|---|---|
 | R1 | xschem's export writes a commented top cell and absolute paths | `tests/test_render.py` renders the views from two project copies and two working folders and compares every file; the netlist is exported with `top_is_subckt`; `[[rebuilt]]` in `signoff/dtc_sky130.toml` holds the committed views to the ones that CI renders into `build/designs/` | covered for the SKY130 comparator |
-| R2 | SG13G2 rppd needs every OSDI file of the kit | `tests/test_spice.py` checks that the SG13G2 `.spiceinit` loads every OSDI file and runs one rppd and MOS deck; the characterisation test of rppd is not built yet (`llasize:characterise:sg13g2`) | partly covered |
+| R2 | SG13G2 rppd needs every OSDI file of the kit | `tests/test_spice.py` checks that the SG13G2 `.spiceinit` loads every OSDI file and runs one rppd and MOS deck; `tests/test_characterise_sim.py::test_rppd_against_its_sheet_resistance` runs one rppd deck of the characterisation's own runner and holds R to the sheet resistance of the kit's typical section times L/W within 5%, and the rppd Pelgrom table of `data/sg13g2/` is measured with the same runner | covered |
 | R3 | Magic's generators differ from the plan | every generator call passes `guard 0` from the kit file, and DRC and LVS of the SKY130 comparator pass in `signoff run`; the resistor generators are not used yet (`ladder_sky130:*`, `ladder_sg13g2:*`) | partly covered |
 | R4 | A ladder sized from INL alone fails DNL | not built yet (`ladder_sky130:*`, `ladder_sg13g2:*`) | open |
 | R5 | The decision bench waited for a crossing that never happens | the `decision` bench times the expected output in each polarity, and a losing output above VDD/2 at any time while the clock is high fails the run; `tests/test_benches.py` runs it with the inputs swapped, with a stand-in whose losing output glitches to 0.52 and 1.0 of VDD (fails) and to 0.48 of VDD (passes), and with unequal polarity delays in both orders; `signoff run` runs it at the three corners on the extracted netlist | covered |
-| R6 | The sizer never saw the extreme corners | the first-order estimates in `llasize/comparator/first_order.py` are taken at every locked corner with its process, supply, temperature and vcm, and the decision bench also runs vcm at VDD/2 and VDD of each corner; the table-driven predictions are not built yet (`llasize:sizer`, `llasize:predictions-check`) | partly covered |
+| R6 | The sizer never saw the extreme corners | the first-order estimates in `llasize/comparator/first_order.py` are taken at every locked corner with its process, supply, temperature and vcm, and the decision bench also runs vcm at VDD/2 and VDD of each corner; the gm/ID and on-resistance tables of `data/sky130/` and `data/sg13g2/` hold every locked corner with its process, supply and temperature, with VDS at VDD/2 and VSB from 0 to VDD/2 of that corner (`tests/test_characterise_sim.py::test_tables_cover_every_corner_and_source_body_voltage`); the table-driven predictions are not built yet (`llasize:sizer`, `llasize:predictions-check`) | partly covered |
 | R7 | Two planted faults had no rebuild path | `llasize comparator --render` writes every view from a given sizing file, and `make layout` draws from the same file; the two faults are not built yet (`llasize:fault:dtc_sky130:quartered-pair`, `llasize:fault:dtc_sky130:halved-area-term`) | partly covered |
 | R8 | The offset ramp can end without a flip | the `offset` bench decides at −30 and +30 mV before it bisects, and fails the run when both ends go the same way, when the staircase has no flip or more than one, or when a cycle decides neither way; `tests/test_offset.py` runs a stand-in with a set offset at ±29.5 mV (found within 0.1 mV) and ±30.5 mV (fails the search), with an inverted band (three flips), a drifting threshold (no flip) and no decision | covered; the quartered-pair fault itself comes with the resize (R16) |
 | R9 | Pending rows for unmet stretch rows break `signoff run` | the kickback stretch row is listed as `llasize:stretch:dtc_sky130:kickback`, not under a sign-off key; CI's whole `signoff run` would fail on a row with nothing failing under it | covered for the SKY130 comparator |
 | R10 | The ladder's low-side driver cannot reach 1% of R | not built yet (`ladder_sky130:*`, `ladder_sg13g2:*`) | open |
 | R11 | CI could not afford the offset Monte Carlo | the bench bisects and then ramps (20 decisions a sample); `python3 -m llasize.comparator.cost` measured 15 processor seconds a sample on the extracted netlist, and the datasheet's cost table gives every offset pass and where it runs; `.ci/run` prints the wall time of every step | covered for the SKY130 comparator; the SG13G2 comparator is not built |
 | R12 | The sizing search had no margin to read | the design targets are written into `designs/dtc_sky130/sizing.toml`, and `tests/test_benches.py` reads them back and checks that each lies inside its limit | covered for the hand sizing; the search is not built yet (`llasize:sizer`) |
+
+## Lesser notes of the first review
+
+| Note | Covered by | State |
+|---|---|---|
+| Halving the area term moves the prediction only a little | not built yet (`llasize:fault:dtc_sky130:halved-area-term`, `llasize:predictions-check`) | open |
+| ngspice exits with status 0 after a failed `.meas` | `tests/test_spice.py::test_failed_measure_raises_though_exit_is_zero` and the error-line, missing-figure and garbled-figure cases beside it | covered |
+| Loading the combined SKY130 library costs seconds per process | every mismatch deck of the characterisation holds all 40 pairs of one geometry (`tests/test_characterise_sim.py::test_mismatch_deck_holds_every_sample_in_one_deck`), and every gm/ID deck all lengths and source-body voltages of one corner; a whole SKY130 characterisation is 55 decks | covered |
+| `make check-ihp-rules` must run on the SG13G2 layouts in CI | not built yet (`llasize:ihp-rules`) | open |
+| `make mc-full` uses `signoff sim` | the Makefile target runs `signoff sim signoff/dtc_sky130.toml offset --samples 300`; the ladder has no bench yet (`llasize:mc-full`) | partly covered |
 
 ## Cases of the second review
 
@@ -55,10 +65,9 @@ This table follows the findings of the design review of the architecture (R1 to 
 
 ## Review of the layout balance, characterisation and offset variants
 
-R18 belongs to the characterisation, which is not built yet (`llasize:characterise:sky130`, `llasize:characterise:sg13g2`).
-
 | Id | Finding | Covered by | State |
 |---|---|---|---|
+| R18 | The narrow devices set the Pelgrom slope | `llasize characterise` fits AVT and A-beta over the largest set of geometries that lie within 20% of one line through the origin and keeps every geometry's own sigma beside the fit; `tests/test_characterise.py` holds the fit to a case with two narrow devices twice above the line, in both orders, just inside and just past 20%; `tests/test_characterise_sim.py::test_pair_sigma_against_a_direct_run` predicts sigma(dVGS) of one wide pair (W 8, L 0.5) per transistor from the table as the sizer reads it, and of one narrow pair from its own row, and runs each pair directly on seeds that the fit did not use. The four wide pairs agree within 20%. Two narrow pairs (SKY130 nfet W 1 L 0.15 and SG13G2 nmos W 0.5 L 0.13) measure 0.67 and 0.76 of their rows at gm/ID 10 and are listed in `tests/misses.md` | covered; two narrow cross-checks listed |
 | R19 | A sigma ratio over sampled layouts cannot be a pass mark | `python3 -m llasize.layout.studies.balance` judges each sizing by its offset without mismatch at every corner and range end, its decisions at 1 mV and the threshold-shift sensitivity of M1/M2, M5/M6 and M9/M10 against the wiring estimate, and prints the ratio of the 80-sample sigmas at VDD with no pass mark; `tests/test_balance_study.py` holds the judgement to cases just inside and just past ±0.3 mV and ±10% | covered; the sensitivity mark is not met (`llasize:layout-balance`) |
 | R20 | The systematic-offset row is finer than its bench | the `systematic` bench bisects ten times over −30 to +30.6 mV and ramps 11 levels of 0.02 mV, and the row `offset_systematic` holds it between −0.3 and +0.3 mV at each corner's vcm, VDD/2 and VDD; `tests/test_systematic.py` reads a stand-in with a set offset of ±0.29 mV, ±0.31 mV and 0 within 0.02 mV at all three common modes, and one whose offset follows the common mode in both directions | covered |
 | R21 | An offset aim of 2.5 mV on the estimate lets sampling decide | the variant study (`python3 -m llasize.comparator.studies.variants`) measures each finalist over seeds 1 to 40 at vcm 1.35 V, VDD/2 and VDD on the wiring estimate, and the chosen variant again over seeds 41 to 80, against an aim of 2.0 mV at all three; the datasheet's section on design variants gives the table. No variant reaches the aim: the chosen cap_tail41 gives 2.93, 2.64 and 3.75 mV over seeds 1 to 80, and seeds 1 to 16 alone read a low-threshold sizing at 2.46 mV that 40 seeds put at 5.97 mV | covered; the aim is missed and the three offset rows stay in `signoff/pending` |
