@@ -2,6 +2,7 @@
 
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -12,6 +13,7 @@ from llasize.characterise.runner import run_serial, run_tasks
 from llasize.kits import load_kit
 from llasize.spice import run_deck
 
+ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
 TRANSISTORS = [(kit, key) for kit in KITS for key in ("nmos", "pmos")]
 
@@ -202,6 +204,17 @@ def test_cluster_gives_the_serial_results(in_root, tmp_path, monkeypatch):
     assert cluster == serial
 
 
+def test_scheduler_named_in_the_environment_runs_the_decks(in_root, tmp_path, monkeypatch):
+    from distributed import LocalCluster
+
+    plan = kit_plan(in_root, "sg13g2")
+    tasks = [decks.ron_task(plan, corner)[0] for corner in plan.corners]
+    serial = run_serial(tasks, tmp_path / "serial", plan.kit)
+    with LocalCluster(n_workers=1, threads_per_worker=1, processes=False, dashboard_address=None) as cluster:
+        monkeypatch.setenv("LLASIZE_SCHEDULER", cluster.scheduler_address)
+        assert command.run(plan, tasks, tmp_path / "named", jobs=1) == serial
+
+
 def test_cluster_reports_a_failed_deck(in_root, tmp_path, monkeypatch):
     monkeypatch.delenv("LLASIZE_SCHEDULER", raising=False)
     plan = kit_plan(in_root, "sg13g2")
@@ -245,8 +258,8 @@ def test_check_passes_on_the_committed_tables_and_fails_on_a_changed_one(in_root
 def cross_case(kit_name, key, kind):
     marks = []
     if kind == "narrow" and (kit_name, key) in NARROW_MISSES:
-        marks.append(pytest.mark.xfail(strict=True, reason="listed miss: the narrow pair's mismatch at gm/ID 10 is below "
-                                                            "its constant-current VT sigma (tests/misses.md)"))
+        marks.append(pytest.mark.xfail(strict=True, reason="listed miss: two independent 40-sample sigmas of the narrow pair "
+                                                            "differ by more than 20% (tests/misses.md)"))
     return pytest.param(kit_name, key, kind, marks=marks, id=f"{kit_name}-{key}-{kind}")
 
 
@@ -260,15 +273,10 @@ def test_pair_sigma_against_a_direct_run(in_root, tmp_path, kit_name, key, kind)
 
 def resistor_cases():
     for kit_name in KITS:
-        for resistor in load_plan(load_kit(kit_name), decks_root()).resistors:
+        for resistor in load_plan(load_kit(kit_name), ROOT).resistors:
             marks = [pytest.mark.xfail(strict=True, reason="listed miss: 40-sample spread (tests/misses.md)")] \
                 if resistor.model in RESISTOR_MISSES else []
             yield pytest.param(kit_name, resistor.model, marks=marks, id=resistor.short)
-
-
-def decks_root():
-    from pathlib import Path
-    return Path(__file__).resolve().parent.parent
 
 
 @pytest.mark.parametrize("kit_name, model", list(resistor_cases()))

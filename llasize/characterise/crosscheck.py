@@ -36,7 +36,7 @@ def predicted_sigma(sigma_dvt_mv, sigma_dbeta_pct, gm_id):
     return math.hypot(sigma_dvt_mv, sigma_dbeta_pct / 100 / gm_id * 1e3)
 
 
-def cross_check(plan, data, transistor_key, kind, root, samples=None):
+def cross_check(plan, data, transistor_key, kind, root, samples=None, gm_id=BIAS_GM_ID):
     """Predicted and directly measured sigma(dVGS) of one pair, on seeds that the fit did not use.
 
     The wide pair is predicted from the Pelgrom table as the sizer reads it, the narrow one from its own row.
@@ -60,9 +60,9 @@ def cross_check(plan, data, transistor_key, kind, root, samples=None):
         vt_source = beta_source = "own row"
 
     # Predict, then run the pairs on new seeds
-    current_density = bias_point(gmid_table, plan.typical.name, l, BIAS_GM_ID)
+    current_density = bias_point(gmid_table, plan.typical.name, l, gm_id)
     current = current_density * w * 1e-6
-    predicted = predicted_sigma(sigma_dvt, sigma_dbeta, BIAS_GM_ID)
+    predicted = predicted_sigma(sigma_dvt, sigma_dbeta, gm_id)
     seed = decks.mismatch_seed(plan, "cross", transistor.model, POSITIONS[kind])
     task, info = decks.pair_task(plan, transistor, geometry, current, seed, samples)
     result = run_serial([task], Path(root), plan.kit)[task.key]
@@ -70,7 +70,7 @@ def cross_check(plan, data, transistor_key, kind, root, samples=None):
     return {
         "model": transistor.model, "kind": kind, "w_um": w, "l_um": l, "current_a": current, "seed": seed, "samples": samples,
         "sigma_dvt_mv": sigma_dvt, "vt_source": vt_source, "sigma_dbeta_pct": sigma_dbeta, "beta_source": beta_source,
-        "predicted_mv": predicted, "measured_mv": measured, "ratio": measured / predicted,
+        "predicted_mv": predicted, "measured_mv": measured, "ratio": measured / predicted, "gm_id": gm_id,
     }
 
 
@@ -98,7 +98,7 @@ def resistor_report_line(check):
 
 def report_line(check):
     return (f"{check['model']} {check['kind']} pair W {check['w_um']:g} L {check['l_um']:g} at {check['current_a'] * 1e6:.3g} uA "
-            f"(gm/ID {BIAS_GM_ID:g}): predicted {check['predicted_mv']:.3f} mV from sigma(dVT) {check['sigma_dvt_mv']:.3f} mV "
+            f"(gm/ID {check['gm_id']:g}): predicted {check['predicted_mv']:.3f} mV from sigma(dVT) {check['sigma_dvt_mv']:.3f} mV "
             f"({check['vt_source']}) and sigma(dbeta) {check['sigma_dbeta_pct']:.3f} % ({check['beta_source']}), "
             f"measured {check['measured_mv']:.3f} mV over {check['samples']} pairs with seed {check['seed']}, "
             f"ratio {check['ratio']:.3f}")
@@ -109,6 +109,7 @@ def main(argv=None):
                                      description="sigma(dVGS) of one wide and one narrow pair per transistor and sigma(dR/R) of one resistor geometry each, predicted and measured")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--data", help="table folder (default data/KIT)")
+    parser.add_argument("--gm-id", type=float, default=BIAS_GM_ID, help=f"bias of the pairs as gm/ID in 1/V (default {BIAS_GM_ID:g})")
     args = parser.parse_args(argv)
     try:
         kit = load_kit(args.kit)
@@ -117,7 +118,7 @@ def main(argv=None):
         failed = 0
         for transistor in plan.transistors:
             for kind in POSITIONS:
-                check = cross_check(plan, data, transistor.key, kind, Path("build", "characterise-cross", args.kit))
+                check = cross_check(plan, data, transistor.key, kind, Path("build", "characterise-cross", args.kit), gm_id=args.gm_id)
                 within = abs(check["ratio"] - 1) <= TOLERANCE
                 failed += not within
                 print(("within 20%: " if within else "OFF BY MORE THAN 20%: ") + report_line(check), flush=True)
