@@ -164,7 +164,7 @@ The fitted coefficients with the gm/ID table predict sigma(dVGS) of a pair, sigm
 | SKY130 | res_xhigh_po_5p73 W 5.73 L 12 | 0.654 | 0.796 | 1.22 (missed) |
 | SG13G2 | rppd W 1.5 L 6 | 0.961 | 0.772 | 0.80 |
 
-Every wide pair agrees within 20%. The two narrow NMOS pairs miss. Their direct runs give the same sigma at gm/ID 5, 10 and 20 (21.7, 21.5 and 21.4 mV on SKY130, 17.1, 16.5 and 16.2 mV on SG13G2, `--gm-id 5` and `--gm-id 20` at commit b3f5990), so the bias does not explain them, and two independent 40-sample sigmas differ by about 16% rms. The narrow rows are therefore no better than about ±25% each, and the sizer that reads them must carry that margin. The resistor at W 5.73 um misses by 2%. The three widest strips all measure 1.18 to 1.22 times AR, and two of their fits leave a geometry of 16 um or longer off the line above it, which may be a term that does not scale with area. That was not traced. The misses are listed in `tests/misses.md`.
+Every wide pair agrees within 20%. The two narrow NMOS pairs miss. Their direct runs give the same sigma at gm/ID 5, 10 and 20 (21.7, 21.5 and 21.4 mV on SKY130, 17.1, 16.5 and 16.2 mV on SG13G2, `--gm-id 5` and `--gm-id 20` at commit 0fab78e), so the bias does not explain them, and two independent 40-sample sigmas differ by about 16% rms. The narrow rows are therefore no better than about ±25% each, and the sizer that reads them must carry that margin. The resistor at W 5.73 um misses by 2%. The three widest strips all measure 1.18 to 1.22 times AR, and two of their fits leave a geometry of 16 um or longer off the line above it, which may be a term that does not scale with area. That was not traced. The misses are listed in `tests/misses.md`.
 
 The gm/ID table is held to the model's own operating point at tt, minimum L, VSB 0 and VGS 0.6 V for all four transistors (gm/ID, ID/W and gm/gds within 2%, Cgg/W within 3% of cgg plus both overlaps, Cdd/W within 10% of cdd, the drain overlap and the junction), the on-resistance to a run that forces its current and reads 10 mV back within 2%, and one SG13G2 rppd deck to the sheet resistance of the kit's typical section times L/W within 5%.
 

@@ -10,6 +10,6 @@ These test cases fail and stay in. They are marked `xfail` so that they are run 
 | `tests/test_noise.py::test_first_order_noise_against_the_bench[gain-ss_cold]` | The first-order preamp gain is (gm/ID) of the pair at the start of evaluation times the fall of Di from its kicked peak to mid-rail. At ss_cold the pair starts in weak inversion with its tail device in triode, and the gain that the noise bench measures (a charge on Di+ at the clock edge against the input that cancels it) is 1.56 times lower. The cause was not traced further. | first order 19.59, bench 12.59, ratio 1.556 (schematic, `pytest tests/test_noise.py -k first_order -s`, commit 93809b4) |
 | `tests/test_noise.py::test_first_order_noise_against_the_bench[reset-ss_cold]` | The Di reset term follows from the gain above, so it is low by the same factor. | first order 38.8 uV, bench 61.0 uV, ratio 0.637 (commit 93809b4) |
 | `tests/test_noise.py::test_first_order_noise_against_the_bench[latch-tt]` and `[latch-ss_cold]` | The first-order latch term divides the latch kT/C by the preamp gain. The bench puts the charge on lp at the moment it moves the decision most, when M9 and M10 still conduct and drain part of it, so the latch node's own gain is 2.1 times (tt) and 3.2 times (ss_cold) the preamp gain. The first-order term is therefore high, on the safe side. | tt: first order 63.6 uV, bench 41.9 uV, ratio 1.519; ss_cold: 44.4 uV against 21.3 uV, ratio 2.088 (commit 93809b4) |
-| `tests/test_characterise_sim.py::test_pair_sigma_against_a_direct_run[sky130-nmos-narrow]` | sigma(dVGS) of a narrow SKY130 nfet pair (W 1, L 0.15) predicted from its own row of `data/sky130/pelgrom_nfet_01v8.csv` and measured directly on 40 new pairs (seed 9199) must agree within 20%. The direct run gives the same sigma at gm/ID 5, 10 and 20, so the bias does not explain the miss, and two independent 40-sample sigmas differ by about 16% rms. | predicted 31.9 mV, measured 21.5 mV, ratio 0.674 (`python3 -m llasize.characterise.crosscheck --kit sky130`, commit b3f5990) |
-| `tests/test_characterise_sim.py::test_pair_sigma_against_a_direct_run[sg13g2-nmos-narrow]` | The same for the SG13G2 nmos at W 0.5, L 0.13. Its direct run also gives one sigma at gm/ID 5, 10 and 20 (17.1, 16.5 and 16.2 mV). | predicted 21.7 mV, measured 16.5 mV, ratio 0.761 (`python3 -m llasize.characterise.crosscheck --kit sg13g2`, commit b3f5990) |
+| `tests/test_characterise_sim.py::test_pair_sigma_against_a_direct_run[sky130-nmos-narrow]` | sigma(dVGS) of a narrow SKY130 nfet pair (W 1, L 0.15) predicted from its own row of `data/sky130/pelgrom_nfet_01v8.csv` and measured directly on 40 new pairs (seed 9199) must agree within 20%. The direct run gives the same sigma at gm/ID 5, 10 and 20 (21.7, 21.5 and 21.4 mV, `--gm-id 5` and `--gm-id 20` at commit 0fab78e), so the bias does not explain the miss, and two independent 40-sample sigmas differ by about 16% rms. | predicted 31.9 mV, measured 21.5 mV, ratio 0.674 (`python3 -m llasize.characterise.crosscheck --kit sky130`, commit b3f5990) |
+| `tests/test_characterise_sim.py::test_pair_sigma_against_a_direct_run[sg13g2-nmos-narrow]` | The same for the SG13G2 nmos at W 0.5, L 0.13. Its direct run also gives one sigma at gm/ID 5, 10 and 20 (17.1, 16.5 and 16.2 mV, commit 0fab78e). | predicted 21.7 mV, measured 16.5 mV, ratio 0.761 (`python3 -m llasize.characterise.crosscheck --kit sg13g2`, commit b3f5990) |
 | `tests/test_characterise_sim.py::test_resistor_sigma_against_a_direct_run[res_xhigh_po_5p73]` | sigma(dR/R) of res_xhigh_po at W 5.73, L 12 (a length outside the fit) from AR against 40 new pairs. The 1.41, 2.85 and 5.73 um widths all measure 1.18 to 1.22 times AR, and the 1.41 and 5.73 um fits each leave one geometry of 16 um or longer off the line above it, so AR of the wide strips may be low by a term that does not scale with area. That was not traced further. | predicted 0.654%, measured 0.796%, ratio 1.218 (`python3 -m llasize.characterise.crosscheck --kit sky130`, commit b3f5990) |
