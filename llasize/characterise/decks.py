@@ -7,7 +7,8 @@ from llasize.spice import models_include
 
 SEED_BASE = {"fit": 1000, "cross": 9000}
 
-# Solver tolerances of every deck, chosen against a run ten times tighter (tests/test_characterise_solver.py)
+# Solver tolerances of every deck, chosen against a run ten times tighter at the narrowest mismatch geometry
+# and at the hot corner; PSP stalls in the DC sweep at reltol 1e-6
 SOLVER_OPTIONS = {"reltol": 1e-4, "abstol": 1e-13, "vntol": 1e-7}
 
 
@@ -131,7 +132,7 @@ def mismatch_task(plan, transistor, geometry, seed, samples, label="fit", solver
     w, l = geometry
     sign = 1 if transistor.polarity == "n" else -1
     corner = plan.typical
-    vdd = plan.kit["vdd"]
+    vdd = corner.vdd
     points = grid(vdd, plan.mismatch_vgs_step_v)
     lines = corner_header(plan, f"Mismatch of {transistor.model} W {w:g} L {l:g}, {samples} pairs",
                           corner.process, corner.temp, corner.res, mismatch=True, seed=seed, solver=solver)
