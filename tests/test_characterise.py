@@ -12,7 +12,7 @@ from llasize.characterise.plan import CharacteriseError, load_plan, locked_corne
 from llasize.cli import main
 from llasize.kits import KitError, load_kit
 
-# Sigmas of the pair difference on one line of 6 mV um, and two narrow devices twice above it (R18)
+# Sigmas of the pair difference on one line of 6 mV um, and two narrow devices twice above it
 LINE = 6.0
 GEOMETRIES = [(4.0, 0.15), (3.0, 0.35), (6.0, 0.35), (5.0, 1.0), (10.0, 2.0), (0.42, 0.15), (1.0, 0.15)]
 SIGMAS = [LINE * inverse_root_area(w, l) * factor for (w, l), factor in zip(GEOMETRIES, [1.05, 0.95, 1.02, 0.97, 1.0, 2.1, 1.9])]

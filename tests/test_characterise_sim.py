@@ -101,7 +101,7 @@ def test_on_resistance_against_a_forced_current(in_root, tmp_path, kit_name, key
 
 
 def test_rppd_against_its_sheet_resistance(in_root, tmp_path):
-    # R2: every OSDI file of the kit's own .spiceinit is loaded, so rppd can be simulated
+    # rppd needs every OSDI file of the kit in the run folder's .spiceinit
     plan = kit_plan(in_root, "sg13g2")
     library = plan.kit["models"]["res"]["library"]
     text = open(library).read()
@@ -179,7 +179,7 @@ def test_mismatch_deck_holds_every_sample_in_one_deck(in_root):
 
 
 def test_tables_cover_every_corner_and_source_body_voltage(in_root):
-    # R6: the tables hold ss_cold at its low supply and temperature, and VSB up to VDD/2 of each corner
+    # Check ss_cold at its own supply and temperature, and VSB up to VDD/2 of each corner
     for kit_name in KITS:
         plan = kit_plan(in_root, kit_name)
         for transistor in plan.transistors:
@@ -253,7 +253,7 @@ def test_check_passes_on_the_committed_tables_and_fails_on_a_changed_one(in_root
         command.check(kit, in_root, data=tmp_path / "nothing", jobs=1)
 
 
-# Cross-checks on seeds the fit did not use (R18)
+# Cross-checks on seeds the fit did not use
 
 def cross_case(kit_name, key, kind):
     marks = []
