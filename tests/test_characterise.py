@@ -62,7 +62,7 @@ def test_no_limits_file_fails(tmp_path):
 
 def test_plan_with_too_few_geometries_fails(in_root):
     kit = load_kit("sky130")
-    kit["characterise"]["transistors"]["nmos"]["geometries"] = [[1.0, 0.15]] * 1 + [[2.0, 0.15], [4.0, 0.15]]
+    kit["characterise"]["transistors"]["nmos"]["geometries"] = [[1.0, 0.15], [2.0, 0.15], [4.0, 0.15]]
     with pytest.raises(CharacteriseError, match="at least 6"):
         load_plan(kit, in_root)
 

@@ -11,7 +11,7 @@ from llasize.characterise.crosscheck import TOLERANCE, cross_check, report_line,
 from llasize.characterise.plan import CharacteriseError, load_plan
 from llasize.characterise.runner import run_serial, run_tasks
 from llasize.kits import load_kit
-from llasize.spice import run_deck
+from llasize.spice import SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -228,7 +228,7 @@ def test_deck_output_that_is_garbled_fails(in_root, tmp_path):
     plan = kit_plan(in_root, "sg13g2")
     task, _ = decks.mismatch_task(plan, plan.transistors[0], plan.transistors[0].geometries[0], 1, 2)
     garbled = decks.Task(task.key, task.deck.replace("wrdata mismatch.txt", "echo 1.0 nan > mismatch.txt\n*"), task.outputs)
-    with pytest.raises(Exception, match="mismatch.txt"):
+    with pytest.raises(SpiceError, match="mismatch.txt"):
         run_serial([garbled], tmp_path, plan.kit)
 
 

@@ -113,11 +113,13 @@ def characterise(kit, root=".", out=None, jobs=1, samples=40):
     written = []
 
     # Write the gm/ID and on-resistance tables
+    gmid_tables = {}
     for transistor in plan.transistors:
         rows = []
         for entry_transistor, corner, task, info in gmid:
             if entry_transistor is transistor:
                 rows += measure.gmid_rows(plan, transistor, corner, results[task.key], info, task.key)
+        gmid_tables[transistor.model] = rows
         written.append(tables.write_table(out / f"gmid_{transistor.short}.csv", name, gmid_about(plan, transistor),
                                           tables.GMID_COLUMNS, rows))
     ron_table = [row for corner, task, info in ron for row in measure.ron_rows(plan, corner, results[task.key], info)]
@@ -151,8 +153,8 @@ def characterise(kit, root=".", out=None, jobs=1, samples=40):
     # Draw the plots
     from llasize.characterise.plots import draw_device, draw_resistor
     for transistor in plan.transistors:
-        gmid_rows = tables.read_table(out / f"gmid_{transistor.short}.csv", tables.GMID_COLUMNS)["rows"]
-        written.append(draw_device(out / f"{transistor.short}.png", transistor, plan.typical.name, gmid_rows, *pelgrom[transistor.model]))
+        written.append(draw_device(out / f"{transistor.short}.png", transistor, plan.typical.name, gmid_tables[transistor.model],
+                                   *pelgrom[transistor.model]))
     for resistor in plan.resistors:
         written.append(draw_resistor(out / f"{resistor.short}.png", resistor, *pelgrom[resistor.model]))
 

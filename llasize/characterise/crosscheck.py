@@ -115,18 +115,15 @@ def main(argv=None):
         kit = load_kit(args.kit)
         plan = load_plan(kit, ".")
         data = Path(args.data) if args.data else Path("data", args.kit)
+        folder = Path("build", "characterise-cross", args.kit)
+        checks = [(cross_check(plan, data, transistor.key, kind, folder, gm_id=args.gm_id), report_line)
+                  for transistor in plan.transistors for kind in POSITIONS]
+        checks += [(resistor_cross_check(plan, data, resistor.model, folder), resistor_report_line) for resistor in plan.resistors]
         failed = 0
-        for transistor in plan.transistors:
-            for kind in POSITIONS:
-                check = cross_check(plan, data, transistor.key, kind, Path("build", "characterise-cross", args.kit), gm_id=args.gm_id)
-                within = abs(check["ratio"] - 1) <= TOLERANCE
-                failed += not within
-                print(("within 20%: " if within else "OFF BY MORE THAN 20%: ") + report_line(check), flush=True)
-        for resistor in plan.resistors:
-            check = resistor_cross_check(plan, data, resistor.model, Path("build", "characterise-cross", args.kit))
+        for check, line in checks:
             within = abs(check["ratio"] - 1) <= TOLERANCE
             failed += not within
-            print(("within 20%: " if within else "OFF BY MORE THAN 20%: ") + resistor_report_line(check), flush=True)
+            print(("within 20%: " if within else "OFF BY MORE THAN 20%: ") + line(check), flush=True)
     except LlasizeError as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 2

@@ -51,12 +51,11 @@ def gmid_rows(plan, transistor, corner, result, info, key):
             # Leave out the points below 1 nA*W/L, where junction leakage and round-off set the figures
             if current < TABLE_FLOOR_PER_SQUARE * width / l:
                 continue
-            gate_real, gate_imag, drain_real, drain_imag = gate_row[1 + 4 * index: 5 + 4 * index]
-            gm = -drain_real
-            cgg = -gate_imag / omega
-            out_real, out_imag = drain_row[3 + 4 * index: 5 + 4 * index]
-            gds = -out_real
-            cdd = -out_imag / omega
+            # Read the gate current's imaginary part and the drain current, each after its own excitation
+            cgg = -gate_row[2 + 4 * index] / omega
+            gm = -gate_row[3 + 4 * index]
+            gds = -drain_row[3 + 4 * index]
+            cdd = -drain_row[4 + 4 * index] / omega
             where = f"deck {key}: L {l:g} VSB {vsb:g} VGS {point:g}"
             if current <= 0 or gm <= 0 or gds <= 0 or cgg <= 0 or cdd <= 0:
                 raise CharacteriseError(f"{where}: ID {current:.3g} A, gm {gm:.3g} S, gds {gds:.3g} S, Cgg {cgg:.3g} F "
