@@ -116,10 +116,17 @@ def test_bench_decks(rendered):
         assert body.strip("\n") in text
 
 
-def test_kit_without_a_ladder_unit_fails_the_kickback_bench():
+@pytest.mark.parametrize("marker, deck", [("@LADDER_SOURCE@", "kickback"), ("@SOURCE_UNITS@", "decision_source")])
+def test_kit_without_a_ladder_unit_fails_the_source_benches(marker, deck):
     kit = {"name": "nokit", "devices": {"resistor": {"model": "r"}}}
     with pytest.raises(LlasizeError, match="kit nokit has no ladder unit"):
-        kit_lines("@LADDER_SOURCE@\n", kit, BENCH_FOLDER / "kickback.spice")
+        kit_lines(f"{marker}\n", kit, BENCH_FOLDER / f"{deck}.spice")
+
+
+def test_source_units_put_one_unit_at_each_input():
+    lines = kit_lines("@SOURCE_UNITS@\n", load_kit("sky130"), BENCH_FOLDER / "decision_source.spice").split()
+    assert lines == ["xsourcep", "sp", "inp", "vss", "sky130_fd_pr__res_xhigh_po_0p69", "l=15.855",
+                     "xsourcen", "sn", "inn", "vss", "sky130_fd_pr__res_xhigh_po_0p69", "l=15.855"]
 
 
 def test_netlist_runs_in_ngspice(rendered, tmp_path):

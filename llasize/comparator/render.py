@@ -88,21 +88,30 @@ def render(sizing_path, out_dir, root, benches=True):
 
 
 def kit_lines(body, kit, deck):
-    """Deck body with the kit's own devices in place of their markers."""
-    if "@LADDER_SOURCE@" not in body:
+    """Deck body with the kit's own devices in place of their markers.
+
+    @LADDER_SOURCE@ is the ladder's output as the R-2R network presents it, two arms of two units
+    in parallel at inp, and the matching unit at inn. @SOURCE_UNITS@ is one unit at each input.
+    """
+    if "@LADDER_SOURCE@" not in body and "@SOURCE_UNITS@" not in body:
         return body
     resistor = kit.get("devices", {}).get("resistor", {})
     if "match_model" not in resistor or "match_l_um" not in resistor:
         raise LlasizeError(f"kit {kit['name']} has no ladder unit (devices.resistor.match_model and match_l_um) for {deck.name}")
     unit = f"vss {resistor['match_model']} l={resistor['match_l_um']:g}"
-    lines = [
+    ladder = [
         f"xarm1a sp arm1 {unit}",
         f"xarm1b arm1 inp {unit}",
         f"xarm2a sp arm2 {unit}",
         f"xarm2b arm2 inp {unit}",
         f"xmatch sn inn {unit}",
     ]
-    return body.replace("@LADDER_SOURCE@", "\n".join(lines))
+    units = [
+        f"xsourcep sp inp {unit}",
+        f"xsourcen sn inn {unit}",
+    ]
+    body = body.replace("@LADDER_SOURCE@", "\n".join(ladder))
+    return body.replace("@SOURCE_UNITS@", "\n".join(units))
 
 
 def find_xschem():

@@ -320,6 +320,25 @@ The stretch row is missed by a factor of 2 to 7, and `llasize:stretch:dtc_sky130
 
 `tests/test_kickback.py` checks the bench in two ways. On a stand-in comparator (`tests/cases/kickback_dtc.spice`) with 10 fF from clk to inp and 1 pF on each input, the bench must give vdd × 10/1000, 18.0 mV at tt, within 3%, and it gives 17.97 mV. At ff_hot, where the kick is largest, the schematic must agree within 2% with a run at reltol 1e-6 and 1 ps steps. ngspice on copies of the ff_hot deck of that sign-off run, with the solver lines changed, gave 11.881 mV at the bench's settings, 11.877 mV at reltol 1e-6 with 1 ps steps and 11.891 mV at reltol 1e-3 with 50 ps steps.
 
+## Source resistance
+
+In the SAR the ladder drives inp through its output resistance R, and inn sees the matching resistor R. The `decision_source` and `supply_source` benches drive each input through one ladder unit, the stand-in of the section on kickback (50 kΩ at tt), from ideal sources behind it. The clock is the ideal 20 ps edge of the other benches.
+
+- `decision_source` runs three common modes of eight cycles each: the corner's vcm, VDD/2 and VDD. In each, two cycles let the source settle to the new common mode, three cycles hold −1 mV and three hold +1 mV. It prints the decision time of the worse polarity at each common mode (`tdec_vcm_ns`, `tdec_half_ns`, `tdec_vdd_ns`) and the worst of the three (`tdec_ns`), which the row `decision_time_source` holds to 1.5 ns. A wrong decision or a winning output that does not rise within the compare phase fails the run. `kcm_mv` is the largest fall of the inputs' common mode below its value at the clock edge while the clock is high.
+- `supply_source` runs the same three common modes for 22 cycles each, with ±10 mV in alternate cycles as in the `supply` bench. It prints the average current from vdd over the last 20 cycles of each (`idd_vcm_ua`, `idd_half_ua`, `idd_vdd_ua`) and the highest (`idd_ua`), which the row `supply_current_source` holds to 60 µA.
+
+Both benches use reltol 1e-4, with largest steps of 2 ps and 5 ps. `tests/test_source_benches.py` holds the decision bench at ss_cold, where the decision is slowest, within 1% of a run at reltol 1e-5 with 1 ps steps, and the supply bench at ff_hot within 1% of a run at reltol 1e-5 with 2 ps steps. It also runs both benches on a stand-in whose delay and current follow the input common mode, with the slowest at VDD and then at VDD/2, against a hand calculation, and on a stand-in with a known kick of 164 mV.
+
+`signoff sim signoff/dtc_sky130.toml decision_source` and `supply_source` at commit 1aac076 gave on the extracted netlist:
+
+| Corner | Decision time at vcm, VDD/2, VDD (ns) | Supply current at vcm, VDD/2, VDD (µA) | Largest common-mode fall (mV) |
+|---|---|---|---|
+| tt | 0.854, 1.461, 0.713 | 45.1, 63.1, 43.7 | 823 |
+| ss_cold | 2.315, 2.314, 1.486 | 53.7, 53.7, 35.5 | 740 |
+| ff_hot | 0.557, 1.165, 0.557 | 55.2, 75.7, 55.2 | 903 |
+
+Through the 50 kΩ source the decision row fails at ss_cold, and the supply row fails at tt and ff_hot with vcm at VDD/2. When the clock rises, the tail pulls the pair's sources down, and the gate capacitance of the pair pulls both inputs down with them. The inputs recover through 50 kΩ with a time constant near 3 ns, so the pair integrates with less gate drive. The slower preamp also keeps the latch tail current flowing through M9 or M10 for longer. Both rows are in `signoff/pending`.
+
 ## Layout
 
 `make layout KIT=sky130 BLOCK=dtc` draws every device with Magic's generators and places and wires them with `llasize/layout/place.py` into `build/dtc_sky130/dtc.gds`. The two halves of the comparator are mirror images about the cell's vertical centre line, with the p-side devices (M1, M3, M5, M7, M9, M11 to M14) on the left and their partners on the right. The input pair is a cross-coupled quad of two rows (A B and B A) with a dummy at each row end, and the preamp tail and the latch tail are common-centroid rows with end dummies on the centre line. Each row has its gate tracks on metal 2 on one side and its source and drain tracks on the other. A unit of an even number of fingers is drawn with its sources at both ends and its drains inside, so that the drains of two matched halves never face each other across the centre line. Nets that join rows run on metal 3 spines, and nets that cross the centre line do so on metal 4 bridges, nested with their partners' bridges in a channel between two rows with a grounded or supplied shield at each end. One p-tap ring surrounds the NMOS devices, and the PMOS devices sit in one n-well inside an n-tap ring on vdd. `make picture` draws the picture below from the built GDS with KLayout and the kit's layer colours.
@@ -679,5 +698,7 @@ The failures of the screen:
 | Offset sigma at vcm 1.35 V, VDD/2 and VDD | 5.24, 5.03, 6.36 mV (5.23, 5.01, 6.35) | 3 mV |
 
 The balanced rails made the comparator 21 to 50 ps faster at every corner, because the layout's own offset no longer works against the 1 mV overdrive in the slower polarity. The decision time at ss_cold keeps 10% of its limit and the supply current at ff_hot 2.5%, and both still miss their design targets (1.0 ns and 45 µA). The offset sigmas moved by less than 0.5%, since the offset without mismatch (0.3 to 0.4 mV at tt before) is small beside them.
+
+The decision and supply figures of this table are measured with ideal input sources. Through the ladder's 50 kΩ source the decision row fails at ss_cold, and the supply row fails at tt and ff_hot with vcm at VDD/2 (see the section on source resistance).
 
 The noise row and the row `offset_systematic` are met at every corner (see the sections on noise and offset), and the kickback stretch row is missed (see the section on kickback). The three offset rows miss their limit. The offset rows and the kickback figure are listed in `signoff/pending`.
