@@ -127,14 +127,16 @@ def test_solver_against_a_tighter_run_at_vcm_vdd(root, tmp_path):
     assert abs(results["chosen"] - results["tight"]) < 0.1
 
 
-def test_default_reltol_flips_more_than_once_at_vcm_vdd(root, tmp_path):
+def test_default_reltol_breaks_the_fine_ramp_at_vcm_vdd(root, tmp_path):
+    """At reltol 1e-3 the ramp's decisions disagree with the search: more than one flip, or a winner at its start."""
     deck, kit = bench_deck(root, DESIGN, "offset", params={"vcm": 1.8}, seed=3)
     deck = deck.replace(CHOSEN_OPTIONS, ".options reltol=1e-3 klu")
     with pytest.raises(SpiceError):
         run_deck(deck, tmp_path, kit, expect=["vos_mv"], name="offset")
-    log = (tmp_path / "offset.log").read_text()
-    print([line for line in log.splitlines() if line.startswith("Error")])
-    assert "flips in the fine ramp, the decision is not monotonic" in log
+    errors = [line for line in (tmp_path / "offset.log").read_text().splitlines() if line.startswith("Error")]
+    print(errors)
+    assert any("flips in the fine ramp, the decision is not monotonic" in line or "already wins at the start of the fine ramp" in line
+               for line in errors)
 
 
 @pytest.fixture(scope="module")

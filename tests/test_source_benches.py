@@ -29,11 +29,13 @@ def run(root, tmp_path, bench, expect, corner="tt", netlist=None, params=None, s
     return run_deck(deck, tmp_path, kit, expect=expect, name=bench)
 
 
-def both(first, second):
-    """Two runs side by side, each its own ngspice process."""
+def chosen_and_tight(root, tmp_path, bench, expect, corner, tight_step):
+    """The bench at its own solver settings and at reltol 1e-5 with a shorter largest step, side by side."""
     with ThreadPoolExecutor(2) as pool:
-        one, two = pool.submit(first), pool.submit(second)
-        return one.result(), two.result()
+        chosen = pool.submit(run, root, tmp_path / "chosen", bench, expect, corner=corner)
+        tight = pool.submit(run, root, tmp_path / "tight", bench, expect, corner=corner, options=TIGHT_OPTIONS,
+                            settings={"max_step": tight_step})
+        return chosen.result(), tight.result()
 
 
 def stand_in(root, d0=0.5e-9, k=0.0, g=0.0, vbase=0.0, cin=1e-15, ck=0.0):
@@ -84,10 +86,7 @@ def test_no_decision_fails_the_decision_source_bench(root, tmp_path):
 
 def test_decision_source_solver_against_a_tighter_run_at_ss_cold(root, tmp_path):
     """ss_cold gives the slowest decision; the chosen solver agrees with reltol 1e-5 and 1 ps steps."""
-    chosen, tight = both(
-        lambda: run(root, tmp_path / "chosen", "decision_source", DECISION, corner="ss_cold"),
-        lambda: run(root, tmp_path / "tight", "decision_source", DECISION, corner="ss_cold", options=TIGHT_OPTIONS,
-                    settings={"max_step": "1p"}))
+    chosen, tight = chosen_and_tight(root, tmp_path, "decision_source", DECISION, "ss_cold", "1p")
     print(f"ss_cold schematic: chosen {chosen['tdec_ns']:.4f} ns, tight {tight['tdec_ns']:.4f} ns")
     assert chosen["tdec_ns"] == pytest.approx(tight["tdec_ns"], rel=0.01)
 
@@ -107,9 +106,6 @@ def test_supply_source_against_a_hand_calculation(root, tmp_path, g, vbase, wors
 
 def test_supply_source_solver_against_a_tighter_run_at_ff_hot(root, tmp_path):
     """ff_hot draws the most current; the chosen solver agrees with reltol 1e-5 and 2 ps steps."""
-    chosen, tight = both(
-        lambda: run(root, tmp_path / "chosen", "supply_source", SUPPLY, corner="ff_hot"),
-        lambda: run(root, tmp_path / "tight", "supply_source", SUPPLY, corner="ff_hot", options=TIGHT_OPTIONS,
-                    settings={"max_step": "2p"}))
+    chosen, tight = chosen_and_tight(root, tmp_path, "supply_source", SUPPLY, "ff_hot", "2p")
     print(f"ff_hot schematic: chosen {chosen['idd_ua']:.3f} uA, tight {tight['idd_ua']:.3f} uA")
     assert chosen["idd_ua"] == pytest.approx(tight["idd_ua"], rel=0.01)

@@ -214,3 +214,26 @@ def test_first_order_table_names_a_failed_prediction():
     assert "| v | 8.00 | 3.21 |" in table
     assert "| w | failed | failed |" in table
     assert "- w at vcm 1.8: the latch's loop gain is 1.03 with Di at vdd" in table
+
+
+def test_source_figures_are_reported_and_a_failed_run_is_named():
+    """The benches through the 50 kOhm source go into their own table, and a failed one is a named failure."""
+    results = {("decision", "tt"): [0.6, 0.9], ("supply", "tt"): 40.0, ("offset", 1.8, 1): 1.0, ("offset", 1.8, 2): -1.0,
+               ("decision_source", "tt"): 1.234, ("supply_source", "tt"): {"error": "failed measure"}}
+    study = {"decision_factor": {"tt": 1.1}}
+    summary = variants.summarise(study, "v", {("v",) + key: value for key, value in results.items()}, ["tt"], [1.8], [1, 2],
+                                 source=True)
+    print(summary)
+    assert summary["decision_source_ns"]["tt"] == 1.234
+    assert summary["supply_source_ua"]["tt"] is None
+    assert summary["failures"] == ["supply_source at tt: failed measure"]
+    table = variants.report(study, {"v": summary}, {"v": 1.0}, ["tt"], [1.8], [1, 2])
+    print(table)
+    assert "| v | 1.234 | failed |" in table
+
+
+def test_source_runs_not_planned_are_a_failure_when_asked_for():
+    results = {("decision", "tt"): [0.6, 0.9], ("supply", "tt"): 40.0, ("offset", 1.8, 1): 1.0, ("offset", 1.8, 2): -1.0}
+    summary = variants.summarise({"decision_factor": {"tt": 1.1}}, "v", {("v",) + key: value for key, value in results.items()},
+                                 ["tt"], [1.8], [1, 2], source=True)
+    assert summary["failures"] == ["decision_source at tt: not run", "supply_source at tt: not run"]

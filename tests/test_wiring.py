@@ -334,3 +334,72 @@ def test_resistance_limit_needs_a_sizing_file_with_a_netlist(capsys):
         wiring.main(["--netlist", str(BRIDGE), "--max-resistance-imbalance", "1"])
     assert stop.value.code == 2
     assert "needs --sizing" in capsys.readouterr().err
+
+
+# A device whose drain and source share one net
+
+CANCEL_SIZING = """kit = "sky130"
+cell = "cancel"
+""" + "".join(f"""
+[[device]]
+name = "{name}"
+type = "nmos"
+w = 4.0
+l = 0.35
+nf = 2
+d = "clk"
+g = "{gate}"
+s = "{source}"
+b = "vss"
+""" for name, gate, source in (("M21", "inp", "clk"), ("M22", "inn", "{n_source}")))
+
+
+def cancel_case(tmp_path, p_ohms, n_ohms, n_source="clk"):
+    """M21 and M22 with drain and source on clk, each diffusion node through its own resistor to the clk port.
+
+    The extraction names M21's strips (a, b) and (c, c), and M22's the other way round, (a, a) and (b, c), as
+    Magic may do when both terminals are on one net.
+    """
+    sizing = tmp_path / "cancel.toml"
+    sizing.write_text(CANCEL_SIZING.replace("{n_source}", n_source))
+    fingers = ["X0 clk__pa inp clk__pb vss sky130_fd_pr__nfet_01v8 w=2 l=0.35",
+               "X1 clk__pc inp clk__pc vss sky130_fd_pr__nfet_01v8 w=2 l=0.35",
+               f"X2 clk__na inn {'clk__na' if n_source == 'clk' else 'tail__n'} vss sky130_fd_pr__nfet_01v8 w=2 l=0.35",
+               f"X3 clk__nb inn {'clk__nc' if n_source == 'clk' else 'tail__n'} vss sky130_fd_pr__nfet_01v8 w=2 l=0.35"]
+    resistors = [f"R{k} clk__{node} clk {ohms}" for k, (node, ohms) in
+                 enumerate(list(zip(("pa", "pb", "pc"), p_ohms)) + list(zip(("na", "nb", "nc"), n_ohms)))]
+    netlist = tmp_path / "cancel.spice"
+    netlist.write_text("\n".join([".subckt cancel inp inn clk vss", *fingers, *resistors, "C0 clk vss 1f", ".ends"]) + "\n")
+    return netlist, sizing
+
+
+def parallel(ohms):
+    return 1 / sum(1 / value for value in ohms)
+
+
+def test_shared_drain_and_source_are_measured_together(tmp_path):
+    """Equal strips named differently on the two sides give one row each for the gate and the diffusion, and no difference."""
+    netlist, sizing = cancel_case(tmp_path, (30.0, 60.0, 90.0), (30.0, 60.0, 90.0))
+    rows, _ = wiring.resistance_report(netlist, sizing)
+    assert [row[2:4] for row in rows] == [("g", "inp"), ("d+s", "clk")]
+    diffusion = rows[1]
+    assert diffusion[4] == pytest.approx(parallel((30.0, 60.0, 90.0)))
+    assert diffusion[6] == pytest.approx(diffusion[4])
+
+
+@pytest.mark.parametrize("extra, status", [(1.01, 1), (-1.01, 1), (0.99, 0), (-0.99, 0)])
+def test_shared_diffusion_limit_in_both_directions(tmp_path, capsys, extra, status):
+    """A series resistance on M22's middle strip moves its parallel total by extra ohms against M21's."""
+    p_ohms = (30.0, 60.0, 90.0)
+    target = parallel(p_ohms) + extra
+    middle = 1 / (1 / target - 1 / 30.0 - 1 / 90.0)
+    netlist, sizing = cancel_case(tmp_path, p_ohms, (30.0, middle, 90.0))
+    assert wiring.main(["--netlist", str(netlist), "--sizing", str(sizing), "--max-resistance-imbalance", "1"]) == status
+    assert ("M21/M22 d+s on clk/clk resistance difference" in capsys.readouterr().err) == bool(status)
+
+
+def test_partner_with_drain_and_source_apart_fails(tmp_path):
+    """A device with drain and source on one net has no partner whose drain and source are apart."""
+    netlist, sizing = cancel_case(tmp_path, (30.0, 60.0, 90.0), (30.0, 60.0, 90.0), n_source="tail")
+    with pytest.raises(WiringError, match="M21 has no mirror partner"):
+        wiring.resistance_report(netlist, sizing)

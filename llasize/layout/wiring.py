@@ -184,6 +184,8 @@ def unbalanced(pairs, limit):
 MODELS = (("nfet", "nmos"), ("pfet", "pmos"))
 TERMINALS = ("d", "g", "s", "b")
 PATH_TERMINALS = ("d", "g", "s")
+# Terminal of a device whose drain and source are on one net
+SHARED = "d+s"
 
 
 @dataclass
@@ -343,6 +345,10 @@ def path_resistances(data, devices, matched):
     A port net joins the rest of the circuit at its port node. Any other net joins at the terminals of the other
     devices on it, but not at the partner's mirror-image terminal, so both halves are measured to the same point
     (the sources of M1 and of M2 each to the drain of the tail).
+
+    A device whose drain and source are on one net has no drain or source of its own: the extraction may name one
+    diffusion strip as either, or both terminals of a finger as one node. Such a device gets one row, terminal
+    "d+s", from all its diffusion nodes together.
     """
     mirror = Mirror(devices)
     by_name = {device.name: device for device in devices}
@@ -350,16 +356,22 @@ def path_resistances(data, devices, matched):
     networks = networks_by_net(data["network"])
     nodes = {(name, terminal): {finger[terminal] for finger in fingers}
              for name, fingers in matched.items() for terminal in TERMINALS}
+    for name, fingers in matched.items():
+        nodes[(name, SHARED)] = nodes[(name, "d")] | nodes[(name, "s")]
+
+    def net_of_terminal(device, terminal):
+        return device.d if terminal == SHARED else getattr(device, terminal)
 
     def resistance(device, terminal, partner, mirrored):
-        net = getattr(device, terminal)
+        net = net_of_terminal(device, terminal)
         label = f"{device.name} {terminal} on {net}"
         if net in ports:
             sinks = {net}
         else:
+            left_out = {(partner.name, part) for part in (("d", "s") if mirrored == SHARED else (mirrored,))}
             sinks = set()
             for (name, other), others in nodes.items():
-                if name != device.name and (name, other) != (partner.name, mirrored) and getattr(by_name[name], other) == net:
+                if other != SHARED and name != device.name and (name, other) not in left_out and getattr(by_name[name], other) == net:
                     sinks |= others
             if not sinks:
                 raise WiringError(f"{label}: no other device joins the net")
@@ -369,12 +381,14 @@ def path_resistances(data, devices, matched):
     for device in mirror.left:
         partner = by_name[mirror.device_partner[device.name]]
         exchanged = mirror.swapped(device) != mirror.signature(partner)
-        for terminal in PATH_TERMINALS:
+        # A mirror partner has the mirror image of the device's nets, so it shares a net between its drain and
+        # source exactly when the device does
+        for terminal in (("g", SHARED) if device.d == device.s else PATH_TERMINALS):
             mirrored = {"d": "s", "s": "d"}.get(terminal, terminal) if exchanged else terminal
             p_ohms = resistance(device, terminal, partner, mirrored)
             n_ohms = resistance(partner, mirrored, device, terminal)
-            rows.append((device.name, partner.name, terminal, getattr(device, terminal), p_ohms,
-                         getattr(partner, mirrored), n_ohms, p_ohms - n_ohms))
+            rows.append((device.name, partner.name, terminal, net_of_terminal(device, terminal), p_ohms,
+                         net_of_terminal(partner, mirrored), n_ohms, p_ohms - n_ohms))
     return rows
 
 

@@ -171,6 +171,18 @@ def supply_run(root, design, netlist, folder, corner):
     return run_deck(deck, folder, kit, expect=["idd_ua"], name="supply")["idd_ua"]
 
 
+def decision_source_run(root, design, netlist, folder, corner):
+    """Decision time through the 50 kOhm source, the worst of the three common modes."""
+    deck, kit = bench_deck(root, design, "decision_source", corner, netlist=netlist)
+    return run_deck(deck, folder, kit, expect=["tdec_ns"], name="decision_source")["tdec_ns"]
+
+
+def supply_source_run(root, design, netlist, folder, corner):
+    """Supply current through the 50 kOhm source, the highest of the three common modes."""
+    deck, kit = bench_deck(root, design, "supply_source", corner, netlist=netlist)
+    return run_deck(deck, folder, kit, expect=["idd_ua"], name="supply_source")["idd_ua"]
+
+
 def noise_run(root, design, netlist, folder, corner, decisions):
     """Input-referred noise from the project's noise bench, run on the estimate netlist."""
     command = [sys.executable, "-m", "llasize.comparator.noise", "--design", design, "--decisions", str(decisions),
@@ -191,7 +203,8 @@ def first_order_run(root, design, sizing, folder, vcm, wiring):
             "terms_mv": result.terms["offset_mv"], "sigma_mv": result.figures["offset_sigma_mv"]}
 
 
-def plan(root, design, name, netlist, folder, corners, seeds, vcms, noise_corner, noise_decisions, sizing=None, wiring=None):
+def plan(root, design, name, netlist, folder, corners, seeds, vcms, noise_corner, noise_decisions, sizing=None, wiring=None,
+         source=True):
     runs = []
     if sizing is not None:
         for vcm in vcms:
@@ -201,6 +214,11 @@ def plan(root, design, name, netlist, folder, corners, seeds, vcms, noise_corner
     for corner in corners:
         runs.append(((name, "decision", corner), decision_run, (root, design, netlist, folder / f"decision_{corner}", corner)))
         runs.append(((name, "supply", corner), supply_run, (root, design, netlist, folder / f"supply_{corner}", corner)))
+        if source:
+            runs.append(((name, "decision_source", corner), decision_source_run,
+                         (root, design, netlist, folder / f"decision_source_{corner}", corner)))
+            runs.append(((name, "supply_source", corner), supply_source_run,
+                         (root, design, netlist, folder / f"supply_source_{corner}", corner)))
     if noise_corner:
         runs.append(((name, "noise", noise_corner), noise_run, (root, design, netlist, folder / f"noise_{noise_corner}", noise_corner, noise_decisions)))
     for vcm in vcms:
@@ -221,8 +239,11 @@ def failed(value):
     return isinstance(value, dict) and "error" in value
 
 
-def summarise(study, name, results, corners, vcms, seeds):
-    """Figures of one variant: decision, current, noise, offset sigma and mean by vcm, with every failure named."""
+def summarise(study, name, results, corners, vcms, seeds, source=False):
+    """Figures of one variant: decision, current, noise, offset sigma and mean by vcm, with every failure named.
+
+    With source, also the decision time and current through the 50 kOhm source at every corner.
+    """
     mine = {key[1:]: value for key, value in results.items() if key[0] == name}
     summary = {"decision_ns": {}, "decision_corrected_ns": {}, "supply_ua": {}, "offset": {}, "first_order": {}, "failures": []}
     for vcm in vcms:
@@ -246,6 +267,12 @@ def summarise(study, name, results, corners, vcms, seeds):
             summary["failures"].append(f"supply at {corner}: {value['error'] if value else 'not run'}")
         else:
             summary["supply_ua"][corner] = value
+        if source:
+            for bench, field in (("decision_source", "decision_source_ns"), ("supply_source", "supply_source_ua")):
+                value = mine.get((bench, corner))
+                summary.setdefault(field, {})[corner] = None if value is None or failed(value) else value
+                if value is None or failed(value):
+                    summary["failures"].append(f"{bench} at {corner}: {value['error'] if value else 'not run'}")
     noise = [(key[1], value) for key, value in mine.items() if key[0] == "noise"]
     for corner, value in noise:
         if failed(value):
@@ -311,6 +338,19 @@ def report(study, summaries, areas, corners, vcms, seeds):
         cells.append(number(summary.get("noise_mv"), 3) if "noise_mv" in summary else "not run")
         cells.append(f"{areas[name]:.1f}")
         lines.append("| " + " | ".join(cells) + " |")
+    if any("decision_source_ns" in summary for summary in summaries.values()):
+        lines += ["", "Through the 50 kOhm source: decision time and supply current, the worst of the corner's vcm, VDD/2 and VDD, "
+                  "on the wiring estimate without correction.",
+                  "| Variant | " + " | ".join(f"Decision {c} (ns)" for c in corners) + " | "
+                  + " | ".join(f"Current {c} (uA)" for c in corners) + " |",
+                  "|" + "---|" * (1 + 2 * len(corners))]
+        for name, summary in summaries.items():
+            if "decision_source_ns" not in summary:
+                lines.append(f"| {name} | " + " | ".join(["not run"] * 2 * len(corners)) + " |")
+                continue
+            cells = [name] + [number(summary["decision_source_ns"].get(c), 3) for c in corners]
+            cells += [number(summary["supply_source_ua"].get(c)) for c in corners]
+            lines.append("| " + " | ".join(cells) + " |")
     if any(summary["first_order"] for summary in summaries.values()):
         lines += ["", "First order at tt: gain when the latch fires, and the offset sigma it predicts beside the measured one.",
                   "| Variant | " + " | ".join(f"Gain {vcm:g} V | Predicted / measured {vcm:g} V (mV)" for vcm in vcms) + " |",
@@ -382,6 +422,7 @@ def main(argv=None):
     parser.add_argument("--noise-decisions", type=int, default=150)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--no-first-order", action="store_true", help="leave out the first-order prediction")
+    parser.add_argument("--no-source", action="store_true", help="leave out the decision and supply benches through the 50 kOhm source")
     parser.add_argument("--first-order-only", action="store_true", help="run the first-order prediction alone")
     parser.add_argument("--run-dir", default="build/variants")
     parser.add_argument("--out", help="also write the figures as JSON here")
@@ -424,12 +465,13 @@ def main(argv=None):
             areas[entry["name"]] = gate_area(sizing)
             seeds = [] if arguments.first_order_only else arguments.seeds
             runs += plan(root, study["design"], entry["name"], netlist, run_folder, corners, seeds, vcms,
-                         noise_corner, arguments.noise_decisions, None if arguments.no_first_order else folder / "sizing.toml", wiring)
+                         noise_corner, arguments.noise_decisions, None if arguments.no_first_order else folder / "sizing.toml", wiring,
+                         not arguments.no_source)
         results = run_all(runs, arguments.jobs)
         if arguments.first_order_only:
             print(first_order_table(results, vcms))
             return 1 if any(failed(value) for value in results.values()) else 0
-        summaries = {name: summarise(study, name, results, corners, vcms, arguments.seeds) for name in areas}
+        summaries = {name: summarise(study, name, results, corners, vcms, arguments.seeds, not arguments.no_source) for name in areas}
     except LlasizeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

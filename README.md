@@ -56,7 +56,7 @@ The comparator's studies run as Python modules from the project root. Each print
 | `python3 -m llasize.comparator.noise_report` | table and S-curves of the noise runs of a sign-off run |
 | `python3 -m llasize.comparator.wiring_sensitivity` | decision time at ss_cold and supply current at ff_hot per fF added on each internal net |
 | `python3 -m llasize.comparator.sample_order --netlist NETLIST` | offset without mismatch, and offset sigma over the sign-off seeds with the netlist's devices in their own order and reversed |
-| `python3 -m llasize.comparator.studies.variants` | measures the design variants of `designs/dtc_sky130/variants/study.toml` on their schematics with the committed layout's wiring added as capacitors: offset sigma at vcm 1.35 V, VDD/2 and VDD, decision time and supply current at every corner, noise at ff_hot, the sum of W·L and the first-order offset beside them; `--render` writes each variant's sizing file and cell views into a folder of its name there, `--record` adds each variant's change, aim and expectation, and `--results FILE` prints the tables of an earlier run |
+| `python3 -m llasize.comparator.studies.variants` | measures the design variants of `designs/dtc_sky130/variants/study.toml` on their schematics with the committed layout's wiring added as capacitors: offset sigma at vcm 1.35 V, VDD/2 and VDD, decision time and supply current at every corner, with ideal input sources and through the 50 kΩ source (`--no-source` leaves the latter out), noise at ff_hot, the sum of W·L and the first-order offset beside them; `--render` writes each variant's sizing file and cell views into a folder of its name there, `--record` adds each variant's change, aim and expectation, and `--results FILE` prints the tables of an earlier run |
 
 The characterisation decks run on a Dask cluster. By default a local cluster of `--jobs` workers is started for the command, and when `LLASIZE_SCHEDULER` holds the address of a running Dask scheduler the decks are spread over its workers instead, which must see the project folder at the same path. `doc/characterisation.md` gives the coefficients and how they were measured, and `python3 -m llasize.characterise.crosscheck --kit KIT` predicts sigma(dVGS) of one wide and one narrow pair per transistor and sigma(dR/R) of one resistor geometry each from the tables, and measures them directly on seeds that the fit did not use.
 

@@ -52,7 +52,7 @@ This table follows the findings of the design review of the architecture (R1 to 
 | Finding | What held | Covered by | State |
 |---|---|---|---|
 | The first-order offset was low by a factor of two | It held. The estimate of 2.86 mV left out M5 to M8 and referred M9/M10 through the integration gain to mid-rail (14.6), 1.6 times the gain of 9.4 that the shift search of M9 gives. | `llasize/comparator/first_order.py` now has a term for every matched pair, referred through the preamp gain where the balanced latch takes over, from a quasi-static integration of the preamp; `tests/test_offset.py` holds each term to a search with a known threshold shift on one device of its pair, within a factor of 1.6 and with the same sign, and the M5/M6 and M9/M10 sensitivities at vcm 1.35 V and 1.8 V to the search and to the offset probe at main 8c71ed8 within a factor of 1.3; the M3/M4 and M7/M8 terms miss and are listed in `tests/misses.md` | mended, two small terms listed |
-| The default reltol gives wrong decisions and double flips | It held. A one-sample run (seed 3) on the extracted netlist at vcm = VDD flipped three times in the staircase at reltol 1e-3 with 500 ps steps. At the chosen reltol 1e-5 with 500 ps steps it agreed with runs at reltol 1e-6 and 5 ps steps. No run of the sign-off offset rows flipped twice at the chosen settings. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` and `test_default_reltol_flips_more_than_once_at_vcm_vdd`; the solver table of the datasheet | covered |
+| The default reltol gives wrong decisions and double flips | It held. A one-sample run (seed 3) on the extracted netlist at vcm = VDD flipped three times in the staircase at reltol 1e-3 with 500 ps steps. At the chosen reltol 1e-5 with 500 ps steps it agreed with runs at reltol 1e-6 and 5 ps steps. No run of the sign-off offset rows flipped twice at the chosen settings. | `tests/test_offset.py::test_solver_against_a_tighter_run_at_vcm_vdd` and `test_default_reltol_breaks_the_fine_ramp_at_vcm_vdd`; the solver table of the datasheet | covered |
 | The bisection from a DC operating point disagreed with the ramp (found while building the bench) | With the clock low at the start, the tail node began every bisection decision fully charged, and the bisection's flip differed from the staircase's by up to 0.9 mV, close to the ±1 mV edge of the staircase. | the bench starts each run with the clock high, so that every decision follows a whole reset phase; it prints `vsearch_mv` beside `vos_mv`, and they differ by at most 0.30 mV over the 120 runs of the sign-off rows at commit 4637be7 | mended |
 | Five layout faults of a random draw at review survived `signoff run` | It held for the layout, which DRC, LVS and extraction cannot judge for centroids, end dummies and ring closure. | the five faults are in the reason of `llasize:layout-check`, the check that must catch them | listed |
 
@@ -79,3 +79,4 @@ This table follows the findings of the design review of the architecture (R1 to 
 | The threshold-shift sensitivity of the latch pairs after extraction exceeds the wiring estimate's by more than 10% at VDD | It held for the committed sizing and for the probe sizings. About half of the excess goes with the resistors shorted, most of it the contact resistance of the device terminals, which the wiring estimate leaves out, and about half with the couplings grounded, most of it the 0.95 fF between the dip and din spines, which the estimate grounds. The probe sizing with a 0.42 µm clkb pull-down makes no decision at ss_cold with vcm at VDD after extraction. | `python3 -m llasize.layout.studies.balance` measures it for every sizing of its list, and `--parasitics` splits it by group of parasitics | open (`llasize:layout-balance`) |
 | In a unit of two fingers both ends were drains, so the drains of M1 and M2 faced each other 0.34 µm apart across the centre line of the input quad (found while building the balance study) | It held for every sizing with an even number of fingers per unit, none of them committed. | such a unit is drawn with its sources at both ends (`tests/test_layout.py::test_even_finger_unit_has_its_sources_outside`, `test_outer_source_needs_its_kit_options`) | mended |
 | A noise-bench bisection cycle at ss_cold landed on the balance point of the balanced layout and decided neither way, which failed the noise row (found in `signoff run` at commit 406e46e) | It held for the bench, which failed every cycle without a decision. | a cycle without a decision inside a bisection counts as the flip and is counted in `metastable_count`, while the span ends must still decide (`tests/test_noise.py::test_bisection_takes_a_cycle_without_decision_as_the_flip`, `test_no_decision_at_a_span_end_fails`) | mended |
+| Through the ladder's 50 kΩ source the clock-edge kick of the inputs failed the decision and supply rows, which ideal sources hid | It held at ss_cold, tt and ff_hot. | rows `decision_time_source` and `supply_current_source`; M21 and M22 cancel the kick | mended |
