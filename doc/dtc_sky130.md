@@ -133,7 +133,7 @@ All three rows miss the limit by a factor of 1.5 to 2, and the offset is largest
 
 ![Offset histogram](dtc_sky130_offset.png)
 
-The figures above belong to the layout at 4637be7. The compact floorplan at 21dedff gave 5.23, 5.01 and 6.35 mV in the same rows, although its Di and latch wiring is within 2% of the old. The kit's mismatch models draw per device instance in the order that ngspice reads the netlist, and a new layout makes Magic write its devices in another order, so the same 40 seeds give other samples. `python3 -m llasize.comparator.sample_order --netlist build/signoff/dtc_sky130/netlists/dtc.spice --jobs 6` at commit f374a3d, on the netlist that `signoff run` extracted at 21dedff, gave 5.233 mV with the devices in their own order, as `signoff run` does, and 6.126 mV with the same devices in reverse order. So a sigma from 40 samples moves by about 15% between layouts with no change in the circuit, close to the standard error of a sigma from 40 samples (11%). The offset without mismatch is 0.334 mV on that netlist. With the rails balanced (see the section on balance), `signoff run` at commit a95d4dd gave 5.24, 5.03 and 6.36 mV in the three rows. The layout with M21 and M22 (commit COMMIT_B) gives 5.67, 5.43 and 6.93 mV, and its offset without mismatch is 0.014 mV, as before.
+The figures above belong to the layout at 4637be7. The compact floorplan at 21dedff gave 5.23, 5.01 and 6.35 mV in the same rows, although its Di and latch wiring is within 2% of the old. The kit's mismatch models draw per device instance in the order that ngspice reads the netlist, and a new layout makes Magic write its devices in another order, so the same 40 seeds give other samples. `python3 -m llasize.comparator.sample_order --netlist build/signoff/dtc_sky130/netlists/dtc.spice --jobs 6` at commit f374a3d, on the netlist that `signoff run` extracted at 21dedff, gave 5.233 mV with the devices in their own order, as `signoff run` does, and 6.126 mV with the same devices in reverse order. So a sigma from 40 samples moves by about 15% between layouts with no change in the circuit, close to the standard error of a sigma from 40 samples (11%). The offset without mismatch is 0.334 mV on that netlist. With the rails balanced (see the section on balance), `signoff run` at commit a95d4dd gave 5.24, 5.03 and 6.36 mV in the three rows. The layout with M21 and M22 (commit bdfe077) gives 5.67, 5.43 and 6.93 mV, and its offset without mismatch is 0.014 mV, as before.
 
 ### Offset without mismatch
 
@@ -313,7 +313,7 @@ The decision count is set from the fit's error. With 60 decisions per level the 
 
 The `kickback` bench feeds inp from the ladder's output resistance and inn through the matching resistor. The ladder is not sized yet, so its unit is a stand-in of the kit's high-sheet poly resistor (`sky130_fd_pr__res_xhigh_po_0p69`, L 15.855 µm, 50 kΩ at tt), given in the kit file. inp sees two arms of two units in parallel, as the R-2R network presents its output, and inn one unit. The differential input is +1 mV in cycles 0 and 1, −1 mV in cycles 2 and 3 and +1 mV in cycle 4, so that each polarity is measured after a cycle of the same and of the other polarity. The figure `vkick_mv` is the largest change of v(inp) − v(inn) from its value at the rising clock edge, over the clock-high phase of cycles 1 to 4. The bench uses reltol 1e-5 and a largest step of 5 ps.
 
-`signoff run signoff/dtc_sky130.toml` on the tree of commit COMMIT_B measured the kickback on the extracted netlist.
+`signoff run signoff/dtc_sky130.toml` on the tree of commit bdfe077 measured the kickback on the extracted netlist.
 
 | Corner | Extracted (mV) | Stretch limit (mV) |
 |---|---|---|
@@ -336,7 +336,7 @@ Both benches use reltol 1e-4, with largest steps of 2 ps and 5 ps. `tests/test_s
 
 ### Cancel devices
 
-M21 and M22 (see the section on devices) return to each input the charge that the pair draws from it at the clock edge. `python3 -m llasize.comparator.studies.variants --only committed,no_cancel,cancel_w3,cancel_w5,cancel_w6,cancel_inverter --seeds 1-2 --vcm 1.8 --noise-corner none --no-first-order` on the tree of commit COMMIT_B ran each width on the schematic with the study's wiring estimate. The table gives the worst of the three common modes, without the study's correction for extraction.
+M21 and M22 (see the section on devices) return to each input the charge that the pair draws from it at the clock edge. `python3 -m llasize.comparator.studies.variants --only committed,no_cancel,cancel_w3,cancel_w5,cancel_w6,cancel_inverter --seeds 1-2 --vcm 1.8 --noise-corner none --no-first-order` on the tree of commit bdfe077 ran each width on the schematic with the study's wiring estimate. The table gives the worst of the three common modes, without the study's correction for extraction.
 
 | Variant | Decision through 50 kΩ, tt / ss_cold / ff_hot (ns) | Current through 50 kΩ, tt / ss_cold / ff_hot (µA) |
 |---|---|---|
@@ -351,7 +351,7 @@ With ideal sources every variant gives the same decision time as no_cancel (1.22
 
 ### Figures
 
-`signoff run signoff/dtc_sky130.toml` on the tree of commit COMMIT_B gave on the extracted netlist:
+`signoff run signoff/dtc_sky130.toml` on the tree of commit bdfe077 gave on the extracted netlist:
 
 | Corner | Decision time at vcm, VDD/2, VDD (ns) | Supply current at vcm, VDD/2, VDD (µA) | Largest common-mode fall (mV) |
 |---|---|---|---|
@@ -705,7 +705,7 @@ The failures of the screen:
 
 ## Sign-off
 
-`signoff run signoff/dtc_sky130.toml` on the tree of commit COMMIT_B ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The benches run on the extracted netlist with its resistance and capacitance. The decision and supply figures of the first table are measured with ideal input sources and an ideal clock of 20 ps edges; the section on source resistance gives them with each input through 50 kΩ.
+`signoff run signoff/dtc_sky130.toml` on the tree of commit bdfe077 ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The benches run on the extracted netlist with its resistance and capacitance. The decision and supply figures of the first table are measured with ideal input sources and an ideal clock of 20 ps edges; the section on source resistance gives them with each input through 50 kΩ.
 
 | Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) | Noise (mV) | Offset without mismatch (mV) |
 |---|---|---|---|---|---|
