@@ -336,7 +336,7 @@ Both benches use reltol 1e-4, with largest steps of 2 ps and 5 ps. `tests/test_s
 
 ### Cancel devices
 
-M21 and M22 (see the section on devices) return to each input the charge that the pair draws from it at the clock edge. `python3 -m llasize.comparator.studies.variants --only committed,no_cancel,cancel_w3,cancel_w5,cancel_w6,cancel_inverter --seeds 1-2 --vcm 1.8 --noise-corner none --no-first-order` on the tree of commit bdfe077 ran each width on the schematic with the study's wiring estimate. The table gives the worst of the three common modes, without the study's correction for extraction.
+M21 and M22 (see the section on devices) return to each input the charge that the pair draws from it at the clock edge. `python3 -m llasize.comparator.studies.variants --only committed,no_cancel,cancel_w3,cancel_w5,cancel_w6 --seeds 1-2 --vcm 1.8 --noise-corner none --no-first-order`, and the same command with `--only cancel_inverter`, on the tree of commit bdfe077 ran each variant on the schematic with the study's wiring estimate (its offset column, of two samples, is not used here). The table gives the worst of the three common modes, without the study's correction for extraction.
 
 | Variant | Decision through 50 kΩ, tt / ss_cold / ff_hot (ns) | Current through 50 kΩ, tt / ss_cold / ff_hot (µA) |
 |---|---|---|
