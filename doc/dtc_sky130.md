@@ -359,7 +359,7 @@ With ideal sources every variant gives the same decision time as no_cancel (1.22
 | ss_cold | 1.182, 1.180, 1.423 | 34.1, 34.1, 35.9 | 587 |
 | ff_hot | 0.590, 0.707, 0.590 | 57.3, 53.5, 57.3 | 709 |
 
-Both rows hold at every corner: the decision time keeps 5% of its limit at ss_cold with vcm at VDD, and the current 4.4% at ff_hot with vcm at VDD. The cancel charge arrives with the clock edge, while the pair's kick follows the fall of the tail and of Di over the next few hundred picoseconds. So the inputs first rise and then fall below their level at the edge, by the largest fall in the table. At VDD the pair's kick is largest, and the decision at ss_cold is 0.26 ns slower than with ideal sources.
+Both rows hold at every corner. The decision time keeps 5% of its limit at ss_cold with vcm at VDD, and the current 4.4% at ff_hot with vcm at VDD. The cancel charge arrives with the clock edge, while the pair's kick follows the fall of the tail and of Di over the next few hundred picoseconds, so the cancellation is not complete at every instant, and the inputs still fall below their level at the edge by the largest fall in the table. At VDD the pair's kick is largest, and the decision at ss_cold is 0.26 ns slower than with ideal sources.
 
 ## Layout
 
