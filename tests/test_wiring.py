@@ -403,3 +403,21 @@ def test_partner_with_drain_and_source_apart_fails(tmp_path):
     netlist, sizing = cancel_case(tmp_path, (30.0, 60.0, 90.0), (30.0, 60.0, 90.0), n_source="tail")
     with pytest.raises(WiringError, match="M21 has no mirror partner"):
         wiring.resistance_report(netlist, sizing)
+
+
+def test_shared_diffusion_on_an_inner_net_is_measured_to_the_other_devices(tmp_path):
+    """With clk inside the cell, each half is measured to the driver's drain, past its own 10 ohm feed."""
+    netlist, sizing = cancel_case(tmp_path, (30.0, 60.0, 90.0), (30.0, 60.0, 90.0))
+    sizing.write_text(sizing.read_text() + '\n[[device]]\nname = "Mdrv"\ntype = "nmos"\nw = 1.0\nl = 0.15\nnf = 1\n'
+                      'd = "clk"\ng = "clkin"\ns = "vss"\nb = "vss"\n')
+    text = netlist.read_text().replace(".subckt cancel inp inn clk vss", ".subckt cancel inp inn clkin vss")
+    for side in "pn":
+        text = re.sub(rf"^(R\d+ clk__{side}\w) clk ", rf"\1 clk__hub{side} ", text, flags=re.MULTILINE)
+    text = text.replace(".ends", "R10 clk__hubp clk__t 10\nR11 clk__hubn clk__t 10\n"
+                        "X4 clk__t clkin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends")
+    netlist.write_text(text)
+    rows, _ = wiring.resistance_report(netlist, sizing)
+    diffusion = [row for row in rows if row[2] == "d+s"][0]
+    print(diffusion)
+    assert diffusion[4] == pytest.approx(parallel((30.0, 60.0, 90.0)) + 10.0)
+    assert diffusion[6] == pytest.approx(diffusion[4])
