@@ -77,11 +77,13 @@ def test_swapped_inputs_fail_the_decision_source_bench(root, tmp_path):
 
 
 def test_no_decision_fails_the_decision_source_bench(root, tmp_path):
-    """A delay longer than the compare phase leaves every output low, and the measure of the first cycle fails."""
+    """A delay longer than the compare phase leaves every output low, so every measured cycle lacks its decision."""
     netlist, params = stand_in(root, d0=6e-9)
     with pytest.raises(SpiceError):
         run(root, tmp_path, "decision_source", DECISION, netlist=netlist, params=params, settings=STAND_IN_STEP)
-    assert "tdec_ns =" not in (tmp_path / "decision_source.log").read_text()
+    log = (tmp_path / "decision_source.log").read_text()
+    assert "no decision in 18 cycles" in log
+    assert "tdec_ns =" not in log
 
 
 def test_decision_source_solver_against_a_tighter_run_at_ss_cold(root, tmp_path):

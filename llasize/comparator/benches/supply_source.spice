@@ -7,7 +7,7 @@ vvss vss 0 0
 .param vhi={vdd}
 .param vstep=10m
 
-* solver settings, as in the supply bench
+* solver settings, chosen by a comparison with a tighter run at ff_hot, the largest current
 .options reltol=1e-4
 .param max_step=5p
 
