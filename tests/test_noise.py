@@ -1,6 +1,7 @@
 """Noise bench tests: S-curve fit, noise sources, kernel and static case."""
 
 import math
+import re
 import random
 from pathlib import Path
 
@@ -118,6 +119,7 @@ def static(kernel=None, reset_shift=1e-3, latch_shift=-0.3e-3):
 def test_static_terms_by_hand():
     case = static()
     terms = case.terms()
+    assert terms["evaluation"] == 0.0
     assert terms["input"] == pytest.approx(64e-18 / (2 * 150e-12))
     assert case.gain_reset == pytest.approx(0.05e-15 / 10e-15 / 1e-3)
     assert terms["reset"] == pytest.approx(2 * 5.5e-21 / 10e-15 / 5.0**2)
@@ -141,15 +143,79 @@ def test_static_case_rejects_a_swapped_sense(reset_shift, latch_shift, message):
         static(reset_shift=reset_shift, latch_shift=latch_shift)
 
 
+def evaluation(shifts=(-0.2e-3, -1.0e-3, -0.4e-3, 0.0), densities=(4e-23, 3e-23, 2e-23, 1e-23)):
+    starts = [5e-9 - 10e-12 + i * 10e-12 for i in range(len(shifts))]
+    return noise.evaluation_of(starts, 10e-12, list(shifts), 0.1e-15, list(densities))
+
+
+def test_evaluation_variance_by_hand():
+    """The source from ln into lp carries half of i(lp) - i(ln), so its density is a quarter of the printed one."""
+    case = evaluation()
+    gains = [-2e12, -1e13, -4e12, 0.0]
+    assert case.gains == pytest.approx(gains)
+    by_hand = sum(0.5 * (d / 4) * 10e-12 * g * g for d, g in zip((4e-23, 3e-23, 2e-23, 1e-23), gains))
+    print(f"evaluation term {math.sqrt(case.variance) * 1e3:.4f} mV, by hand {math.sqrt(by_hand) * 1e3:.4f} mV")
+    assert case.variance == pytest.approx(by_hand, rel=1e-12)
+    assert case.sigmas()[0] == pytest.approx(math.sqrt(1e-23 / (2 * 10e-12)))
+    assert case.last == 2
+
+
+@pytest.mark.parametrize("shifts, passes", [
+    ([-1.0e-3, 0.2e-3], True), ([0.2e-3, -1.0e-3], True),
+    ([1.0e-3, -0.2e-3], False), ([-0.2e-3, 1.0e-3], False), ([0.0, 0.0], False),
+])
+def test_evaluation_sense_from_the_largest_shift_in_both_orders(shifts, passes):
+    if passes:
+        evaluation(shifts, [1e-23, 1e-23])
+    else:
+        with pytest.raises(LlasizeError, match="must lower it"):
+            evaluation(shifts, [1e-23, 1e-23])
+
+
+@pytest.mark.parametrize("densities, message", [
+    ([1e-23, 0.0], "tile 1 came out as 0"), ([1e-23, -1e-23], "tile 1"), ([math.inf, 1e-23], "tile 0"),
+    ([1e-23], "2 shifts and 1 densities"),
+])
+def test_evaluation_fails_on_a_bad_density(densities, message):
+    with pytest.raises(LlasizeError, match=message):
+        evaluation([-1e-3, -0.5e-3], densities)
+
+
+def test_static_case_adds_the_evaluation_term():
+    import dataclasses
+
+    case = dataclasses.replace(static(), evaluation=evaluation().variance)
+    terms = case.terms()
+    assert case.sigma() == pytest.approx(math.sqrt(terms["input"] + terms["reset"] + terms["evaluation"]))
+    assert case.sigma(("evaluation",), gain_scale=2) == pytest.approx(0.5 * math.sqrt(terms["evaluation"]))
+    assert "latch" not in noise.DEFAULT_SOURCES
+
+
+def test_bias_rows_are_read_and_interpolated(tmp_path):
+    path = tmp_path / "bias.txt"
+    columns = 1 + len(noise.HELD)
+    write_rows(path, [sum(([t, 0.1 * k + t * 1e9] for k in range(columns)), []) for t in (0.0, 1e-9, 2e-9)])
+    rows = noise.bias_rows(path)
+    assert len(rows[0]) == 1 + columns
+    assert noise.bias_at(rows, 1.5e-9) == pytest.approx([0.1 * k + 1.5 for k in range(columns)])
+    with pytest.raises(LlasizeError, match="outside the sampled bias"):
+        noise.bias_at(rows, 3e-9)
+    write_rows(path, [[0.0, 1.0, 0.0, 1.0]])
+    with pytest.raises(LlasizeError, match="columns"):
+        noise.bias_rows(path)
+    with pytest.raises(LlasizeError, match="was not written"):
+        noise.bias_rows(tmp_path / "missing.txt")
+
+
 def corner(tmp_path):
     return noise.Corner(Path("header.spice"), Path("cells.spice"), tmp_path, "tt", 1.8, 1.35, 1e8, 30e-15, 27.0, {})
 
 
-def sources_text(tmp_path, seed, count=20):
+def sources_text(tmp_path, seed, count=20, sources=("input", "reset", "latch")):
     settings = noise.Settings(decisions=count // 7 + 1)
     levels, cycles = noise.scurve_cycles(settings, 0.0, 0.5e-3)
     return noise.scurve_sources(corner(tmp_path), settings, cycles, (-25e-12, 200e-12), static(), 120e-12,
-                                ("input", "reset", "latch"), seed)
+                                sources, seed, evaluation())
 
 
 def test_noise_sources_repeat_with_one_seed(tmp_path):
@@ -204,6 +270,28 @@ def test_input_noise_density_against_an_ideal_integrator():
     expected = density / (2 * window) * (samples - 1) / samples
     print(f"variance {variance:.4g} V^2, S/(2T) with the window's end samples at zero {expected:.4g} V^2")
     assert variance == pytest.approx(expected, rel=0.04)
+
+
+def test_evaluation_noise_leaves_the_input_noise_as_it_was(tmp_path):
+    """Adding the evaluation source changes no input sample, and its levels lie only in the tiles up to two past the last."""
+    plain = sources_text(tmp_path, 3, count=70, sources=("input", "reset"))
+    both = sources_text(tmp_path, 3, count=70, sources=("input", "reset", "evaluation"))
+    assert pwl_points(plain, "vinp") == pwl_points(both, "vinp")
+    assert "iqev" not in plain
+    period = 1e-8
+    tiles = evaluation()
+    first, end = tiles.starts[0] - 5e-9, tiles.starts[0] - 5e-9 + (tiles.last + 3) * tiles.tile
+    levels = 0
+    for time, value in pwl_points(both, "iqev"):
+        into = time % period - 0.5 * period
+        if value != 0.0:
+            levels += 1
+            assert first < into < end, f"evaluation noise at {into:g} s from the edge"
+    print(f"{levels} evaluation levels, all from {first:g} to {end:g} s after the edge")
+    assert levels > 0
+    with pytest.raises(LlasizeError, match="needs the evaluation tiles"):
+        noise.scurve_sources(corner(tmp_path), noise.Settings(), noise.scurve_cycles(noise.Settings(), 0.0, 0.5e-3)[1],
+                             (-25e-12, 200e-12), static(), 120e-12, ("evaluation",), 1)
 
 
 def write_rows(path, rows):
@@ -288,20 +376,22 @@ def test_scurve_against_the_static_case_at_ff_hot(ff_hot):
 
     # Hold the static case to a hand calculation of its three terms from the printed quantities
     kt = corner.kt
+    tiles = measured.evaluation
+    latch_nodes = sum(density / 8 * tiles.tile * gain**2 for density, gain in zip(tiles.densities, tiles.gains))
     by_hand = math.sqrt(static.density * static.area**2 / (2 * static.window)
-                        + 2 * kt / (static.c_di * static.gain_reset**2) + 2 * kt / (static.c_lp * static.gain_latch**2))
+                        + 2 * kt / (static.c_di * static.gain_reset**2) + latch_nodes)
     print(f"hand calculation {by_hand * 1e3:.4f} mV")
     assert by_hand == pytest.approx(expected, rel=0.01)
 
 
-def test_reset_and_latch_noise_against_their_gains(ff_hot):
-    """The S-curve of the reset and latch sources alone holds both measured gains; doubled, they miss."""
+@pytest.mark.parametrize("sources", [("reset", "evaluation")])
+def test_charge_noise_against_its_gains(ff_hot, sources):
+    """The S-curve of the charge sources alone holds their measured gains; doubled, they miss."""
     corner, measured = ff_hot
-    sources = ("reset", "latch")
-    levels, noisy, fitted = noise.scurve(corner, noise.Settings(decisions=60), measured, sources, name="scurve_kt")
+    levels, noisy, fitted = noise.scurve(corner, noise.Settings(decisions=60), measured, sources, name="scurve_" + "_".join(sources))
     expected = measured.static.sigma(sources)
     doubled = measured.static.sigma(sources, gain_scale=2)
-    print(f"S-curve of reset and latch {fitted.sigma * 1e3:.4f} +- {fitted.sigma_error * 1e3:.4f} mV, "
+    print(f"S-curve of {' and '.join(sources)} {fitted.sigma * 1e3:.4f} +- {fitted.sigma_error * 1e3:.4f} mV, "
           f"static {expected * 1e3:.4f} mV, with doubled gains {doubled * 1e3:.4f} mV")
     assert within(fitted.sigma / expected)
     assert not within(fitted.sigma / doubled)
@@ -318,6 +408,27 @@ def test_scurve_solver_against_a_tighter_run(ff_hot):
     print(f"chosen {fit_chosen.sigma * 1e3:.4f} mV, tight {fit_tight.sigma * 1e3:.4f} mV, {differing} of {len(first)} decisions differ")
     assert len(first) == len(second) == 140
     assert differing <= 3
+
+
+@pytest.mark.xfail(reason="listed miss in tests/misses.md", strict=False)
+def test_static_case_meets_the_noise_row_at_ff_hot(ff_hot):
+    """The schematic's static case at ff_hot, with the latch-node term counted, within the noise row (0.5 mV)."""
+    corner, measured = ff_hot
+    terms = {name: math.sqrt(value) * 1e3 for name, value in measured.static.terms().items()}
+    print(f"static case {measured.static.sigma() * 1e3:.4f} mV: input {terms['input']:.4f}, reset {terms['reset']:.4f}, "
+          f"latch nodes {terms['evaluation']:.4f} mV")
+    assert measured.static.sigma() <= 0.5e-3
+
+
+def test_evaluation_tiles_against_tiles_of_half_the_length(ff_hot):
+    """The latch-node term with evaluation tiles of half the length agrees within 10%, so the tiles follow the
+    sensitivity and the density over the release of M9 and M10."""
+    corner, measured = ff_hot
+    half = noise.measure_evaluation(corner, noise.Settings(eval_tile_fraction=0.025), measured, "half")
+    chosen, finer = math.sqrt(measured.static.evaluation), math.sqrt(half.variance)
+    print(f"latch-node term {chosen * 1e3:.4f} mV with {measured.evaluation.tile * 1e12:.1f} ps tiles, "
+          f"{finer * 1e3:.4f} mV with {half.tile * 1e12:.1f} ps tiles")
+    assert chosen == pytest.approx(finer, rel=0.1)
 
 
 @pytest.fixture(scope="module")
@@ -411,3 +522,26 @@ def test_bisection_off_the_band_has_no_undecided_cycle(tmp_path):
 def test_no_decision_at_a_span_end_fails(tmp_path):
     with pytest.raises(SpiceError, match="no decision in the span end"):
         bisection_run(tmp_path, 0.0, 1.0)
+
+
+def test_latch_density_in_reset_against_a_lone_device(tmp_path):
+    """In reset (clk low, Di at vdd, lp, ln and ltop at ground) only M9 and M10 conduct on the latch nodes, so the
+    density of i(lp) - i(ln) is twice that of one such device alone, at the same bias and corner."""
+    c = noise.corner_of_design(PROJECT, DESIGN, "ff_hot", tmp_path / "cell")
+    held = {"dip": c.vdd, "din": c.vdd, "lp": 0.0, "ln": 0.0, "ltop": 0.0, "clkb": c.vdd}
+    bias = [0.0] + [held[net] for net, _ in noise.HELD]
+    cell = run_deck(noise.evaluation_density_deck(c, noise.Settings(), [bias]), c.folder, c.kit, expect=["sev_0"], name="evaluation")
+
+    # One M9 of the schematic, its drain held at ground and its gate at vdd
+    text = (PROJECT / "designs" / DESIGN / "dtc.spice").read_text()
+    instance = re.search(r"^XM9 lp dip vss vss (.*\n(?:\+.*\n)*)", text, re.M).group(1)
+    lone = "\n".join([
+        "M9 alone", f".include {c.header}", "vd d 0 0", f"vg g 0 dc {c.vdd} ac 1", "hs so 0 vd 1",
+        f"XM9 d g 0 0 {instance}", ".control", "op", "let gds = @m.xm9.msky130_fd_pr__nfet_01v8[gds]", 'echo "gds = $&gds"',
+        "noise v(so) vg lin 1 1e9 1e9", "let s = onoise_spectrum", 'echo "s = $&s"', ".endc", ".end"]) + "\n"
+    alone = run_deck(lone, tmp_path / "lone", c.kit, expect=["s", "gds"], name="lone")
+    ratio = cell["sev_0"] ** 2 / (2 * alone["s"] ** 2)
+    thermal = alone["s"] ** 2 / (4 * c.kt * alone["gds"])
+    print(f"cell {cell['sev_0'] ** 2:.4g} A^2/Hz, two lone devices {2 * alone['s'] ** 2:.4g} A^2/Hz, ratio {ratio:.4f}; "
+          f"one device over 4kT*gds {thermal:.3f}")
+    assert ratio == pytest.approx(1.0, abs=0.1)

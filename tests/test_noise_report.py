@@ -15,8 +15,8 @@ def test_table_of_two_corners(root):
     text = noise_report.table(corners)
     print(text)
     assert list(corners) == ["ff_hot", "tt"]
-    assert "| ff_hot | 0.443 ± 0.023 |" in text
-    assert "| tt | 0.341 ± 0.018 |" in text
+    assert "| ff_hot | 0.613 ± 0.032 |" in text
+    assert "| tt | 0.439 ± 0.038 |" in text
 
 
 def test_plot_is_written(root, tmp_path):

@@ -2,6 +2,7 @@
 
 import argparse
 import cmath
+import dataclasses
 import math
 import os
 import random
@@ -29,6 +30,14 @@ AGREEMENT = 1.5
 EDGE = 20e-12
 READ = 0.95
 
+# Sources of the S-curve and the static case. "latch" is kT/C on lp and ln at one instant, a model that the
+# evaluation source replaces: the channel noise of the latch devices, tile by tile over the evaluation
+SOURCES = ("input", "reset", "latch", "evaluation")
+DEFAULT_SOURCES = ("input", "reset", "evaluation")
+
+# Nets that the evaluation density holds at their transient voltages, and their names in the deck's parameters
+HELD = (("dip", "vdp"), ("din", "vdn"), ("lp", "vlp"), ("ln", "vln"), ("ltop", "vtop"), ("clkb", "vckb"))
+
 
 @dataclass
 class Settings:
@@ -46,6 +55,9 @@ class Settings:
     shift_bisections: int = 8
     window: float = 1.5
     latch_points: int = 7
+    eval_tile_fraction: float = 0.05
+    eval_charge: float = 0.1e-15
+    eval_frequency: float = 1e9
     seed: int = 20261225
     max_step: float = MAX_STEP
     solver: str = SOLVER
@@ -229,6 +241,9 @@ def injection_sources(corner):
         ".param qr=0 tr=0 ql=0 tl=0",
         "iqr 0 xdut.dip pulse(0 {qr/10p} {tr} 2p 2p 8p 1)",
         "iql 0 xdut.lp pulse(0 {ql/10p} {tl} 2p 2p 8p 1)",
+        "* charge over one evaluation tile, into lp and out of ln",
+        ".param qe=0 te=0 tw=10p",
+        "iqe xdut.ln xdut.lp pulse(0 {qe/tw} {te} 1p 1p {tw-1p} 1)",
     ]
 
 
@@ -272,7 +287,8 @@ def search_deck(corner, settings):
     ]
     for i, time in enumerate(times):
         lines += [f"  meas tran di{i} find v(xdut.dip) at={number(time)}", f'  echo "di_{i} = $&di{i}"']
-    lines += ["end"]
+    held = " ".join(f"v(xdut.{net})" for net, _ in HELD)
+    lines += [f"  wrdata bias.txt v(clk) {held}", "end"]
     lines += control_footer()
     return "\n".join(lines) + "\n", times
 
@@ -302,8 +318,21 @@ def latch_times(corner, settings, tdec):
     return [corner.edge + tdec * (0.15 + 0.6 * i / (count - 1)) for i in range(count)]
 
 
-def sensitivity_deck(corner, settings, offset, tdec):
-    """Flips with an input pulse in each tile, a charge on Di+ at the edge and on lp at several times."""
+def evaluation_tile(settings, tdec):
+    """Length of an evaluation tile, a fixed fraction of the decision time."""
+    return max(5e-12, settings.eval_tile_fraction * tdec)
+
+
+def evaluation_targets(corner, settings, tdec):
+    """Tiles of the latch-node charge from one tile before the edge to the window's end."""
+    tile = evaluation_tile(settings, tdec)
+    count = math.ceil((settings.window * tdec + tile) / tile)
+    return [(f"ev{index}", corner.edge - tile + index * tile) for index in range(count)]
+
+
+def sensitivity_deck(corner, settings, offset, tdec, only_evaluation=False):
+    """Flips with an input pulse in each tile, a charge on Di+ at the edge, on lp at several times, and
+    between ln and lp in each evaluation tile; with only_evaluation, the evaluation tiles alone."""
     read_at = READ * corner.period
     lines = fixture(corner, settings, "Noise bench, impulse sensitivity of the decision")
     lines += injection_sources(corner)
@@ -313,18 +342,26 @@ def sensitivity_deck(corner, settings, offset, tdec):
     tile = tile_length(settings, tdec)
 
     # Search once with nothing injected, so that every shift is taken on the same grid of decisions
-    targets = [("zero", {"pa": 0, "qr": 0, "ql": 0})]
-    for name, time in kernel_targets(corner, settings, tdec):
+    targets = [("zero", {"pa": 0, "qr": 0, "ql": 0, "qe": 0})]
+    for name, time in [] if only_evaluation else kernel_targets(corner, settings, tdec):
         alters = {"pa": settings.pulse, "pt": time, "pw": tile, "qr": 0, "ql": 0}
         targets.append((name, alters))
-    targets.append(("reset", {"pa": 0, "qr": settings.charge, "tr": reset_time, "ql": 0}))
-    for i, time in enumerate(latch_times(corner, settings, tdec)):
+    if not only_evaluation:
+        targets.append(("reset", {"pa": 0, "qr": settings.charge, "tr": reset_time, "ql": 0}))
+    for i, time in enumerate([] if only_evaluation else latch_times(corner, settings, tdec)):
         targets.append((f"latch{i}", {"pa": 0, "qr": 0, "ql": settings.charge, "tl": time}))
-    # Stop tiling the input once three tiles in a row after the peak move the flip by less than two steps
+    evaluation = evaluation_tile(settings, tdec)
+    for name, time in evaluation_targets(corner, settings, tdec):
+        targets.append((name, {"pa": 0, "qr": 0, "ql": 0, "qe": settings.eval_charge, "te": time, "tw": evaluation}))
+    # Stop tiling the input, and the latch nodes, once three tiles in a row after the peak move the flip by less
+    # than two steps
     resolution = 2 * settings.shift_span / 2**settings.shift_bisections
-    lines += ["let quiet = 0", "let peaked = 0", "let skip = 0"]
+    group = None
     for name, alters in targets:
-        is_tile = name.startswith("in")
+        is_tile = name[:2] in ("in", "ev") and name[2:].isdigit()
+        if is_tile and name[:2] != group:
+            group = name[:2]
+            lines += ["let quiet = 0", "let peaked = 0", "let skip = 0"]
         if is_tile:
             lines += ["if skip = 0"]
         lines += bisection(name, alters, centre, settings.shift_span, settings.shift_bisections, corner, settings, read_at)
@@ -402,6 +439,103 @@ def capacitance_deck(corner, frequency=1e10):
     return "\n".join(lines) + "\n"
 
 
+def bias_rows(path):
+    """Time and the voltage of clk and of each held net, from the search transient's bias.txt."""
+    rows = read_columns(path, 2 * (1 + len(HELD)))
+    return [[row[0]] + row[1::2] for row in rows]
+
+
+def bias_at(rows, time):
+    """Voltages of clk and the held nets at one time, interpolated between the transient's points."""
+    for first, second in zip(rows, rows[1:]):
+        if first[0] <= time <= second[0]:
+            fraction = 0.0 if second[0] == first[0] else (time - first[0]) / (second[0] - first[0])
+            return [a + fraction * (b - a) for a, b in zip(first[1:], second[1:])]
+    raise LlasizeError(f"noise bench: {time:g} s lies outside the sampled bias transient")
+
+
+def evaluation_density_deck(corner, settings, biases):
+    """Short-circuit noise of i(lp) - i(ln) from every device, with clk and the latch's nets held at each bias.
+
+    biases holds one list of clk and HELD voltages per tile; the density is read at one frequency, where the
+    channel noise is white, and printed as sev_<index> in A/sqrt(Hz).
+    """
+    vcm = number(corner.vcm)
+    params = " ".join(f"{name}=0" for _, name in HELD)
+    lines = [
+        "Noise bench, short-circuit noise of the latch nodes over the evaluation",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"vvdd vdd 0 {number(corner.vdd)}",
+        "vvss vss 0 0",
+        f".param vck=0 {params}",
+        "vclk clk 0 {vck}",
+        f"vinp inp 0 dc {vcm} ac 1",
+        f"vinn inn 0 {vcm}",
+        "* the latch's nets and Di held, so that each device sits at its transient bias",
+        *[f"vf{net} xdut.{net} 0 {{{name}}}" for net, name in HELD],
+        "* the difference of the currents that lp and ln take from their holding sources, as a voltage",
+        "hp sp 0 vflp 1",
+        "hn sd sp vfln -1",
+        "xdut inp inn clk outp outn vdd vss dtc",
+        ".control",
+    ]
+    frequency = number(settings.eval_frequency)
+    for index, bias in enumerate(biases):
+        lines += [f"alterparam vck = {number(bias[0])}"]
+        lines += [f"alterparam {name} = {number(value)}" for (_, name), value in zip(HELD, bias[1:])]
+        lines += ["reset", f"noise v(sd) vinp lin 1 {frequency} {frequency}", "let sev = onoise_spectrum",
+                  f'echo "sev_{index} = $&sev"', "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Evaluation:
+    """Channel noise of the latch devices over the evaluation, tile by tile.
+
+    The source is a current from ln into lp, constant over each tile. gains holds the flip's shift per coulomb
+    of that source in each tile, and densities the one-sided density of i(lp) - i(ln) at each tile's centre.
+    The source carries half of that difference, so its density is a quarter of it.
+    """
+    starts: list
+    tile: float
+    gains: list
+    densities: list
+
+    def source_densities(self):
+        return [density / 4 for density in self.densities]
+
+    @property
+    def variance(self):
+        """Input-referred variance (V^2): half the source density times the tile, times the squared gain."""
+        return sum(0.5 * density * self.tile * gain * gain for density, gain in zip(self.source_densities(), self.gains))
+
+    def sigmas(self):
+        """Amplitude sigma of the source in each tile (A), which gives the tile's charge the variance S*T/2."""
+        return [math.sqrt(density / (2 * self.tile)) for density in self.source_densities()]
+
+    @property
+    def last(self):
+        """Index of the last tile that moves the flip."""
+        moving = [index for index, gain in enumerate(self.gains) if gain != 0]
+        return moving[-1] if moving else -1
+
+
+def evaluation_of(starts, tile, shifts, charge, densities):
+    """Evaluation noise from the tiles' flip shifts and densities; a charge into lp that raises the flip most,
+    a density that is not positive or a count that does not match fails."""
+    if not shifts or len(shifts) != len(densities) or len(shifts) != len(starts):
+        raise LlasizeError(f"noise bench: {len(starts)} evaluation tiles, {len(shifts)} shifts and {len(densities)} densities")
+    largest = max(shifts, key=abs)
+    if largest >= 0:
+        raise LlasizeError(f"noise bench: a charge from ln into lp moved the flip by {largest * 1e3:.4f} mV at most, it must lower it")
+    for index, density in enumerate(densities):
+        if not density > 0 or math.isinf(density):
+            raise LlasizeError(f"noise bench: the latch-node noise density of evaluation tile {index} came out as {density:g} A^2/Hz")
+    return Evaluation(list(starts), tile, [shift / charge for shift in shifts], list(densities))
+
+
 def read_columns(path, columns=2):
     """Rows of a wrdata file as floats; a short or garbled row fails."""
     return read_wrdata(path, columns, "noise bench")
@@ -468,6 +602,7 @@ class Static:
     c_lp: float
     kt: float
     energy: float
+    evaluation: float = 0.0
 
     def terms(self, gain_scale=1.0):
         """Input-referred variance of each source (V^2); gain_scale multiplies both gains."""
@@ -477,9 +612,10 @@ class Static:
             "input": 0.5 * self.density * self.energy,
             "reset": 2 * self.kt / self.c_di / reset_gain**2,
             "latch": 2 * self.kt / self.c_lp / latch_gain**2,
+            "evaluation": self.evaluation / gain_scale**2,
         }
 
-    def sigma(self, sources=("input", "reset", "latch"), gain_scale=1.0):
+    def sigma(self, sources=DEFAULT_SOURCES, gain_scale=1.0):
         terms = self.terms(gain_scale)
         return math.sqrt(sum(terms[name] for name in sources))
 
@@ -540,18 +676,27 @@ def scurve_cycles(settings, offset, sigma):
     return levels, cycles
 
 
-def scurve_sources(corner, settings, cycles, window, static, latch_time, sources, seed):
+def scurve_sources(corner, settings, cycles, window, static, latch_time, sources, seed, evaluation=None):
     """PWL sources of the S-curve: the static level with the input noise, and the charges on Di and the latch.
 
     The noise is random only from window[0] to window[1] after each rising clock edge, and a
     charge of 10 ps is put into Di+ and Di- just after the edge and into lp and ln at latch_time.
+    The evaluation source runs from ln into lp, with a random value at the centre of each evaluation
+    tile up to two tiles past the last one that moves the flip, joined by straight lines.
     """
+    if "evaluation" in sources and evaluation is None:
+        raise LlasizeError("noise bench: the evaluation source needs the evaluation tiles")
     period = corner.period
     step = settings.noise_step
     sample_sigma = math.sqrt(static.density / (2 * step))
     reset_sigma = math.sqrt(corner.kt * static.c_di)
     latch_sigma = math.sqrt(corner.kt * static.c_lp)
-    streams = {name: gaussian_stream(seed, name) for name in ("input", "dip", "din", "lp", "ln")}
+    streams = {name: gaussian_stream(seed, name) for name in ("input", "dip", "din", "lp", "ln", "evaluation")}
+    tiles = []
+    if "evaluation" in sources:
+        count = min(len(evaluation.starts), evaluation.last + 3)
+        tiles = [(start - corner.edge, sigma) for start, sigma in zip(evaluation.starts[:count], evaluation.sigmas()[:count])]
+    latch_noise = [(0.0, 0.0)]
     differential = []
     charges = {name: [(0.0, 0.0)] for name in ("dip", "din", "lp", "ln")}
     previous = cycles[0].level
@@ -584,6 +729,14 @@ def scurve_sources(corner, settings, cycles, window, static, latch_time, sources
             current = sigma * next(streams[name]) / 10e-12
             charges[name] += [(time, 0.0), (time + 2e-12, current), (time + 10e-12, current), (time + 12e-12, 0.0)]
 
+        # Put a random value at the centre of each evaluation tile, joined by straight lines, which cost the
+        # solver fewer steps than held levels with short steps between them
+        if tiles:
+            latch_noise.append((edge + tiles[0][0], 0.0))
+            for tile_start, sigma in tiles:
+                latch_noise.append((edge + tile_start + 0.5 * evaluation.tile, sigma * next(streams["evaluation"])))
+            latch_noise.append((edge + tiles[-1][0] + evaluation.tile, 0.0))
+
     vcm = corner.vcm
     lines = [
         pwl_text("vinp", "inp 0", [(t, vcm + v / 2) for t, v in differential]),
@@ -592,12 +745,14 @@ def scurve_sources(corner, settings, cycles, window, static, latch_time, sources
     for name, points in charges.items():
         if len(points) > 1:
             lines.append(pwl_text(f"iq{name}", f"0 xdut.{name}", points))
+    if len(latch_noise) > 1:
+        lines.append(pwl_text("iqev", "xdut.ln xdut.lp", latch_noise))
     return "\n".join(lines)
 
 
-def scurve_deck(corner, settings, cycles, window, static, latch_time, sources, seed):
+def scurve_deck(corner, settings, cycles, window, static, latch_time, sources, seed, evaluation=None):
     lines = fixture(corner, settings, "Noise bench, S-curve with injected noise")
-    lines.append(scurve_sources(corner, settings, cycles, window, static, latch_time, sources, seed))
+    lines.append(scurve_sources(corner, settings, cycles, window, static, latch_time, sources, seed, evaluation))
     stop = len(cycles) * corner.period
     lines += [
         ".control",
@@ -654,6 +809,7 @@ class Characterised:
     latch_time: float
     latch: list
     edge: float
+    evaluation: Evaluation = None
 
     @property
     def window(self):
@@ -684,7 +840,7 @@ def characterise(corner, settings, log=print):
 
     # Measure the decision's sensitivity to input pulses and to charges on Di+ and lp
     deck, names = sensitivity_deck(corner, settings, offset, tdec)
-    found = run_deck(deck, folder, kit, expect=[f"flip_{name}" for name in names], name="sensitivity")
+    found = flips = run_deck(deck, folder, kit, expect=[f"flip_{name}" for name in names], name="sensitivity")
     tiles = kernel_targets(corner, settings, tdec)
     zero = found["flip_zero"]
     kernel = Kernel([time for _, time in tiles], [(zero - found[f"flip_{name}"]) / settings.pulse for name, _ in tiles],
@@ -701,14 +857,41 @@ def characterise(corner, settings, log=print):
     spectrum = [(row[0], row[1]) for row in read_columns(folder / "density.txt", 2)]
     found = run_deck(capacitance_deck(corner), folder, kit, expect=["c_di", "c_lp"], name="capacitance")
     static = static_case(kernel, spectrum, corner.fclk, reset_shift, latch_shift, settings.charge, found["c_di"], found["c_lp"], corner.kt)
-    return Characterised(offset, tdec, kernel, static, latch_time, latch, corner.edge)
+
+    evaluation = latch_nodes(corner, settings, tdec, flips)
+    static = dataclasses.replace(static, evaluation=evaluation.variance)
+    log(f"noise bench {corner.name}: latch nodes over {evaluation.last + 1} evaluation tiles of {evaluation.tile * 1e12:.1f} ps, "
+        f"{math.sqrt(static.evaluation) * 1e3:.4f} mV")
+    return Characterised(offset, tdec, kernel, static, latch_time, latch, corner.edge, evaluation)
 
 
-def scurve(corner, settings, measured, sources=("input", "reset", "latch"), name="scurve"):
+def latch_nodes(corner, settings, tdec, flips, name="evaluation"):
+    """The latch nodes' short-circuit noise at each evaluation tile's centre, on the transient bias of the
+    search's bias.txt, with the tiles' flips."""
+    tile = evaluation_tile(settings, tdec)
+    starts = [time for _, time in evaluation_targets(corner, settings, tdec)]
+    rows = bias_rows(corner.folder / "bias.txt")
+    biases = [bias_at(rows, start + 0.5 * tile) for start in starts]
+    printed = run_deck(evaluation_density_deck(corner, settings, biases), corner.folder, corner.kit,
+                       expect=[f"sev_{index}" for index in range(len(starts))], name=name)
+    zero = flips["flip_zero"]
+    return evaluation_of(starts, tile, [flips[f"flip_ev{index}"] - zero for index in range(len(starts))], settings.eval_charge,
+                         [printed[f"sev_{index}"] ** 2 for index in range(len(starts))])
+
+
+def measure_evaluation(corner, settings, measured, name):
+    """The latch nodes' term alone, with other settings, in the run folder of a characterised corner."""
+    deck, names = sensitivity_deck(corner, settings, measured.offset, measured.tdec, only_evaluation=True)
+    flips = run_deck(deck, corner.folder, corner.kit, expect=[f"flip_{item}" for item in names], name=f"sensitivity_{name}")
+    return latch_nodes(corner, settings, measured.tdec, flips, name=f"evaluation_{name}")
+
+
+def scurve(corner, settings, measured, sources=DEFAULT_SOURCES, name="scurve"):
     """Decisions of the S-curve around the flip, noise off first; returns the levels, decisions and fit."""
     expected = measured.static.sigma(sources)
     levels, cycles = scurve_cycles(settings, measured.offset, expected)
-    deck = scurve_deck(corner, settings, cycles, measured.window, measured.static, measured.latch_time, sources, settings.seed)
+    deck = scurve_deck(corner, settings, cycles, measured.window, measured.static, measured.latch_time, sources, settings.seed,
+                       measured.evaluation)
     run_deck(deck.replace("scurve.txt", f"{name}.txt"), corner.folder, corner.kit, expect=["scurve_points"], name=name)
     decisions = read_decisions(corner.folder / f"{name}.txt", corner, len(cycles))
     quiet = decisions[1:1 + settings.levels]
@@ -731,7 +914,7 @@ def write_counts(path, levels, noisy):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def measure(corner, settings, sources=("input", "reset", "latch"), log=print):
+def measure(corner, settings, sources=DEFAULT_SOURCES, log=print):
     """Every step of the bench at one corner; returns the figures to print."""
     measured = characterise(corner, settings, log)
     static = measured.static
@@ -749,6 +932,10 @@ def measure(corner, settings, sources=("input", "reset", "latch"), log=print):
         "vn_input_mv": math.sqrt(terms["input"]) * 1e3,
         "vn_reset_mv": math.sqrt(terms["reset"]) * 1e3,
         "vn_latch_mv": math.sqrt(terms["latch"]) * 1e3,
+        "vn_eval_mv": math.sqrt(terms["evaluation"]) * 1e3,
+        "eval_tile_ps": measured.evaluation.tile * 1e12,
+        "eval_tiles": measured.evaluation.last + 1,
+        "eval_density_pa": math.sqrt(max(measured.evaluation.densities)) * 1e12,
         "density_nv": math.sqrt(static.density) * 1e9,
         "window_ps": static.window * 1e12,
         "kernel_area": static.area,
@@ -792,13 +979,14 @@ def main(argv=None):
     parser.add_argument("--decisions", type=int, default=Settings.decisions, help="noisy decisions at each level")
     parser.add_argument("--corner-decisions", default="", help="decisions at each level for named corners, as tt=60,ss_cold=60")
     parser.add_argument("--levels", type=int, default=Settings.levels)
-    parser.add_argument("--sources", default="input,reset,latch", help="noise sources to inject, comma-separated")
+    parser.add_argument("--sources", default=",".join(DEFAULT_SOURCES),
+                        help=f"noise sources to inject, comma-separated, from {', '.join(SOURCES)}")
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file, on the schematic or --netlist")
     parser.add_argument("--netlist", help="cell netlist for --corner (default the committed schematic netlist)")
     parser.add_argument("--run-dir", default="build/noise", help="run folder for --corner")
     args = parser.parse_args(argv)
     sources = tuple(name for name in args.sources.split(",") if name)
-    unknown = set(sources) - {"input", "reset", "latch"}
+    unknown = set(sources) - set(SOURCES)
     try:
         if unknown or not sources:
             raise LlasizeError(f"noise bench: unknown or no noise sources in '{args.sources}'")

@@ -9,8 +9,8 @@ from llasize import LlasizeError
 from llasize.comparator import probit
 from llasize.spice import parse_figures, to_number
 
-FIGURES = ("vn_mv", "vn_error_mv", "vn_static_mv", "vn_ratio", "vn_input_mv", "vn_reset_mv", "vn_latch_mv",
-           "density_nv", "window_ps", "gain_reset", "gain_latch", "decisions_count")
+FIGURES = ("vn_mv", "vn_error_mv", "vn_static_mv", "vn_ratio", "vn_input_mv", "vn_reset_mv", "vn_eval_mv",
+           "density_nv", "window_ps", "gain_reset", "eval_density_pa", "eval_tile_ps", "decisions_count")
 
 
 def read_corner(folder):
@@ -55,12 +55,14 @@ def read_run(folder):
 
 
 def table(corners):
-    lines = ["| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch (mV) | Density (nV/√Hz) | Window (ps) | Gain, Di / latch | Decisions |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch nodes (mV) | Density (nV/√Hz) | "
+             "Window (ps) | Gain, Di | Latch-node density, peak (pA/√Hz) | Evaluation tile (ps) | Decisions |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, (f, _) in corners.items():
         lines.append(f"| {name} | {f['vn_mv']:.3f} ± {f['vn_error_mv']:.3f} | {f['vn_static_mv']:.3f} | {f['vn_ratio']:.2f} | "
-                     f"{f['vn_input_mv']:.3f} / {f['vn_reset_mv']:.3f} / {f['vn_latch_mv']:.3f} | {f['density_nv']:.2f} | "
-                     f"{f['window_ps']:.0f} | {f['gain_reset']:.1f} / {f['gain_latch']:.1f} | {f['decisions_count']:.0f} |")
+                     f"{f['vn_input_mv']:.3f} / {f['vn_reset_mv']:.3f} / {f['vn_eval_mv']:.3f} | {f['density_nv']:.2f} | "
+                     f"{f['window_ps']:.0f} | {f['gain_reset']:.1f} | {f['eval_density_pa']:.2f} | {f['eval_tile_ps']:.1f} | "
+                     f"{f['decisions_count']:.0f} |")
     return "\n".join(lines)
 
 

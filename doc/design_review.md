@@ -80,3 +80,4 @@ This table follows the findings of the design review of the architecture (R1 to 
 | In a unit of two fingers both ends were drains, so the drains of M1 and M2 faced each other 0.34 µm apart across the centre line of the input quad (found while building the balance study) | It held for every sizing with an even number of fingers per unit, none of them committed. | such a unit is drawn with its sources at both ends (`tests/test_layout.py::test_even_finger_unit_has_its_sources_outside`, `test_outer_source_needs_its_kit_options`) | mended |
 | A noise-bench bisection cycle at ss_cold landed on the balance point of the balanced layout and decided neither way, which failed the noise row (found in `signoff run` at commit 406e46e) | It held for the bench, which failed every cycle without a decision. | a cycle without a decision inside a bisection counts as the flip and is counted in `metastable_count`, while the span ends must still decide (`tests/test_noise.py::test_bisection_takes_a_cycle_without_decision_as_the_flip`, `test_no_decision_at_a_span_end_fails`) | mended |
 | Through the ladder's 50 kΩ source the clock-edge kick of the inputs failed the decision and supply rows, which ideal sources hid | It held at ss_cold, tt and ff_hot. | rows `decision_time_source` and `supply_current_source`; M21 and M22 cancel the kick | mended |
+| The noise bench left out the latch devices' channel noise while M9 and M10 conduct | It held at ff_hot. | the bench's latch-node source; `tests/test_noise.py` | open (`dtc_sky130:spec:noise`) |

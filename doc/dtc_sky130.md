@@ -43,7 +43,7 @@ The sizing comes from the first-order calculation in `llasize/comparator/first_o
 
 - Supply current is fclk times the charge drawn per cycle: every switched node (Di+ and Di−, one latch node and its inverter chain into cload, clkb) charged to vdd, the latch tail node from about |VTp|, the pair channels and tail node refilled to vcm − VT through the pair, and the latch tail current that runs through M9 or M10 until the preamp lets go.
 - Decision time is the clock inverter delay, the preamp integration of Di from vdd plus the reset kick of M3 down to mid-rail at half the tail current, the latch regeneration τ·ln((VDD/2)/ΔV0) with τ = C/(gm5 + gm7), and two inverter delays into their loads.
-- Noise is the sum of three input-referred terms: the preamp integration 4kTγ/((gm/ID)·C_Di·ΔV), the Di reset noise 2kT/C_Di and the latch noise 2kT/C_latch, the last two divided by the square of the preamp gain (gm/ID)·ΔV. The channel noise factor γ of the pair comes from the model's `.noise` at 1 GHz with the drain at vdd and the source at the tail voltage. It is 1.5 to 2.1 over the corners, and the value of 1 that the calculation used before left the preamp term low by a factor of 1.4.
+- Noise is the sum of three input-referred terms: the preamp integration 4kTγ/((gm/ID)·C_Di·ΔV), the Di reset noise 2kT/C_Di and the latch noise 2kT/C_latch, the last two divided by the square of the preamp gain (gm/ID)·ΔV. The channel noise factor γ of the pair comes from the model's `.noise` at 1 GHz with the drain at vdd and the source at the tail voltage. It is 1.5 to 2.1 over the corners, and the value of 1 that the calculation used before left the preamp term low by a factor of 1.4. The latch term is kT/C of the latch node at one instant. It leaves out the channel noise that the latch devices put on lp and ln while M9 and M10 still conduct, which the noise bench counts and which sets the noise at ff_hot (see the section on noise).
 - Offset has a term for every matched pair, each referred to the input through the preamp gain when the latch fires. The section on offset below gives the model and its figures.
 
 The calculation leaves out M21 and M22, which draw no current from vdd and act only through a source resistance.
@@ -203,16 +203,18 @@ The whole spec check took 162 s of wall time on eight cores in that sign-off run
 
 The `noise` bench is a command bench, `python3 -m llasize.comparator.noise`, which `signoff run` starts once at each corner on the extracted netlist. ngspice devices make no noise in a transient, so the bench measures how the decision responds to each noise source and then injects the sources as seeded waveforms. Every decision is one clock cycle at the corner's clock rate, with the clock starting high as in the offset bench.
 
-1. Without noise, two decisions at −8 and +8 mV and ten bisections find the flip to 0.016 mV. One decision at 1 mV beyond the flip gives the decision time and samples Di+ every 25 ps.
+1. Without noise, two decisions at −8 and +8 mV and ten bisections find the flip to 0.016 mV. One decision at 1 mV beyond the flip gives the decision time, samples Di+ every 25 ps and writes clk, Di+, Di−, lp, ln, ltop and clkb over the cycle.
 2. The impulse sensitivity of the decision is measured by bisection (eight steps over ±3 mV, 0.023 mV each) of the static input that cancels each of these, all on the same grid as a search with nothing injected:
    - a differential pulse of 5 mV in each tile of the evaluation, one twentieth of the decision time long, from one tile before the clock edge until three tiles in a row after the peak move the flip by less than two steps;
    - a charge of 0.1 fC into Di+ just after the clock edge;
-   - a charge of 0.1 fC into lp at seven times from 0.15 to 0.75 of the decision time.
-3. The shifts of the tiles, over the pulse amplitude, are the decision kernel. They must add up to between 0.8 and 1.2 of a static input. A pulse on inp must lower the flip, a charge into Di+ must raise it and a charge into lp must lower it, or the run fails as a swapped sense.
+   - a charge of 0.1 fC into lp at seven times from 0.15 to 0.75 of the decision time;
+   - a charge of 0.1 fC from ln into lp in each evaluation tile, one twentieth of the decision time long, from one tile before the clock edge until three tiles in a row after the peak move the flip by less than two steps.
+3. The shifts of the tiles, over the pulse amplitude, are the decision kernel. They must add up to between 0.8 and 1.2 of a static input. A pulse on inp must lower the flip, a charge into Di+ must raise it, and a charge into lp, alone or from ln, must lower it, or the run fails as a swapped sense.
 4. `.noise` with the clock high and both Di nodes forced to the value that Di+ has at the kernel's centroid gives the input-referred density of the preamp. Its mean over the band above fclk/2, weighted by the kernel's |H(f)|², sizes the input noise.
-5. The admittance at 10 GHz with the clock low gives the capacitance of Di+ and of lp in reset, and the reset and latch noise are kT/C of those. In a probe on the schematic at ff_hot, `.noise` integrated to 10 THz gave about 3.5 times kT/C at Di in reset, most of it from a floor of the kit's models above 100 GHz that no decision can follow, so the bench takes kT/C.
-6. The S-curve runs in one transient: a noise-off pass over seven levels, which must step cleanly from outn to outp, and then the noisy decisions, the levels taken in turn. The levels lie at the flip ±1.5 times the static case's sigma. The input noise is a PWL source with one sample every 20 ps, random only from the first tile to two tiles past the last tile that moves the flip. Charges of 10 ps go into Di+ and Di− just after each edge and into lp and ln at the time when a latch charge moves the flip most, each with a sigma of sqrt(kT·C). Every source comes from a generator with a fixed seed (20261225), so a rerun gives the same decisions.
-7. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and an S-curve cycle that decides neither way each fail the run. Inside a bisection, a cycle that decides neither way lies on the flip itself, where the latch has not left its balance point by the read, so it counts as outp winning, which moves the flip by less than one step, and the run prints a note and `metastable_count`. A decision at either end of a search span must still go one way. With the balanced layout of commit 406e46e one latch-charge bisection at ss_cold landed on such a point (both outputs below 0.3 mV at the read), which failed the run before this rule. So does an S-curve that differs from the static case below by more than a factor of 1.5, after the figures are printed.
+5. The admittance at 10 GHz with the clock low gives the capacitance of Di+ and of lp in reset, and the reset noise is kT/C of Di. In a probe on the schematic at ff_hot, `.noise` integrated to 10 THz gave about 3.5 times kT/C at Di in reset, most of it from a floor of the kit's models above 100 GHz that no decision can follow, so the bench takes kT/C.
+6. The latch devices make channel noise on lp and ln through the whole evaluation, and most of it while M9 and M10 still conduct the latch tail current in triode. At the centre of each evaluation tile, `.noise` at 1 GHz gives the density of i(lp) − i(ln), the currents that lp and ln take from sources that hold them, with clk, Di+, Di−, ltop and clkb also held at their values in the transient of step 1. Every device on those nets then sits at its transient bias. The source from ln into lp carries half of that difference, so its density is a quarter of it. Half that density times the tile's length, times the square of the tile's shift per coulomb, summed over the tiles, is the latch-node term.
+7. The S-curve runs in one transient: a noise-off pass over seven levels, which must step cleanly from outn to outp, and then the noisy decisions, the levels taken in turn. The levels lie at the flip ±1.5 times the static case's sigma. The input noise is a PWL source with one sample every 20 ps, random only from the first tile to two tiles past the last tile that moves the flip. Charges of 10 ps go into Di+ and Di− just after each edge, each with a sigma of sqrt(kT·C). A current from ln into lp takes a random value at the centre of each evaluation tile, from the first tile to two tiles past the last that moves the flip, joined by straight lines, with the sigma sqrt(S/(2T)) of the tile's source density S and length T. Every source comes from a generator with a fixed seed (20261225), so a rerun gives the same decisions.
+8. A maximum-likelihood error-function fit gives `vn_mv` and its standard error `vn_error_mv`. A curve that never crosses 50%, a fit that does not converge and an S-curve cycle that decides neither way each fail the run. Inside a bisection, a cycle that decides neither way lies on the flip itself, where the latch has not left its balance point by the read, so it counts as outp winning, which moves the flip by less than one step, and the run prints a note and `metastable_count`. A decision at either end of a search span must still go one way. With the balanced layout of commit 406e46e one latch-charge bisection at ss_cold landed on such a point (both outputs below 0.3 mV at the read), which failed the run before this rule. So does an S-curve that differs from the static case below by more than a factor of 1.5, after the figures are printed.
 
 The bench prints, besides the figure:
 
@@ -220,13 +222,15 @@ The bench prints, besides the figure:
 |---|---|
 | `vn_error_mv` | standard error of the fitted sigma |
 | `vn_static_mv`, `vn_ratio` | the static case and the S-curve over it |
-| `vn_input_mv`, `vn_reset_mv`, `vn_latch_mv` | the static case's three terms |
+| `vn_input_mv`, `vn_reset_mv`, `vn_eval_mv` | the static case's three terms: input, Di reset and latch nodes |
+| `vn_latch_mv` | kT/C of lp over the square of the latch gain, a single-charge model of the latch that the static case and the S-curve no longer use |
+| `eval_density_pa`, `eval_tile_ps`, `eval_tiles` | largest density of i(lp) − i(ln) over the tiles (pA/√Hz), length of an evaluation tile, tiles up to the last that moves the flip |
 | `density_nv` | weighted input-referred density of the preamp (nV/√Hz) |
 | `window_ps` | length of an ideal integrator with the kernel's area and energy |
 | `gain_reset`, `gain_latch` | Di step, or lp step, over the input that cancels it |
 | `cdi_ff`, `clp_ff`, `latch_ps`, `kernel_area`, `decisions_count` | capacitances in reset, time of the latch charge after the edge, sum of the kernel, noisy decisions |
 
-`python3 -m llasize.comparator.noise --corner CORNER` runs the same steps outside `signoff`, on the schematic or on a netlist given with `--netlist`, and `--sources reset,latch` injects a subset of the sources.
+`python3 -m llasize.comparator.noise --corner CORNER` runs the same steps outside `signoff`, on the schematic or on a netlist given with `--netlist`, and `--sources reset,evaluation` injects a subset of the sources (input, reset, evaluation, and latch for the single-charge model).
 
 ### Static case
 
@@ -234,11 +238,11 @@ The static case is the bench's second simulation. It adds the three terms as var
 
 - the input noise, half the density times the integral of the squared kernel, which is the density over twice the window;
 - the Di reset noise, 2kT/C_Di over the square of the Di gain;
-- the latch noise, 2kT/C_lp over the square of the latch gain.
+- the latch-node noise, the sum over the evaluation tiles of step 6.
 
-The window and both gains come from the impulse sensitivity alone, never from the S-curve. The density from `.noise` enters both the static case and the S-curve's input source, so an error in it would move both alike.
+The window, the Di gain and the tiles' shifts come from the impulse sensitivity alone, never from the S-curve. The densities from `.noise` enter both the static case and the S-curve's sources, so an error in them would move both alike. Two tests hold them apart. `test_latch_density_in_reset_against_a_lone_device` holds the cell's i(lp) − i(ln) density in reset, where only M9 and M10 conduct on the latch nodes, to twice that of one such device alone at the same bias, within 10%. At ff_hot on the schematic it gives a ratio of 1.000, and the lone device's density is 0.59 times 4kT·gds with its drain at ground. `test_evaluation_tiles_against_tiles_of_half_the_length` repeats the latch-node term with tiles of one fortieth of the decision time and allows 10%.
 
-`tests/test_noise.py` runs the comparison on the schematic at ff_hot with 60 decisions per level. `test_scurve_against_the_static_case_at_ff_hot` requires the S-curve to lie within a factor of 1.5 of the static case, and the static case to equal a hand calculation of its three terms from the printed density, window, capacitances and gains within 1%. In `test_reset_and_latch_noise_against_their_gains`, an S-curve of the reset and latch sources alone must agree with their two static terms within 1.5, and must miss them when both gains are doubled. That shows that the gains, and not the input term alone, are held to the transient.
+`tests/test_noise.py` runs the comparison on the schematic at ff_hot with 60 decisions per level. `test_scurve_against_the_static_case_at_ff_hot` requires the S-curve to lie within a factor of 1.5 of the static case, and the static case to equal a hand calculation of its three terms from the density, window, capacitance, gain, tile densities and tile shifts within 1%. In `test_charge_noise_against_its_gains`, an S-curve of the reset and latch-node sources without the input noise must agree with their static terms within 1.5, and must miss them when the gains are doubled. That shows that the gains, and not the input term alone, are held to the transient.
 
 ### Solver
 
@@ -535,7 +539,7 @@ The variants are kept in `designs/dtc_sky130/variants/study.toml`. Each one chan
 
 - the offset sigma at tt over 40 samples at vcm 1.35 V, 0.9 V and 1.8 V (`--seeds`, `--vcm`),
 - the decision time at each corner's vcm and range ends, with any wrong decision a failure, raw and times the probe's extracted-to-estimate factor (1.119 at tt, 1.114 at ss_cold, 1.088 at ff_hot),
-- the supply current at every corner and the noise at ff_hot (150 decisions a level),
+- the supply current at every corner and the noise at ff_hot (150 decisions a level); the noise figures in the tables of this section were measured before the noise bench counted the channel noise of the latch devices during evaluation, so they are low (see the section on noise),
 - the sum of W·L, and the first-order offset of each vcm with its gain.
 
 A failed sample fails its sigma. The screen below used seeds 1 to 16 at vcm 1.8 V only, and the finalists all 40 samples at the three vcm. Seeds 1 to 16 read the committed sizing high (7.65 mV against 5.60 mV over 40) and the low-threshold sizing `trim` low (2.46 mV against 5.97 mV over 40). The cause of the second was not traced. A figure from the screen is therefore only a ranking within one family, and only the 40-sample figures decide.
