@@ -34,7 +34,7 @@ This table follows the findings of the design review of the architecture (R1 to 
 | Case | What held | Covered by | State |
 |---|---|---|---|
 | 1. Decision time read from a glitch | It held for the plan's bench, which checked the losing output only at the end of the clock-high phase. | The bench now takes the losing output's peak over the whole clock-high phase of every cycle, at every corner and in both polarities, and fails the run above VDD/2; the glitch stand-in in `tests/cases/glitch_dtc.spice` shows it | fixed |
-| 2. Noise figure leaves out latch and reset noise | It held for the plan's first-order figure, which had no bench behind it. | The `noise` bench injects the Di reset kT/C and the latch kT/C as charges on their own nodes beside the input noise, and the static case adds the three terms through gains that it measures; the first-order calculation carries the same three terms and is held to the bench term by term in `tests/test_noise.py::test_first_order_noise_against_the_bench`, with four terms listed as misses in `tests/misses.md` | fixed |
+| 2. Noise figure leaves out latch and reset noise | It held for the plan's first-order figure, which had no bench behind it. | The `noise` bench injects the Di reset kT/C as a charge on Di and the latch devices' channel noise over the evaluation as a current into the latch nodes beside the input noise, and the static case adds the three terms through gains that it measures; the first-order calculation carries an input, a reset and a kT/C latch term and is held to the bench term by term in `tests/test_noise.py::test_first_order_noise_against_the_bench`, with four terms listed as misses in `tests/misses.md` | fixed |
 | 3. Input range ends never simulated | It held. With the first sizing, the slow cold corner at vcm = VDD (1.62 V) gave wrong decisions. The preamp tail was made current-limiting (Mtail1 W 1 um, L 0.5 um). | The decision bench runs the corner's vcm and then VDD/2 and VDD of the corner's supply, in both polarities, and the own row `decision_time_range` holds the range ends to 1.5 ns at every corner; the offset bench at both ends and the crossings are in the reasons of `dtc_sky130:spec:offset_sigma` and `llasize:crossings` | fixed for decision time, the rest listed |
 
 ## Findings R13 to R17

@@ -31,7 +31,7 @@ The sizes are in `designs/dtc_sky130/sizing.toml`. Every device is a standard-th
 
 The preamp tail is deliberately weak (W 1 µm at L 0.5 µm). It limits the preamp current when the input common mode is at the top of the range, where a strong tail empties both Di nodes before the latch tail has turned on and the decision is lost. A tail of W 2 µm or 4 µm gave a wrong decision at ss_cold after extraction in a probe run.
 
-The input pair is wide and short. At ss_cold its common mode sits at 0.81 V and the pair runs in weak inversion, so its current, and with it the decision time, scales with W/L. At ff_hot the common mode is at VDD and a wide pair keeps gm/ID, and so the noise, in hand. The short length costs offset, which the offset bench will settle. The wide latch PMOS and the small reset devices were chosen for the decision time at ss_cold after extraction.
+The input pair is wide and short. At ss_cold its common mode sits at 0.81 V and the pair runs in weak inversion, so its current, and with it the decision time, scales with W/L. At ff_hot the common mode is at VDD, and a wide pair keeps gm/ID up for the preamp's noise there; the noise row still fails at ff_hot (see the section on noise). The short length costs offset, which the offset bench will settle. The wide latch PMOS and the small reset devices were chosen for the decision time at ss_cold after extraction.
 
 M21 and M22 cancel the kick of the inputs through the ladder's source resistance (see the section on source resistance). At the rising clock edge the tail pulls the pair's sources down, and the channel that forms under the pair's gates draws charge out of the inputs. Each cancel device has the pair's length, its gate on one input, and its drain and source on clk. While clk is low its channel is formed. When clk rises it lifts the drain and source, the channel empties, and its charge goes back into the input. Both charges grow with vcm − VT, and the shared length keeps their thresholds together over the corners. At the falling edge the two swap. The cancel devices take their charge from the clock driver, not from vdd, and add 2.8 µm² of gate area to the clk load. With ideal input sources they change neither the decision time nor the supply current of the schematic.
 
@@ -56,7 +56,7 @@ Run `python3 -m llasize.comparator.first_order` from the project root to repeat 
 | ss_cold | 1.62 | −40 | 0.81 | 30.9 | 1.084 | 0.30 |
 | ff_hot | 1.98 | 125 | 1.98 | 39.7 | 0.209 | 0.62 |
 
-The first-order noise at ff_hot is above its limit (0.5 mV), while the noise bench measures 0.43 mV on the extracted netlist and 0.50 mV on the schematic (see the section on noise). The preamp gain in the table below is the integration gain to mid-rail that the decision time and noise terms use. It is about twice the gain that sets the offset, which is taken where the latch fires (see the section on offset).
+The first-order noise at ff_hot is above its limit (0.5 mV), and so is the noise bench's figure, 0.613 mV on the extracted netlist (see the section on noise). The preamp gain in the table below is the integration gain to mid-rail that the decision time and noise terms use. It is about twice the gain that sets the offset, which is taken where the latch fires (see the section on offset).
 
 | Term at tt | Value |
 |---|---|
@@ -223,7 +223,7 @@ The bench prints, besides the figure:
 | `vn_error_mv` | standard error of the fitted sigma |
 | `vn_static_mv`, `vn_ratio` | the static case and the S-curve over it |
 | `vn_input_mv`, `vn_reset_mv`, `vn_eval_mv` | the static case's three terms: input, Di reset and latch nodes |
-| `vn_latch_mv` | kT/C of lp over the square of the latch gain, a single-charge model of the latch that the static case and the S-curve no longer use |
+| `vn_latch_mv` | kT/C of lp over the square of the latch gain, a single-charge model of the latch, printed beside the total and not in it |
 | `eval_density_pa`, `eval_tile_ps`, `eval_tiles` | largest density of i(lp) − i(ln) over the tiles (pA/√Hz), length of an evaluation tile, tiles up to the last that moves the flip |
 | `density_nv` | weighted input-referred density of the preamp (nV/√Hz) |
 | `window_ps` | length of an ideal integrator with the kernel's area and energy |
@@ -258,29 +258,29 @@ The bench uses reltol 1e-5 with KLU and a largest step of 500 ps, as the offset 
 
 The tighter run decides as the bench does in all but 2 of 420 decisions near the flip, and its sigma agrees within 1%. Reltol 1e-4 agreed as well here and costs less, but it moved the offset bench's flip by 0.2 mV, so both benches keep 1e-5. At the default reltol of 1e-3 the noise-off pass decides wrongly and the run fails. A 10 ps noise step draws other samples, and its sigma agrees within the fit's error.
 
-`tests/test_noise.py::test_scurve_solver_against_a_tighter_run` repeats the comparison on the schematic at ff_hot with 140 decisions and allows at most three to differ.
+`tests/test_noise.py::test_scurve_solver_against_a_tighter_run` repeats the comparison on the schematic at ff_hot with 140 decisions and allows at most three to differ. With the latch-node source it gave 0 of 140 at commit 5b29f41.
 
 ### Figures
 
-`signoff run signoff/dtc_sky130.toml` at commit ca63384 measured the noise on the extracted netlist, and `signoff sim signoff/dtc_sky130.toml noise --schematic` at the same commit on the schematic. `python3 -m llasize.comparator.noise_report --png doc/dtc_sky130_noise.png` wrote the tables and the plot from the run folders.
+`signoff run signoff/dtc_sky130.toml` at commit 5b29f41 measured the noise on the extracted netlist, and `signoff sim signoff/dtc_sky130.toml noise --schematic` at the same commit on the schematic. `python3 -m llasize.comparator.noise_report --png doc/dtc_sky130_noise.png` wrote the tables and the plot from the run folders.
 
-| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch (mV) | Density (nV/√Hz) | Window (ps) | Gain, Di / latch | Decisions |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.338 ± 0.028 | 0.345 | 0.98 | 0.341 / 0.050 / 0.027 | 7.68 | 239 | 14.9 / 37.5 | 420 |
-| ss_cold | 0.276 ± 0.024 | 0.264 | 1.05 | 0.261 / 0.040 / 0.012 | 10.31 | 750 | 16.1 / 74.0 | 420 |
-| ff_hot | 0.432 ± 0.023 | 0.451 | 0.96 | 0.442 / 0.071 / 0.052 | 8.65 | 180 | 12.2 / 22.1 | 1050 |
+| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch nodes (mV) | Density (nV/√Hz) | Window (ps) | Gain, Di | Latch-node density, peak (pA/√Hz) | Evaluation tile (ps) | Decisions |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.439 ± 0.038 | 0.407 | 1.08 | 0.339 / 0.060 / 0.217 | 7.66 | 217 | 12.5 | 6.68 | 32.7 | 420 |
+| ss_cold | 0.304 ± 0.026 | 0.296 | 1.03 | 0.270 / 0.047 / 0.113 | 10.24 | 645 | 13.9 | 5.22 | 67.3 | 420 |
+| ff_hot | 0.613 ± 0.032 | 0.637 | 0.96 | 0.448 / 0.079 / 0.445 | 8.64 | 170 | 11.1 | 9.69 | 28.1 | 1050 |
 
 On the schematic:
 
-| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch (mV) | Density (nV/√Hz) | Window (ps) | Gain, Di / latch |
-|---|---|---|---|---|---|---|---|
-| tt | 0.393 ± 0.033 | 0.408 | 0.96 | 0.397 / 0.080 / 0.042 | 7.26 | 151 | 11.1 / 23.2 |
-| ss_cold | 0.318 ± 0.026 | 0.331 | 0.96 | 0.325 / 0.061 / 0.021 | 9.80 | 421 | 12.6 / 40.1 |
-| ff_hot | 0.499 ± 0.026 | 0.523 | 0.95 | 0.506 / 0.112 / 0.068 | 8.19 | 117 | 9.5 / 16.1 |
+| Corner | S-curve sigma (mV) | Static case (mV) | Ratio | Input / reset / latch nodes (mV) | Density (nV/√Hz) | Window (ps) | Gain, Di | Latch-node density, peak (pA/√Hz) | Evaluation tile (ps) | Decisions |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.407 ± 0.033 | 0.457 | 0.89 | 0.397 / 0.080 / 0.210 | 7.27 | 151 | 11.1 | 7.21 | 20.3 | 420 |
+| ss_cold | 0.322 ± 0.026 | 0.353 | 0.91 | 0.326 / 0.061 / 0.120 | 9.80 | 420 | 12.6 | 5.94 | 41.9 | 420 |
+| ff_hot | 0.631 ± 0.033 | 0.652 | 0.97 | 0.507 / 0.112 / 0.394 | 8.19 | 118 | 9.5 | 9.27 | 18.0 | 1050 |
 
-At ff_hot, the worst corner, a hand calculation from the printed figures repeats the static case. The input term is (8.65 nV/√Hz)² × 0.970² / (2 × 180 ps), 0.442 mV. The reset term is 2kT / (14.58 fF × 12.2²), 0.071 mV, and the latch term 2kT / (8.39 fF × 22.1²), 0.052 mV, with kT at 125 °C. Together they give 0.451 mV, and the S-curve gives 0.432 ± 0.023 mV.
+At ff_hot, the worst corner, a hand calculation from the printed figures repeats two terms of the static case. The input term is (8.64 nV/√Hz)² × 0.956² / (2 × 170 ps), 0.448 mV. The reset term is 2kT / (14.28 fF × 11.07²), 0.079 mV, with kT at 125 °C. The latch-node term, 0.445 mV, is the sum over 19 tiles of 28.1 ps, which the printed figures do not repeat; `test_scurve_against_the_static_case_at_ff_hot` writes the sum out from the tiles' densities and shifts. Together they give 0.637 mV, and the S-curve gives 0.613 ± 0.032 mV.
 
-The noise row (0.5 mV) is met at every corner on the extracted netlist, by 14% at ff_hot, where the fit's own error is 5%. The preamp's thermal noise sets it. The schematic meets the row at ff_hot only by the fit's error, and its static case is above it. The extracted wiring adds about 5 fF to each Di node (14.6 against 9.8 fF in reset at ff_hot), which lengthens the integration from 117 to 180 ps and lowers the noise. A floorplan that shortens the Di wiring, or a resize that raises the preamp current, gives back that margin, so the noise bench must be rerun with either.
+The noise row (0.5 mV) fails at ff_hot: 0.613 ± 0.032 mV on the extracted netlist, with the channel noise of the latch devices during evaluation counted. It is met at tt and ss_cold. At ff_hot the preamp's thermal noise and the latch nodes' noise give about equal parts (0.448 and 0.445 mV of the static case). The latch-node noise comes from M9 and M10 in triode while they still carry the latch tail current, after the cross-coupled devices have already cancelled their conductance on lp and ln. The preamp gain is lowest at ff_hot with vcm at VDD, so this term refers to the input most strongly there. Every resize that lowered it on the estimate (stronger M9 and M10, more preamp gain at VDD) lengthened the time that M9 and M10 carry the latch tail current, and so raised the supply current at ff_hot above 60 µA, or, with a leaner output stage that kept the current, the decision time through 50 kΩ at ss_cold to 1.47 to 1.63 ns on the estimate, to which extraction adds about 23%; none of them came within 0.5 mV after the 15% that extraction adds. The row is listed as out of reach in `signoff/pending`, with the attempts in `tests/misses.md`.
 
 ![Noise S-curves](dtc_sky130_noise.png)
 
@@ -306,9 +306,9 @@ The first-order window is short by a factor of 0.8 at tt and ff_hot and long by 
 
 | Pass | Netlist | Where | Processor time |
 |---|---|---|---|
-| Noise at three corners, 60 decisions per level at tt and ss_cold, 150 at ff_hot | extracted (rc) | `signoff run` in CI | about 16 minutes (tt 3.7, ss_cold 5.0, ff_hot 7.4 minutes of wall time in `.ci/run` held to two cores at commit 460edfa) |
-| S-curve and static case at ff_hot, the reset and latch S-curve, the solver comparison | schematic | unit tests in CI | about 2 minutes |
-| First-order terms against the bench at three corners | schematic | unit tests in CI | about 2.5 minutes |
+| Noise at three corners, 60 decisions per level at tt and ss_cold, 150 at ff_hot | extracted (rc) | `signoff run` in CI | about 31 minutes (tt 8.1, ss_cold 9.7, ff_hot 13.0 minutes of wall time in `signoff run` on eight cores at commit 5b29f41) |
+| S-curve and static case at ff_hot, the reset and latch-node S-curve, the solver comparison, the tiles of half the length, the density of a lone M9 | schematic | unit tests in CI | about 5 minutes (80 s to characterise, then 54, 45, 54, 43 and 20 s, `pytest tests/test_noise.py --durations=10` at commit 5b29f41) |
+| First-order terms against the bench at three corners | schematic | unit tests in CI | about 4 minutes (223 s to characterise tt and ss_cold at commit 5b29f41) |
 | Solver comparison on the extracted netlist | extracted (rc) | `python3 -m llasize.comparator.noise_solver`, outside CI | about 15 minutes |
 
 The decision count is set from the fit's error. With 60 decisions per level the error is 8% to 9% of sigma, and with 150 it is 5%. ff_hot, with 14% of margin, runs 150 per level, and tt and ss_cold, with 32% and 45%, run 60. The counts are given on the bench's command line in `signoff/dtc_sky130.toml`.
@@ -709,13 +709,13 @@ The failures of the screen:
 
 ## Sign-off
 
-`signoff run signoff/dtc_sky130.toml` on the tree of commit bdfe077 ends in SIGNOFF OPEN. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The benches run on the extracted netlist with its resistance and capacitance. The decision and supply figures of the first table are measured with ideal input sources and an ideal clock of 20 ps edges; the section on source resistance gives them with each input through 50 kΩ.
+`signoff run signoff/dtc_sky130.toml` at commit 5b29f41 gave the figures below. Its spec check failed the three offset rows and the noise row, which `signoff/pending` lists as open, and met every other row. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The benches run on the extracted netlist with its resistance and capacitance. The decision and supply figures of the first table are measured with ideal input sources and an ideal clock of 20 ps edges; the section on source resistance gives them with each input through 50 kΩ.
 
 | Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) | Noise (mV) | Offset without mismatch (mV) |
 |---|---|---|---|---|---|
-| tt | 0.660 | 0.904 | 41.36 | 0.334 | 0.014 |
-| ss_cold | 1.352 | 1.352 | 38.16 | 0.298 | 0.014 |
-| ff_hot | 0.565 | 0.743 | 59.09 | 0.437 | 0.014 |
+| tt | 0.660 | 0.904 | 41.36 | 0.439 | 0.014 |
+| ss_cold | 1.352 | 1.352 | 38.16 | 0.304 | 0.014 |
+| ff_hot | 0.565 | 0.743 | 59.09 | 0.613 | 0.014 |
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -725,4 +725,4 @@ The failures of the screen:
 | Kickback, worst | 13.66 mV at ff_hot (12.20 at tt, 7.04 at ss_cold) | 1.76 mV, stretch |
 | Offset sigma at vcm 1.35 V, VDD/2 and VDD | 5.67, 5.43, 6.93 mV | 3 mV |
 
-The decision time at ss_cold keeps 10% of its limit and the supply current at ff_hot 1.5%, and both still miss their design targets (1.0 ns and 45 µA). The decision time and supply current rows through the source, the noise row and the row `offset_systematic` are met at every corner (see the sections on source resistance, noise and offset). The three offset rows miss their limit, and the kickback stretch row is missed (see the section on kickback). The offset rows and the kickback figure are listed in `signoff/pending`.
+The decision time at ss_cold keeps 10% of its limit and the supply current at ff_hot 1.5%, and both still miss their design targets (1.0 ns and 45 µA). The decision time and supply current rows through the source and the row `offset_systematic` are met at every corner (see the sections on source resistance and offset). The noise row fails at ff_hot, with the channel noise of the latch devices during evaluation counted (see the section on noise). The three offset rows miss their limit, and the kickback stretch row is missed (see the section on kickback). The offset rows, the noise row and the kickback figure are listed in `signoff/pending`.

@@ -13,3 +13,4 @@ These test cases fail and stay in. They are marked `xfail` so that they are run 
 | `tests/test_characterise_sim.py::test_pair_sigma_against_a_direct_run[sky130-nmos-narrow]` | sigma(dVGS) of a narrow SKY130 nfet pair (W 1, L 0.15) predicted from its own row of `data/sky130/pelgrom_nfet_01v8.csv` and measured directly on 40 new pairs (seed 9199) must agree within 20%. The direct run gives the same sigma at gm/ID 5, 10 and 20 (21.7, 21.5 and 21.4 mV, `--gm-id 5` and `--gm-id 20` at commit 0fab78e), so the bias does not explain the miss, and two independent 40-sample sigmas differ by about 16% rms. | predicted 31.9 mV, measured 21.5 mV, ratio 0.674 (`python3 -m llasize.characterise.crosscheck --kit sky130`, commit b3f5990) |
 | `tests/test_characterise_sim.py::test_pair_sigma_against_a_direct_run[sg13g2-nmos-narrow]` | The same for the SG13G2 nmos at W 0.5, L 0.13. Its direct run also gives one sigma at gm/ID 5, 10 and 20 (17.1, 16.5 and 16.2 mV, commit 0fab78e). | predicted 21.7 mV, measured 16.5 mV, ratio 0.761 (`python3 -m llasize.characterise.crosscheck --kit sg13g2`, commit b3f5990) |
 | `tests/test_characterise_sim.py::test_resistor_sigma_against_a_direct_run[res_xhigh_po_5p73]` | sigma(dR/R) of res_xhigh_po at W 5.73, L 12 (a length outside the fit) from AR against 40 new pairs. The 1.41, 2.85 and 5.73 um widths all measure 1.18 to 1.22 times AR, and the 1.41 and 5.73 um fits each leave one geometry of 16 um or longer off the line above it, so AR of the wide strips may be low by a term that does not scale with area. That was not traced further. | predicted 0.654%, measured 0.796%, ratio 1.218 (`python3 -m llasize.characterise.crosscheck --kit sky130`, commit b3f5990) |
+| `tests/test_noise.py::test_static_case_meets_the_noise_row_at_ff_hot` | The noise bench used to model the latch as one kT/C charge on lp, and its S-curve injected the same charge, so both passed the noise row at ff_hot (0.437 mV at commit bdfe077). During evaluation the latch tail current runs through M5/M6 and out through M9/M10 while Di is still high, and M9/M10 in triode put their channel noise on lp and ln while the latch is already sensitive. With that noise counted tile by tile (commit 5b29f41), the schematic's static case at ff_hot is 0.652 mV, and `signoff sim signoff/dtc_sky130.toml noise` on the extracted netlist gives 0.613 ± 0.032 mV. Three resizes at the cause were run on the schematic with the wiring estimate (scratch runs outside the project, not committed: the noise bench's characterisation at ff_hot, with tiles of one fortieth of the decision time, and the decision, supply and decision_source benches, on the tree before commit 5b29f41): static case at ff_hot, supply current at ff_hot and decision time through 50 kΩ at ss_cold were 0.554 mV, 59.3 µA and 1.156 ns for the committed sizing; (1) M9/M10 W 1.5: 0.494 mV, 63.3 µA, 1.301 ns, and W 2: 0.497 mV, 66.8 µA, 1.405 ns; (2) preamp tail L 0.7: 0.514 mV, 63.6 µA, 1.302 ns, and pair W 24: 0.492 mV, 68.4 µA; (3) the same with M13/M17 W 2 and M20 W 0.42: M9/M10 W 1.5 0.508 mV, 58.3 µA, 1.536 ns; W 2 0.519 mV, 61.4 µA, 1.475 ns; pair W 24 0.491 mV, 63.8 µA, 1.628 ns. Weaker M9/M10 (W 0.7, or L 0.25) raised it to 0.756 and 0.742 mV, and the latch tail at W 3 or W 6 or M5/M6 at W 3 left it at 0.549 to 0.575 mV. Extraction raises the committed design's static case by 15%. The row stays in `signoff/pending` as out of reach. | static case 0.652 mV (input 0.507, reset 0.112, latch nodes 0.394 mV) against 0.5 mV, schematic, `pytest tests/test_noise.py -k noise_row -s`, commit 5b29f41 |
