@@ -30,8 +30,8 @@ AGREEMENT = 1.5
 EDGE = 20e-12
 READ = 0.95
 
-# Sources of the S-curve and the static case. "latch" is kT/C on lp and ln at one instant, a model that the
-# evaluation source replaces: the channel noise of the latch devices, tile by tile over the evaluation
+# Sources of the S-curve and the static case. "evaluation" is the channel noise of the latch devices, tile by
+# tile over the evaluation; "latch" is kT/C on lp and ln at one instant, a model that the default leaves out
 SOURCES = ("input", "reset", "latch", "evaluation")
 DEFAULT_SOURCES = ("input", "reset", "evaluation")
 
@@ -494,8 +494,9 @@ def evaluation_density_deck(corner, settings, biases):
 class Evaluation:
     """Channel noise of the latch devices over the evaluation, tile by tile.
 
-    The source is a current from ln into lp, constant over each tile. gains holds the flip's shift per coulomb
-    of that source in each tile, and densities the one-sided density of i(lp) - i(ln) at each tile's centre.
+    The source is a current from ln into lp. gains holds the flip's shift per coulomb of that source, held
+    constant over each tile in the sensitivity runs, and densities the one-sided density of i(lp) - i(ln) at
+    each tile's centre.
     The source carries half of that difference, so its density is a quarter of it.
     """
     starts: list
@@ -605,7 +606,7 @@ class Static:
     evaluation: float = 0.0
 
     def terms(self, gain_scale=1.0):
-        """Input-referred variance of each source (V^2); gain_scale multiplies both gains."""
+        """Input-referred variance of each source (V^2); gain_scale multiplies every gain."""
         reset_gain = self.gain_reset * gain_scale
         latch_gain = self.gain_latch * gain_scale
         return {
