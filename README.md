@@ -12,7 +12,7 @@ Two commands, run from the project root, do all the set-up on a fresh machine. T
 make signoff KIT=sky130 BLOCK=dtc
 ```
 
-It creates `.venv` when it is missing, builds the views and the layout, and runs `signoff run signoff/dtc_sky130.toml`. A block is signed off only when the last line of that run is `SIGNOFF PASS`. The report is written to `build/signoff/dtc_sky130/report.json`, and every item that is not met yet is listed in `signoff/pending`. Without `KIT` and `BLOCK`, every config under `signoff/` is run.
+It creates `.venv` when it is missing, builds the views and the layout, and runs `signoff run signoff/dtc_sky130.toml`. A block is signed off only when the last line of that run is `SIGNOFF PASS`. The report is written to `build/signoff/dtc_sky130/report.json`, and every item that is not met yet is listed in `signoff/pending`. A row whose reason starts with `out_of_reach:` holds a figure that analysis and three recorded attempts found out of reach; it stays unmet and printed, with the best figure reached. Without `KIT` and `BLOCK`, every config under `signoff/` is run.
 
 The second runs the unit tests with `pytest`:
 
