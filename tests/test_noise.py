@@ -1,5 +1,6 @@
 """Noise bench tests: S-curve fit, noise sources, kernel and static case."""
 
+import dataclasses
 import math
 import re
 import random
@@ -148,14 +149,14 @@ def evaluation(shifts=(-0.2e-3, -1.0e-3, -0.4e-3, 0.0), densities=(4e-23, 3e-23,
     return noise.evaluation_of(starts, 10e-12, list(shifts), 0.1e-15, list(densities))
 
 
-def test_evaluation_variance_by_hand():
+def test_evaluation_variance_written_out():
     """The source from ln into lp carries half of i(lp) - i(ln), so its density is a quarter of the printed one."""
     case = evaluation()
     gains = [-2e12, -1e13, -4e12, 0.0]
     assert case.gains == pytest.approx(gains)
-    by_hand = sum(0.5 * (d / 4) * 10e-12 * g * g for d, g in zip((4e-23, 3e-23, 2e-23, 1e-23), gains))
-    print(f"evaluation term {math.sqrt(case.variance) * 1e3:.4f} mV, by hand {math.sqrt(by_hand) * 1e3:.4f} mV")
-    assert case.variance == pytest.approx(by_hand, rel=1e-12)
+    written_out = sum(0.5 * (d / 4) * 10e-12 * g * g for d, g in zip((4e-23, 3e-23, 2e-23, 1e-23), gains))
+    print(f"evaluation term {math.sqrt(case.variance) * 1e3:.4f} mV, written out {math.sqrt(written_out) * 1e3:.4f} mV")
+    assert case.variance == pytest.approx(written_out, rel=1e-12)
     assert case.sigmas()[0] == pytest.approx(math.sqrt(1e-23 / (2 * 10e-12)))
     assert case.last == 2
 
@@ -182,8 +183,6 @@ def test_evaluation_fails_on_a_bad_density(densities, message):
 
 
 def test_static_case_adds_the_evaluation_term():
-    import dataclasses
-
     case = dataclasses.replace(static(), evaluation=evaluation().variance)
     terms = case.terms()
     assert case.sigma() == pytest.approx(math.sqrt(terms["input"] + terms["reset"] + terms["evaluation"]))

@@ -386,9 +386,11 @@ def sensitivity_deck(corner, settings, offset, tdec, only_evaluation=False):
 
 
 def operating_lines(corner, clock):
+    """Models, cell, supplies, clk at a voltage (or a parameter given as text), inn at vcm and the cell instance."""
     vcm = number(corner.vcm)
+    clock = clock if isinstance(clock, str) else number(clock)
     return [f".include {corner.header}", f".include {corner.netlist}", f"vvdd vdd 0 {number(corner.vdd)}", "vvss vss 0 0",
-            f"vclk clk 0 {number(clock)}", f"vinn inn 0 {vcm}", "xdut inp inn clk outp outn vdd vss dtc"]
+            f"vclk clk 0 {clock}", f"vinn inn 0 {vcm}", "xdut inp inn clk outp outn vdd vss dtc"]
 
 
 def density_deck(corner, di_bias):
@@ -460,24 +462,17 @@ def evaluation_density_deck(corner, settings, biases):
     biases holds one list of clk and HELD voltages per tile; the density is read at one frequency, where the
     channel noise is white, and printed as sev_<index> in A/sqrt(Hz).
     """
-    vcm = number(corner.vcm)
     params = " ".join(f"{name}=0" for _, name in HELD)
     lines = [
         "Noise bench, short-circuit noise of the latch nodes over the evaluation",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f"vvdd vdd 0 {number(corner.vdd)}",
-        "vvss vss 0 0",
         f".param vck=0 {params}",
-        "vclk clk 0 {vck}",
-        f"vinp inp 0 dc {vcm} ac 1",
-        f"vinn inn 0 {vcm}",
+        *operating_lines(corner, "{vck}"),
+        f"vinp inp 0 dc {number(corner.vcm)} ac 1",
         "* the latch's nets and Di held, so that each device sits at its transient bias",
         *[f"vf{net} xdut.{net} 0 {{{name}}}" for net, name in HELD],
         "* the difference of the currents that lp and ln take from their holding sources, as a voltage",
         "hp sp 0 vflp 1",
         "hn sd sp vfln -1",
-        "xdut inp inn clk outp outn vdd vss dtc",
         ".control",
     ]
     frequency = number(settings.eval_frequency)
