@@ -7,7 +7,7 @@ The `dtc` cell is a double-tail latched comparator for the 8-bit SAR of llasize.
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | Differential input, common mode from VDD/2 to VDD |
-| clk | input | Comparison clock, compare while high |
+| clk | input | Comparison clock, compare while high. The figures are for an ideal clock with 20 ps edges; a slower edge lengthens the decision, and driven by one `sky130_fd_sc_hd__inv_1` the decision time fails its row at ss_cold with vcm at 0.81 V (see the section on sign-off) |
 | outp, outn | output | Decision, outp high when inp > inn |
 | vdd, vss | supply | Supply and ground |
 
@@ -81,7 +81,7 @@ The first-order decision time is too low. The `decision` bench at tt gives 0.408
 
 ## Schematic simulation
 
-`signoff sim signoff/dtc_sky130.toml BENCH --schematic --corner CORNER` at commit 7f7db61 gives:
+`signoff sim signoff/dtc_sky130.toml BENCH --schematic --corner CORNER` at commit 7f7db61 gives the figures below. The clock and the supply bench's input are those of the section on sign-off: ideal 20 ps clock edges, and ±10 mV in alternate cycles.
 
 | Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) |
 |---|---|---|---|
@@ -709,7 +709,12 @@ The failures of the screen:
 
 ## Sign-off
 
-`signoff run signoff/dtc_sky130.toml` at commit 5b29f41 gave the figures below. Its spec check failed the three offset rows and the noise row, which `signoff/pending` lists as open, and met every other row. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The benches run on the extracted netlist with its resistance and capacitance. The decision and supply figures of the first table are measured with ideal input sources and an ideal clock of 20 ps edges; the section on source resistance gives them with each input through 50 kΩ.
+`signoff run signoff/dtc_sky130.toml` at commit 5b29f41 gave the figures below. Its spec check failed the three offset rows and the noise row, which `signoff/pending` lists as open, and met every other row. DRC, LVS and PEX pass, the committed views equal the ones rendered again, and the planted cut of the latch net is caught by LVS. The benches run on the extracted netlist with its resistance and capacitance. The decision and supply figures of the first table are measured with ideal input sources; the section on source resistance gives them with each input through 50 kΩ.
+
+- **Clock edge.** The decision and supply figures are for an ideal clock with 20 ps edges on clk, and the decision time runs from clk rising through VDD/2. A slower edge lengthens the decision. With clk driven by one minimum kit inverter, `sky130_fd_sc_hd__inv_1`, clk rises in 1.09 ns (10% to 90%) at ss_cold, and the decision time at vcm 0.81 V is 1.705 ns, which fails its 1.5 ns row. At tt and ff_hot it stays within both decision rows (1.075 and 0.861 ns, worst of every vcm).
+- **Supply current.** The figure is the average current from vdd over 20 cycles, after two settling cycles, with decisions of +10 mV and −10 mV in alternate cycles at the corner's vcm. The charge that the clock driver delivers into clk is not counted: 87, 68 and 111 fC a cycle at tt, ss_cold and ff_hot, which a driver draws from its own supply. The bench prints the clock source's average current as `iclk_ua`. It is near zero (0.03, 0.01 and 0.04 µA), because the ideal source takes the charge back at the falling edge. With decisions of ±1 mV in every cycle, the current at ff_hot, where vcm is VDD, is 60.96 µA, over the 60 µA limit.
+
+The `iclk_ua` figures come from `signoff run signoff/dtc_sky130.toml` at commit 855c85c, whose supply figures equal those of the table. The inverter, clock charge and ±1 mV figures come from scratch runs, not committed, of the `decision` and `supply` decks that the same run wrote, on its extracted netlist. For the inverter, the clock source drove the inverter's input in opposite phase, and the inverter, on its own supply at the corner's VDD, drove clk. The clock charge is that of the clock source while clk is high in the third cycle, and the ±1 mV run set the deck's `vstep` to 1 mV.
 
 | Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) | Noise (mV) | Offset without mismatch (mV) |
 |---|---|---|---|---|---|
