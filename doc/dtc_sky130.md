@@ -81,7 +81,7 @@ The first-order decision time is too low. The `decision` bench at tt gives 0.408
 
 ## Schematic simulation
 
-`signoff sim signoff/dtc_sky130.toml BENCH --schematic --corner CORNER` at commit 7f7db61 gives the figures below. The clock and the supply bench's input are those of the section on sign-off: ideal 20 ps clock edges, and ±10 mV in alternate cycles.
+`signoff sim signoff/dtc_sky130.toml BENCH --schematic --corner CORNER` at commit 7f7db61 gives the figures below. The clock and the supply bench's input are those of the section on sign-off.
 
 | Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) |
 |---|---|---|---|
@@ -714,7 +714,7 @@ The failures of the screen:
 - **Clock edge.** The decision and supply figures are for an ideal clock with 20 ps edges on clk, and the decision time runs from clk rising through VDD/2. A slower edge lengthens the decision. With clk driven by one minimum kit inverter, `sky130_fd_sc_hd__inv_1`, clk rises in 1.09 ns (10% to 90%) at ss_cold, and the decision time at vcm 0.81 V is 1.705 ns, which fails its 1.5 ns row. At tt and ff_hot it stays within both decision rows (1.075 and 0.861 ns, worst of every vcm).
 - **Supply current.** The figure is the average current from vdd over 20 cycles, after two settling cycles, with decisions of +10 mV and −10 mV in alternate cycles at the corner's vcm. The charge that the clock driver delivers into clk is not counted: 87, 68 and 111 fC a cycle at tt, ss_cold and ff_hot, which a driver draws from its own supply. The bench prints the clock source's average current as `iclk_ua`. It is near zero (0.03, 0.01 and 0.04 µA), because the ideal source takes the charge back at the falling edge. With decisions of ±1 mV in every cycle, the current at ff_hot, where vcm is VDD, is 60.96 µA, over the 60 µA limit.
 
-The `iclk_ua` figures come from `signoff run signoff/dtc_sky130.toml` at commit 855c85c, whose supply figures equal those of the table. The inverter, clock charge and ±1 mV figures come from scratch runs, not committed, of the `decision` and `supply` decks that the same run wrote, on its extracted netlist. For the inverter, the clock source drove the inverter's input in opposite phase, and the inverter, on its own supply at the corner's VDD, drove clk. The clock charge is that of the clock source while clk is high in the third cycle, and the ±1 mV run set the deck's `vstep` to 1 mV.
+The `iclk_ua` figures come from `signoff run signoff/dtc_sky130.toml` at commit 855c85c, whose supply figures equal those of the table. The inverter, clock charge and ±1 mV figures come from scratch runs, not committed, of `decision` and `supply` decks and an extracted netlist identical to those that the same run wrote. For the inverter, the clock source drove the inverter's input in opposite phase, and the inverter, on its own supply at the corner's VDD, drove clk. The clock charge is that of the clock source while clk is high in the third cycle, and the ±1 mV run set the deck's `vstep` to 1 mV.
 
 | Corner | Decision time at vcm (ns) | Decision time at VDD/2 and VDD (ns) | Supply current (µA) | Noise (mV) | Offset without mismatch (mV) |
 |---|---|---|---|---|---|
